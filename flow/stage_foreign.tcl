@@ -78,7 +78,16 @@ foreach c $cells {
         set fh [open [file join $d $c.lef] w]; puts -nonewline $fh "$header[dict get $macros $c]END LIBRARY\n"; close $fh; incr nl
     }
     if {[dict exists $subckts $c]} {
-        set fh [open [file join $d $c.spice] w]; puts -nonewline $fh "* $c from $lib.spice\n[dict get $subckts $c]"; close $fh; incr ns
+        # a hierarchical cell (macro_sparecell) takes the subcircuits it instantiates along
+        set need [list $c]; set text ""
+        for {set i 0} {$i < [llength $need]} {incr i} {
+            set blk [dict get $subckts [lindex $need $i]]
+            append text $blk
+            foreach {- m} [regexp -all -inline -line {(\S+)\s*$} [string map [list "\n+" " "] $blk]] {
+                if {[dict exists $subckts $m] && $m ni $need} { lappend need $m }
+            }
+        }
+        set fh [open [file join $d $c.spice] w]; puts -nonewline $fh "* $c from $lib.spice\n$text"; close $fh; incr ns
     }
 }
 set ng 0

@@ -158,6 +158,14 @@ proc ::inv::b::run {cells} {
             }
         }
     }
+    # x intervals (um, from the cell's left edge) of each physical layer, for blaming DRC errors
+    foreach c $placeable {
+        lassign $bbox($c) bx by
+        set layers_of($c) [dict keys [dict get $magd($c) layers]]
+        dict for {l rs} [dict get $magd($c) layers] {
+            set lx($c,$l) [lmap r $rs { lassign $r a b c2 d; list [um [expr {$a-$bx}]] [um [expr {$b-$by}]] [um [expr {$c2-$bx}]] [um [expr {$d-$by}]] }]
+        }
+    }
     if {[lsearch $placeable $tap] < 0} return
     # nodes: {cell orient}; orient N or FN (mirrored about the y axis)
     set nodes {}
@@ -309,11 +317,47 @@ quit -noprompt}
         set row [expr {int(floor($ey / $H))}]
         if {$row < 0} { set row 0 } elseif {$row > $maxrow} { set row $maxrow }
         set who {}
+        set near {}; set outside {}
+        set rh [expr {[kit::tpl rail_met1_width]/2.0 + 0.001}]
+        set rl [rule_layers $msg]
+        set ey1 [expr {$by1*$grid}]; set ey2 [expr {$by2*$grid}]
         foreach p $place {
             lassign $p r c o x0 x1
-            if {$r != $row} continue
-            if {$x1 >= $ex1 - 0.01 && $x0 <= $ex2 + 0.01} { lappend who "$c\($o\)" }
+            if {$r == $row && $x1 >= $ex1 - 0.01 && $x0 <= $ex2 + 0.01} { lappend who "$c\($o\)" }
+            # the cells, in any row of the array, with a shape of the rule's layers at the box
+            # (geometry may reach past a cell's boundary into its neighbours, as the met5 of
+            # sky130_fd_sc_hd__probec_p_8 does)
+            if {abs($r - $row) > 2 || $x1 < $ex1 - 20.0 || $x0 > $ex2 + 20.0} continue
+            foreach l [expr {[llength $rl] ? $rl : $layers_of($c)}] {
+                if {![info exists lx($c,$l)]} continue
+                foreach q $lx($c,$l) {
+                    lassign $q a qy0 b qy1
+                    if {$o eq "FN"} { lassign [list [expr {$W($c)-$b}] [expr {$W($c)-$a}]] a b }
+                    # row r%4 == 1 is mirrored about its top edge
+                    if {$r % 4 == 1} {
+                        lassign [list [expr {($r+1)*$H - $qy1}] [expr {($r+1)*$H - $qy0}]] qy0 qy1
+                    } else {
+                        set qy0 [expr {$r*$H + $qy0}]; set qy1 [expr {$r*$H + $qy1}]
+                    }
+                    if {$x0+$b >= $ex1 - 0.01 && $x0+$a <= $ex2 + 0.01 && $qy1 >= $ey1 - 0.01 && $qy0 <= $ey2 + 0.01} {
+                        lappend near "$c\($o\)"
+                        # a shape reaching past its own cell's boundary
+                        lassign $q qa qb qc qd
+                        # (wells, and the li1/met1 rails by half their width, reach past the row edges by design)
+                        set ry [expr {$l in {li1 mcon met1} ? $rh : 0.001}]
+                        if {$l ni {nwell pwell} && ($qa < -0.001 || $qc > $W($c) + 0.001 || $qb < -$ry || $qd > $H + $ry)} { lappend outside "$c\($o\)" }
+                        break
+                    }
+                }
+            }
         }
+        # blame the cells that hold the rule's layer there; if none (or the rule names no layer),
+        # every cell whose span holds the box, so an error is never dropped
+        set near [lsort -unique $near]
+        # a message without a rule id ("can't abut or partially overlap between subcells"): the
+        # cells whose geometry reaches past their boundary there, if any
+        if {![llength $rl] && [llength $outside]} { set near [lsort -unique $outside] }
+        if {[llength $near]} { set who $near }
         set key "$msg|$who"
         if {[info exists seen($key)]} continue
         set seen($key) 1
@@ -336,6 +380,17 @@ quit -noprompt}
         }
     }
     set ::inv::b::placed $placeable
+}
+
+# Physical layers a Magic DRC message names by its rule id, e.g. "(met5.2)" -> met5; {} when
+# it names none (then the error is blamed on every cell under it).
+proc ::inv::b::rule_layers {msg} {
+    if {![regexp {\((met[1-5]|via[2-4]?|li|mcon|licon|poly|diff/tap|nwell|capm|hvtp|npc)\.[^)]*\)} $msg -> id]} { return {} }
+    switch -- $id {
+        li { return li1 }
+        diff/tap { return {diff tap} }
+        default { return $id }
+    }
 }
 
 # Cut a node sequence into runs no wider than maxw; a run after a cut starts with the node

@@ -16,34 +16,58 @@
 namespace eval ::inv::e {}
 
 # Read a SPICE netlist: returns dict with ports (list) and elems (list of {name model nodes params}).
-# Continuation lines are joined; only the .subckt named cell is returned.
+# Continuation lines are joined; only the .subckt named cell is returned.  A hierarchical cell
+# (an instance of another .subckt of the same file, e.g. sky130_fd_sc_hd__macro_sparecell) is
+# flattened, so the device checks and counts see its leaf devices on both sides.
 proc ::inv::e::read_spice {file cell} {
     set fh [open $file]; set text [read $fh]; close $fh
     regsub -all {\n\+} $text " " text
-    set ports {}; set elems {}; set in 0; set found 0
+    set subs [dict create]; set cur ""
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} continue
         set toks [regexp -all -inline {\S+} $line]
         set t0 [string tolower [lindex $toks 0]]
         if {$t0 eq ".subckt"} {
-            if {[lindex $toks 1] eq $cell} { set in 1; set found 1; set ports [lrange $toks 2 end] } else { set in 0 }
+            set cur [lindex $toks 1]
+            dict set subs $cur [dict create ports [lrange $toks 2 end] elems {}]
             continue
         }
-        if {$t0 eq ".ends"} { set in 0; continue }
-        if {!$in || [string index $t0 0] eq "."} continue
+        if {$t0 eq ".ends"} { set cur ""; continue }
+        if {$cur eq "" || [string index $t0 0] eq "."} continue
         set plain {}; set params {}
         foreach t [lrange $toks 1 end] {
             if {[string first = $t] >= 0} { lappend params $t } else { lappend plain $t }
         }
         switch -- [string index $t0 0] {
-            x { lappend elems [list [lindex $toks 0] [lindex $plain end] [lrange $plain 0 end-1] $params] }
-            r { lappend elems [list [lindex $toks 0] R [lrange $plain 0 1] [concat [lrange $plain 2 end] $params]] }
-            default { lappend elems [list [lindex $toks 0] [string toupper [string index $t0 0]] $plain $params] }
+            x { set el [list [lindex $toks 0] [lindex $plain end] [lrange $plain 0 end-1] $params] }
+            r { set el [list [lindex $toks 0] R [lrange $plain 0 1] [concat [lrange $plain 2 end] $params]] }
+            default { set el [list [lindex $toks 0] [string toupper [string index $t0 0]] $plain $params] }
         }
+        dict with subs $cur { lappend elems $el }
     }
-    if {!$found} { return "" }
-    return [dict create ports $ports elems $elems]
+    if {![dict exists $subs $cell]} { return "" }
+    return [dict create ports [dict get $subs $cell ports] elems [flatten $subs $cell "" {} 0]]
+}
+
+# Leaf elements of subckt cell of subs; prefix names the instance path, map its ports' nets.
+proc ::inv::e::flatten {subs cell prefix map depth} {
+    if {$depth > 20} { error "subcircuit $cell nests more than 20 levels" }
+    set r {}
+    foreach el [dict get $subs $cell elems] {
+        lassign $el name model nodes params
+        set nodes [lmap n $nodes { expr {[dict exists $map $n] ? [dict get $map $n] : ($prefix eq "" ? $n : "$prefix/$n")} }]
+        if {[string match -nocase x* $name] && [dict exists $subs $model] && $model ne $cell} {
+            set ports [dict get $subs $model ports]
+            if {[llength $ports] != [llength $nodes]} { error "instance $name of $model has [llength $nodes] nodes, $model has [llength $ports] ports" }
+            set m [dict create]
+            foreach p $ports n $nodes { dict set m $p $n }
+            lappend r {*}[flatten $subs $model [expr {$prefix eq "" ? $name : "$prefix/$name"}] $m [expr {$depth+1}]]
+            continue
+        }
+        lappend r [list [expr {$prefix eq "" ? $name : "$prefix/$name"}] $model $nodes $params]
+    }
+    return $r
 }
 
 # Schematic elements outside the template's device lists; returns a reason or "".
@@ -127,7 +151,7 @@ proc ::inv::e::run {cells} {
         # magic "loads" any file (a new empty cell), so check the header here
         set fh [open $mag]; gets $fh first; close $fh
         if {$first ne "magic"} { kit::die "$mag: not a Magic layout (first line is not 'magic')" }
-        set sch [read_spice $spi $cell]
+        if {[catch {read_spice $spi $cell} sch]} { kit::die "$spi: $sch" }
         if {$sch eq ""} { kit::die "$spi: no '.subckt $cell'" }
         set bad [bad_devices $sch]
         if {$bad ne ""} { kit::fail $cell e $bad; continue }
@@ -167,7 +191,7 @@ if {[catch {
         if {![regexp -line "^EXT_OK [list $cell]\$" $log] || ![file readable $lay]} {
             kit::die "[kit::view $cell mag]: magic wrote no extracted netlist (see [file join $build extract.log])"
         }
-        set layout($cell) [read_spice $lay $cell]
+        if {[catch {read_spice $lay $cell} layout($cell)]} { kit::die "$lay: $layout($cell)" }
         if {$layout($cell) eq ""} { kit::die "$lay: magic netlist has no '.subckt $cell'" }
         lappend ok $cell
     }
