@@ -1,3 +1,5 @@
+# Superseded: the cell now has a hand-drawn layout, plumbrow__tpdice_1.mag.tcl (56 sites, passes the kit);
+# this file keeps the record of the generator attempts (gen/stdgen.tcl) that did not fit.
 # plumbrow__tpdice_1 layout: UNFINISHED, too wide and does not route (not a .mag.tcl, so make lib skips it).
 # Attempt 2 (layout-storage branch), in the style that made diffdice_1 pass: one block per path
 # (A: n0 n3, B: n2 n5, C: n4 n1), each row one diffusion run per block:
