@@ -7,7 +7,7 @@
 #           n0..n5 for the six-node TPDICE ring); the node pairs of the recovery table (Table I
 #           of Blum & Delgado-Frias, TNS 53(3) 2006) are struck together by double-exponential
 #           current pulses: a node at 1 loses charge (n-drain hit), a node at 0 gains it (p-drain).
-#           The cell must come back to its state.  The struck nodes must reach the opposite
+#           The cell must come back to its state, no unstruck node crossing VDD/2.  The struck nodes must reach the opposite
 #           rail (else the strike proves nothing and the case FAILs as "strike too weak").
 # bypass    TPDICE: one data path held at the wrong value (200 ps and 500 ps SET) during a write
 #           of 1 and of 0, at the bench clock period; the correct value must be stored.
@@ -456,6 +456,9 @@ proc verdict {res corner sample chk} {
             set x [lv $v $pol]; set fin [m $res k${k}_fin_$o]
             if {$fin eq "" || abs($fin-$x*$vdd) > $band} { set ok 0; lappend why "$o ended at [format %.2f $fin] V, wanted $x" }
         }
+        # the unstruck nodes restore the cell: one that crosses VDD/2 means the strike spread past
+        # the struck pair and the cell came back only by winning a race, which is no recovery
+        if {$margin < 0} { set ok 0; lappend why [format "an unstruck node crossed VDD/2 (margin %.3f V)" $margin] }
         set info [format "margin %.3f V, recovery %.0f ps" $margin [expr {$trec*1e12}]]
     } else {
         set new [dict get $chk new]; set w [dict get $chk w]
@@ -653,7 +656,8 @@ if {$report ne ""} {
     puts $fh "tau fall [expr {round($tau_fall*1e12)}] ps, [expr {round($q_strike*1e15)}] fC per node (every struck node checked to reach the opposite rail)."
     puts $fh "Recovery margin: minimum over the [expr {round($t_recover*1e12)}] ps after the strike of the distance of the unstruck"
     puts $fh "storage nodes from VDD/2 on their correct side (the nodes that restore the cell); recovery time:"
-    puts $fh "last entry of every storage node into 10 % of its rail after the strike."
+    puts $fh "last entry of every storage node into 10 % of its rail after the strike.  A case fails if a struck node"
+    puts $fh "does not reach the opposite rail, an unstruck node crosses VDD/2 (negative margin) or any node ends wrong."
     puts $fh ""
     puts $fh "Netlists:"
     dict for {c d} $netl { puts $fh [format "  %-22s %s" $c [dict get $d src]] }

@@ -1,0 +1,217 @@
+# plumbrow__tpdice_1 layout, drawn by hand with gen/cellgen.tcl primitives (no generator).
+# Three identical blocks, one per path (A: t=n0 c=n3, B: t=n2 c=n5, C: t=n4 c=n1); slot = 0.24 um,
+# slot g at x = 0.26 + 0.24 g.  Block, relative slots:
+#   run 1  n: VGND(0) tn(1) t(2) G(3) . . . DP(7) DI(8) VGND(9.5) G(11) GN(12)
+#          p: VPWR(0) tp(1) t(2) . . . GN(6) DP(7) DI(8) VPWR(9.5) G(11) GN(12)
+#   run 2  n: DI(15) D(16) VGND(17) D(18) DN(19) . . . G(23) c(24) cn(25) VGND(26)
+#          p: DI(15) D(16) VPWR(17) D(18) DN(19) GN(20) . . . c(24) cp(25) VPWR(26)
+#   run 3  OUT inverter: rail(30) c(31) Q(32)
+# (t: the block's true node, c: its complement node; tn/tp and cn/cp: the nodes gating the ring
+# pull-down/pull-up of t and c.)  The transmission gates are staggered (n gate and p gate at
+# different slots, 0.74/1.00 leaves no room for two pads in one column), so every gate has
+# its poly pad in the row middle, beside the gate where no contact column runs through; the
+# ring gates have their pads beside the gate over the rail column (n) or two slots away (p).
+# The six ring nodes run on met2 across the cell (each node gates devices of both other
+# paths), dropped to li with mcon + via1 (and a met1 jog) in the two ring regions of each
+# block, where no local met1 runs; local nets on met1 tracks T1 (DI), T2 (GN), T3 (G).
+# Pins on li1: D (pad of both D gates) and G reach T4 on a li1 track, Q its output column.
+# Block pitch 36 slots; blocks at slots 4, 40, 76 (the first p pad at x 0.74, so its npc
+# keeps npc.2 to a mirrored neighbour): 56 sites = 26.88 um.  Same-value node pairs sit in
+# different blocks (>= 7.5 um apart, invariant f).
+namespace eval tpd {
+    variable TY {0.555 0.925 1.295 1.665 2.035 2.405 2.775}
+    # met2 track of each ring node
+    variable m2y {n0 0 n1 1 n2 2 n3 4 n4 5 n5 6}
+    variable drops {}
+}
+proc tpd::Y {t} { variable TY; return [lindex $TY $t] }
+proc tpd::r {layer x0 y0 x1 y1} { cg::rect $layer $x0 $y0 $x1 $y1 }
+# diffusion segment: row n/p, from x0 to x1, width w
+proc tpd::diff {row x0 x1 w} {
+    if {$row eq "n"} { r ndiff $x0 0.27 $x1 [expr {0.27+$w}] } else { r pdiff $x0 [expr {3.06-$w}] $x1 3.06 }
+}
+# signal contact cut y range for row and width
+proc tpd::cuty {row w} {
+    if {$row eq "n"} { return [list 0.365 [expr {min(0.27+$w-0.12, 0.88)}]] }
+    return [list [expr {max(3.06-$w+0.12, 2.45)}] 2.965]
+}
+proc tpd::cont {row x w} {
+    lassign [cuty $row $w] c0 c1
+    r [expr {$row eq "n" ? "ndiffc" : "pdiffc"}] [expr {$x-0.085}] $c0 [expr {$x+0.085}] $c1
+    r locali [expr {$x-0.085}] [expr {$c0-0.08}] [expr {$x+0.085}] [expr {$c1+0.08}]
+    return [list [expr {$c0-0.08}] [expr {$c1+0.08}]]
+}
+proc tpd::rail {x} {
+    r ndiffc [expr {$x-0.085}] 0.365 [expr {$x+0.085}] 0.535
+    r locali [expr {$x-0.085}] 0.0 [expr {$x+0.085}] 0.615
+    r pdiffc [expr {$x-0.085}] 2.795 [expr {$x+0.085}] 2.965
+    r locali [expr {$x-0.085}] 2.715 [expr {$x+0.085}] 3.33
+}
+# contact column: n and p contacts of one net joined by li through the band
+proc tpd::column {x wn wp {dx0 0}} {
+    lassign [cont n $x $wn] a -
+    lassign [cont p $x $wp] - b
+    r locali [expr {$x-0.085-$dx0}] $a [expr {$x+0.085}] $b
+}
+proc tpd::gate {x y0 y1} { r poly [expr {$x-0.075}] $y0 [expr {$x+0.075}] $y1 }
+# poly pad with its cut centred at (x, y); li 0.17 x 0.33
+proc tpd::pad {x y} {
+    r poly [expr {$x-0.135}] [expr {$y-0.165}] [expr {$x+0.135}] [expr {$y+0.165}]
+    r polycont [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    r locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+}
+proc tpd::mcon {x y} {
+    r viali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    r metal1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
+}
+proc tpd::m1 {x0 x1 t} { set y [Y $t]; r metal1 $x0 [expr {$y-0.07}] $x1 [expr {$y+0.07}] }
+# drop of a ring net: mcon on li at (x, ym), met1 up/down to its met2 track, via1 there
+proc tpd::drop {net x ym} {
+    variable m2y; variable drops
+    set y [Y [dict get $m2y $net]]
+    mcon $x $ym
+    if {abs($y-$ym) > 1e-6} { r metal1 [expr {$x-0.145}] [expr {min($y,$ym)}] [expr {$x+0.145}] [expr {max($y,$ym)}] }
+    r metal1 [expr {$x-0.165}] [expr {$y-0.13}] [expr {$x+0.165}] [expr {$y+0.13}]
+    r via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    r metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    dict lappend drops $net $x
+}
+proc tpd::lab {net layer x0 y0 x1 y1} {
+    box values [cg::u $x0] [cg::u $y0] [cg::u $x1] [cg::u $y1]
+    label $net c $layer
+}
+
+# One block at base slot b with its nets.
+proc tpd::block {b nets} {
+    dict with nets {}
+    set x [list apply {{b s} { return [expr {0.26 + 0.24*($b+$s)}] }} $b]
+    foreach s {-2 0 1 2 3 4 6 7 8 8.5 9.5 10 10.5 11 12 14 15 16 17 18 19 20 22 23 24 25 26 28 30 31 32} { set X($s) [{*}$x $s] }
+    # ---- run 1
+    diff n [expr {$X(0)-0.125}] [expr {$X(2)-0.09}] 0.42
+    diff n [expr {$X(2)-0.09}] $X(10) 0.74
+    diff n $X(10) [expr {$X(12)+0.125}] 0.42
+    diff p [expr {$X(0)-0.125}] [expr {$X(2)-0.09}] 0.42
+    diff p [expr {$X(2)-0.09}] $X(10) 1.00
+    diff p $X(10) [expr {$X(12)+0.125}] 0.64
+    rail $X(0)
+    column $X(2) 0.42 0.42
+    column $X(7) 0.74 1.00
+    rail $X(9.5)
+    column $X(12) 0.42 0.64
+    # ring gate tn (n) with its pad over the rail column, tp (p) with its pad 2 slots left
+    gate $X(1) 0.14 1.13
+    r poly $X(0) 0.80 [expr {$X(1)+0.075}] 1.13
+    pad $X(0) 0.965
+    gate $X(1) 2.16 3.19
+    r poly $X(-2) 2.16 [expr {$X(1)+0.075}] 2.49
+    pad $X(-2) 2.325
+    # TG t: n gate G (pad right of the gate, li to X(4)), p gate GN (pad left of the gate)
+    set xg [expr {$X(3)+0.10}]
+    gate $X(3) 0.14 1.83
+    pad $xg [Y 3]
+    r locali $xg 1.58 [expr {$X(4)+0.085}] 1.75
+    mcon $X(4) [Y 3]
+    set xgn1 [expr {$X(6)-0.10}]
+    gate $X(6) 1.13 3.19
+    pad $xgn1 [Y 2]
+    mcon $xgn1 [Y 2]
+    # DP inverter (gate DI), GN inverter (gate G)
+    gate $X(8) 0.14 3.19
+    pad $X(8.5) [Y 2]
+    r locali [expr {$X(8.5)-0.085}] 0.84 [expr {$X(8.5)+0.085}] 1.46
+    mcon $X(8.5) [Y 1]
+    gate $X(11) 0.14 3.19
+    pad $X(10.5) [Y 3]
+    mcon $X(10.5) [Y 3]
+    # G pin: li up to T4 and left over the li1 track
+    r locali [expr {$X(10.5)-0.085}] 1.58 [expr {$X(10.5)+0.085}] 2.12
+    r locali [expr {$X(10.5)-0.225}] 1.95 [expr {$X(10.5)+0.085}] 2.12
+    cg::pin $G locali [expr {$X(10.5)-0.225}] 1.95 [expr {$X(10.5)+0.085}] 2.12 signal input
+    mcon $X(12) [Y 2]
+    # ---- run 2
+    diff n [expr {$X(15)-0.125}] [expr {$X(16)+0.15}] 0.42
+    diff n [expr {$X(16)+0.15}] [expr {$X(24)+0.09}] 0.74
+    diff n [expr {$X(24)+0.09}] [expr {$X(26)+0.125}] 0.42
+    diff p [expr {$X(15)-0.125}] [expr {$X(16)+0.15}] 0.64
+    diff p [expr {$X(16)+0.15}] [expr {$X(24)+0.09}] 1.00
+    diff p [expr {$X(24)+0.09}] [expr {$X(26)+0.125}] 0.42
+    # DI: contacts joined by li around the band at X(14)
+    lassign [cont n $X(15) 0.42] - a1
+    lassign [cont p $X(15) 0.64] b0 -
+    r locali [expr {$X(14)-0.085}] [expr {$a1-0.17}] $X(15) $a1
+    r locali [expr {$X(14)-0.085}] $b0 $X(15) [expr {$b0+0.17}]
+    r locali [expr {$X(14)-0.085}] [expr {$a1-0.17}] [expr {$X(14)+0.085}] [expr {$b0+0.17}]
+    mcon $X(14) [Y 1]
+    m1 [expr {$X(8.5)-0.145}] [expr {$X(14)+0.145}] 1
+    rail $X(17)
+    column $X(19) 0.74 1.00
+    column $X(24) 0.42 0.42
+    rail $X(26)
+    # D inverters: one pad at X(16), a poly bar to the gate at X(18)
+    gate $X(16) 0.14 3.19
+    gate $X(18) 0.14 3.19
+    pad $X(16) [Y 2]
+    r poly $X(16) 1.13 $X(18) 1.46
+    r locali [expr {$X(16)-0.165}] 1.21 [expr {$X(16)+0.165}] 1.38
+    r locali [expr {$X(16)-0.105}] 1.21 [expr {$X(16)+0.085}] 2.12
+    cg::pin $D locali [expr {$X(16)-0.105}] 1.21 [expr {$X(16)+0.085}] 2.12 signal input
+    # TG c: p gate GN (pad right), n gate G (pad left, li to X(22))
+    set xgn2 [expr {$X(20)+0.10}]
+    gate $X(20) 1.13 3.19
+    pad $xgn2 [Y 2]
+    mcon $xgn2 [Y 2]
+    set xg2 [expr {$X(23)-0.10}]
+    gate $X(23) 0.14 1.83
+    pad $xg2 [Y 3]
+    r locali [expr {$X(22)-0.085}] 1.58 $xg2 1.75
+    mcon $X(22) [Y 3]
+    m1 [expr {$X(4)-0.145}] [expr {$X(22)+0.145}] 3
+    m1 [expr {$xgn1-0.145}] [expr {$xgn2+0.145}] 2
+    # ring gates cn (pad over the rail column), cp (pad 2 slots right)
+    gate $X(25) 0.14 1.13
+    r poly [expr {$X(25)-0.075}] 0.80 $X(26) 1.13
+    pad $X(26) 0.965
+    gate $X(25) 2.16 3.19
+    r poly [expr {$X(25)-0.075}] 2.16 $X(28) 2.49
+    pad $X(28) 2.325
+    # ---- run 3: output inverter
+    diff n [expr {$X(30)-0.125}] [expr {$X(32)+0.125}] 0.74
+    diff p [expr {$X(30)-0.125}] [expr {$X(32)+0.125}] 1.00
+    rail $X(30)
+    column $X(32) 0.74 1.00 0.02
+    gate $X(31) 0.14 3.19
+    r poly $X(30) 1.13 $X(31) 1.46
+    pad $X(30) [Y 2]
+    cg::pin $Q locali [expr {$X(32)-0.105}] 1.21 [expr {$X(32)+0.085}] 2.12 signal output
+    # ---- ring drops
+    drop $tp $X(-2) 2.325
+    drop $tn $X(0) 0.965
+    set yt [Y [dict get $::tpd::m2y $t]]
+    drop $t $X(2) $yt
+    set yc [Y [dict get $::tpd::m2y $c]]
+    drop $c $X(24) $yc
+    drop $cn $X(26) 0.965
+    drop $cp $X(28) 2.325
+    if {$yc >= 0.87 && $yc <= 2.46} {
+        r locali [expr {$X(30)-0.085}] [expr {min($yc-0.085, 1.13)}] [expr {$X(30)+0.085}] [expr {max($yc+0.085, 1.46)}]
+        drop $c $X(30) $yc
+    } else {
+        drop $c $X(30) [Y 2]
+    }
+    lab $t locali [expr {$X(2)-0.085}] 1.5 [expr {$X(2)+0.085}] 1.7
+    lab $c locali [expr {$X(24)-0.085}] 1.5 [expr {$X(24)+0.085}] 1.7
+}
+
+cg::begin plumbrow__tpdice_1
+set tpd::drops {}
+tpd::block 4 {D DA G GATEA Q QA t n0 c n3 tn n3 tp n5 cn n4 cp n2}
+tpd::block 40 {D DB G GATEB Q QB t n2 c n5 tn n3 tp n1 cn n0 cp n4}
+tpd::block 76 {D DC G GATEC Q QC t n4 c n1 tn n5 tp n3 cn n2 cp n0}
+# met2: one wire per ring node between its outermost drops
+dict for {net xs} $tpd::drops {
+    set y [tpd::Y [dict get $tpd::m2y $net]]
+    set xs [lsort -real $xs]
+    tpd::r metal2 [expr {[lindex $xs 0]-0.16}] [expr {$y-0.07}] [expr {[lindex $xs end]+0.16}] [expr {$y+0.07}]
+    tpd::lab $net metal2 [expr {[lindex $xs 0]-0.085}] [expr {$y-0.07}] [expr {[lindex $xs 0]+0.085}] [expr {$y+0.07}]
+}
+cg::finish 56

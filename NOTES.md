@@ -63,14 +63,12 @@ Bodies: every nfet body VNB, every pfet body VPB. Port order in schematics: inpu
   line has its own driver (flow/sch_storage_gen.tcl wbuf); schematic-level recovery+bypass at sf/ss/tt:
   84 passed, 0 failed (`tclsh sim/recovery.tcl -corners sf,ss,tt -tests recovery,bypass -cells
   plumbrow__tpdice_1,plumbrow__tpdiceff_1`).
-- tpdice_1 has no layout: gen/stdgen.tcl cannot route it within 27.52 um (tap spacing).  Measured floor
-  with this generator: ~96 slots of columns/breaks/pins + >= 17 gap slots > 112 slots.  The li rules order
-  a net reached from an n contact below one reached from a p contact in a slot and its neighbours, so a
-  shared-gate inverter (out<in on n, in<out on p) needs a gap slot, the ring's pull-downs form a cycle, and
-  a 0.74 n / 1.00 p column has no pad levels.  Needed: a router with jogs (gate connection beside its gate),
-  or narrower TG devices (a circuit decision).  Attempts: cells/plumbrow__tpdice_1/wip.tcl,
-  docs/wip/tpdice_strap-experiment.patch (met1 straps for inverter outputs: removes the gap slots, still
-  does not route).
+- tpdice_1 (session 3): laid out by hand (cells/plumbrow__tpdice_1/plumbrow__tpdice_1.mag.tcl on cellgen,
+  26.88 um, ring nodes on met2; docs/storage.md section 6).  gen/stdgen.tcl still cannot route it (li net-order
+  cycles, gap slots for inverter outputs; wip.tcl and docs/wip/ keep that record).  A 42 T variant writing the
+  true node from the pin directly (one inverter per path) deadlocks at sf in the schematic bench: the pin's
+  level sags through the TG, so the in-cell inverter making the complement line never switches, the
+  complement nodes stay up and hold the true nodes down; the 3-inverter write buffer stays.
 - tpdiceff_1 (90 T, 24 TG devices) cannot be one cell on this row: floor 45 columns x 0.48 = 21.6 um with
   perfect n/p pairing; at the measured 0.60-0.64 um per transistor it would be ~55 um, twice the 27.52 um
   limit.  Options: a double-height cell (the template has no such row yet), or the flip-flop as two
@@ -93,3 +91,12 @@ Bodies: every nfet body VNB, every pfet body VPB. Port order in schematics: inpu
 - CI time (session 2): on 2 cores (taskset) libcheck alone took 2393 s with 23 cells (the multi-path
   cells' constraint sweep: 26 tests x 17 offsets); block + tests/run.tcl ~9 min on 8 cores.  A 2-core run
   is near the 60 min budget: cut the sweep (fewer offsets, bisection) before adding more cells.
+- Session 3: the recovery bench now fails a case whose unstruck node crosses VDD/2 (negative margin): the
+  rewired-TPDICE layout copy came back from strike n2+n3 after 1.3 ns only by a race (margin -0.73 V) and
+  passed before; every real cell keeps >= 0.39 V (spread), tpdice_1 0.749 V.
+- Session 3: kit (b) on hd blamed probe-cell errors on neighbours; now blamed by rule layer at the error box
+  (172 -> 4 FAIL cells).  A message without a rule id still falls back to the cells under the box when no cell
+  reaches past its boundary there (a few remain possible).
+- Session 3: the kit on our library takes 537 s on 8 cores with tpdice_1 ((b) 252 s, (k) 270 s; 206 s before):
+  the Euler array is quadratic in cells and tpdice_1 is wide.  If CI time gets tight, (b)/(k) could run the
+  Euler rows in parallel Magic/KLayout shards as the hd run does.

@@ -212,3 +212,27 @@ Netlisting (from TOOLCHAIN.md section 4):
   drains alike (the check is conservative, section 3).  In DICE that means X0 and X2
   (and X1 and X3) not side by side; in TPDICE the three true nodes mutually, and the
   three complement nodes mutually.
+
+## 6. tpdice_1 layout (session 3)
+`cells/plumbrow__tpdice_1/plumbrow__tpdice_1.mag.tcl` draws the cell by hand with the
+`gen/cellgen.tcl` primitives; gen/stdgen.tcl could not route it within the tap spacing
+(`wip.tcl` beside it keeps the record of those attempts).  54 T, 26.88 um (56 sites, limit 57).
+- Three identical blocks, one per path (A: n0/n3, B: n2/n5, C: n4/n1), 36 slots of 0.24 um
+  each: the true node, the complement node, their ring devices, TGs, the path's three write
+  inverters, enable inverter and output inverter.  Same-value nodes sit in different blocks:
+  n0-n2 7.59, n0-n4 16.23, n2-n4 7.59, n1-n3 16.23, n1-n5 7.59, n3-n5 7.59 um (floor 2.0).
+- The TG n and p gates sit at different slots (a 0.74/1.00 column has no room for two pads);
+  every poly pad sits beside its gate where no contact column crosses the row middle.
+- The six ring nodes run on met2 across the cell and drop to li (mcon + via1, short met1 jog)
+  only at the ends of each block; local nets use met1 tracks T1..T3.  That removes the net-order
+  cycles that stopped the generator.
+- After R+C extraction (sim/recovery.tcl, tt ss sf fs ff): recovery and bypass 80 passed,
+  0 failed, worst recovery margin 0.749 V (sf, state 101010 strike n2+n3).
+
+## 7. tpdiceff_1: no layout (decision needed)
+90 T.  At tpdice_1's density (0.50 um per transistor on this row) it needs about 45 um, against
+27.52 um that one cell may span between taps (template tap_max_spacing, LU.2/LU.3).  It cannot
+be one single-row cell.  The two ways out are a double-height cell (the template, kit (b)/(k)
+arrays and the ORFS placement would need multi-row support; the hd report shows how (b) skips
+the hd double-height cells today) or the flip-flop as two tpdice_1 latches with inverted enables
+at block level (no new cell).  Left open.
