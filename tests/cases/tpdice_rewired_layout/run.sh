@@ -1,7 +1,8 @@
 #!/bin/bash
-# Planted fault (issue 6), layout half: the layout copy plumbrow__tpdice_1.mag.tcl here differs
-# from cells/plumbrow__tpdice_1/ in one place: block A's ring pull-down of n0 (M2) is gated by n3
-# instead of n1 (the same rewire as the schematic copy in ../tpdice_rewired/lib).  Run from the repo root.
+# Planted fault (issue 6), layout half: a copy of cells/plumbrow__tpdice_1/plumbrow__tpdice_1.mag.tcl,
+# made here so it follows the real layout, with one change: block A's ring pull-down of n0 (M2) is
+# gated by n3 instead of n1 (the same rewire as the schematic copy in ../tpdice_rewired/lib).
+# Run from the repo root.
 #  1. LVS of the rewired layout against the real schematic must fail;
 #  2. LVS of the rewired layout against the rewired schematic must match (the copy holds exactly
 #     that rewire, nothing else);
@@ -9,10 +10,12 @@
 # Exit 0 only when all three hold.
 set -u
 c=plumbrow__tpdice_1
-here=tests/cases/tpdice_rewired_layout
 w=build/tprw                       # two levels deep, as flow/layout.tcl wants its LAYOUT_OUT
-rm -rf $w && mkdir -p $w
-CELLS=$c LAYOUT_SRC=$here/%c.mag.tcl LAYOUT_OUT=$w \
+rm -rf $w && mkdir -p $w/src
+sed 's/^tpd::block 4 {\(.*\) tn n1 /tpd::block 4 {\1 tn n3 /' cells/$c/$c.mag.tcl > $w/src/$c.mag.tcl
+# exactly one line may differ, else this case would test something else (or nothing)
+[ "$(diff cells/$c/$c.mag.tcl $w/src/$c.mag.tcl | grep -c '^>')" = 1 ] || { echo "rewire of block A not applied"; exit 2; }
+CELLS=$c LAYOUT_SRC=$w/src/%c.mag.tcl LAYOUT_OUT=$w \
   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/layout.tcl </dev/null > $w/layout.log 2>&1
 grep -q "LAYOUT_OK $c" $w/layout.log || { echo "rewired layout not drawn (see $w/layout.log)"; exit 2; }
 for v in real rewired; do
