@@ -100,3 +100,11 @@ Bodies: every nfet body VNB, every pfet body VPB. Port order in schematics: inpu
 - Session 3: the kit on our library takes 537 s on 8 cores with tpdice_1 ((b) 252 s, (k) 270 s; 206 s before):
   the Euler array is quadratic in cells and tpdice_1 is wide.  If CI time gets tight, (b)/(k) could run the
   Euler rows in parallel Magic/KLayout shards as the hd run does.
+- Session 3: tpdice_1 is laid out but NOT in the Liberty (char/cells.tcl `deferred`, named on stderr) and so not
+  in the routed block.  Measured here (8 cores, other ngspice jobs running): `make liberty` with tpdice_1 had done
+  11 of 25 table points of the tt arc deck after 36 min (the 23 cells alone: ~10 min for the whole libcheck);
+  tpdice_1 characterized alone did 3 points in 4.5 min (~37 min a corner).  CI regenerates both corners in
+  libcheck, so it would pass its hour.  Ways out, not done: a deck per cell (the shared circuit makes every
+  cell take the stiffest cell's steps), a lighter R extraction for timing arcs, or fewer table points for the
+  multi-path latches.  Also slow in CI now: `make recovery` simulates tpdice_1 from its R+C netlist (~200 s a
+  corner here).
