@@ -138,6 +138,8 @@ foreach dir [lsort [glob -type d tests/cases/*]] {
     if {![file exists [file join $dir case]]} continue
     set t1 [clock seconds]
     run_case $dir
+    # per-case time, to see where CI's hour goes
+    puts "  ([expr {[clock seconds]-$t1}] s)"
 }
 puts "runtime: [expr {[clock seconds]-$t0}] s"
 puts "$npass passed, $nfail failed"
