@@ -108,3 +108,5 @@ Bodies: every nfet body VNB, every pfet body VPB. Port order in schematics: inpu
   cell take the stiffest cell's steps), a lighter R extraction for timing arcs, or fewer table points for the
   multi-path latches.  Also slow in CI now: `make recovery` simulates tpdice_1 from its R+C netlist (~200 s a
   corner here).
+- Session 3: `make spread` with tpdice_1 extracted was at tt_mm sample 44/50 (all recovered) after 4912 s (SIM_JOBS=4,
+  other jobs running) when the session ended; reports/spread.txt is still session 2's (tpdice_1 schematic-only).
