@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes cells/<cell>/<cell>.sch for the row cells from the device table in NOTES.md
+# Writes cells/<cell>/<cell>.sch for the row cells from the device table in docs/row.md
 # ("Row-cell devices").  The .sch files are the committed source of truth; this script
 # only saves typing them.  Run from the repo root: tclsh flow/sch_gen.tcl
 # Connections are lab_pin labels placed exactly on the device pins (no wires), so the

@@ -6,7 +6,7 @@ namespace eval cg {
     variable H 3.33
     variable rows 1              ;# 2: a double-height cell (cg::finish ... rows 2)
     variable flip 0              ;# 1: draw in the upper, mirrored row (y -> 2H - y)
-    # vertical plan of a row cell (um), chosen in NOTES.md "Row-cell geometry"
+    # vertical plan of a row cell (um), chosen in docs/row.md "Vertical plan"
     variable ndiff_y0 0.27       ;# bottom of n diffusion (W grows upward); 0.27 from the row edge
                                  ;# so a tap diffusion reaching the edge in the next row keeps diff/tap.3
     variable pdiff_y1 3.06       ;# top of p diffusion (W grows downward)
@@ -265,7 +265,7 @@ proc cg::nandnor {kind wn wp} {
     gate $gA 0.15 $gy0 $gy1
     gate $gB 0.15 $gy0 $gy1
     # inputs at level L: the left gate's contact left of it, the right gate's right of it;
-    # the input next to the output in the series stack is A (NOTES.md: nand Y-NA-int-NB-VGND,
+    # the input next to the output in the series stack is A (docs/row.md: nand Y-NA-int-NB-VGND,
     # nor VPWR-PA-int-PB-Y); the series stack's output contact is at c2 for nand, c0 side for nor
     set nets [expr {$kind eq "nand" ? {B A} : {A B}}]
     foreach g [list $gA $gB] pcx [list [expr {$gA-0.12}] [expr {$gB+0.12}]] net $nets {

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Post-extraction measurement of the storage cells (issue 4), tt, one table.
+# Post-extraction measurement of the storage cells, tt, one table.
 #   tclsh meas/measure.tcl ?-lib build/lib? ?-out build/meas? ?-report FILE? ?-check? ?cell ...?
 # From the repo root.  Steps:
 #   1. the kit reference cells sky130_fd_sc_hd__dlxtp_1 / __maj3_1 are cut out of the kit GDS
@@ -695,7 +695,7 @@ set notes {}
 set res [expr {pow($qmax / $qmin, 1.0 / pow(2, $n_iter)) - 1}]
 set sres [expr {($ts_hi - $ts_lo) / pow(2, $n_iter) * 1000}]
 set L {}
-lappend L "plumbrow storage cells measured after R+C extraction (issue 4).  Regenerate: make measure"
+lappend L "plumbrow storage cells measured after R+C extraction.  Regenerate: make measure"
 lappend L "(meas/measure.tcl; the kit cells sky130_fd_sc_hd__dlxtp_1 / __maj3_1 are references only, extracted from"
 lappend L "the kit GDS the same way and never copied into the library)."
 lappend L ""

@@ -1,7 +1,7 @@
 # Tap cells in aligned columns, every tap_pitch sites in every one-row (unit) row, and at its end.
 # OpenROAD's tapcell staggers the taps of alternate rows (a checkerboard), which leaves no
 # column free in two rows at once for a double-height cell wider than half the tap spacing
-# (plumbrow__tpdiceff_1: 26.88 um).  Aligned columns 58 sites (27.84 um) apart leave 27.36 um
+# (plumbrow__tpdiceff_1: 24.00 um).  Aligned columns 58 sites (27.84 um) apart leave 27.36 um
 # between two taps in every row and keep every point within 13.92 um of a tap in its own row
 # (LU.2/LU.3: 15 um; the template's tap_max_spacing 28 um).
 set tap_pitch 58

@@ -9,6 +9,8 @@ library that the kit checks.
 make        # build every cell from source (Magic Tcl layout, xschem netlist) and run the kit on the library
 make test   # the tests: every planted fault in tests/cases caught, passing counterparts pass, unit tests
 ```
+`make test` ends with a time table, the unmet list (every row of the brief, spec/brief.tcl,
+not yet met: docs/testing.md) and `N passed, N failed`.
 Both need the machine's EDA tools on PATH (magic, netgen, xschem, klayout, openroad, sta,
 ngspice, yosys) and `$PDK_ROOT` (holding sky130A) and `$FLOW_HOME` (OpenROAD-flow-scripts/flow)
 set; `make tools` says which is missing.  Nothing is downloaded.
@@ -54,5 +56,9 @@ checked.  Findings on sky130_fd_sc_hd, with hand checks: reports/sky130_fd_sc_hd
 Cells are drawn by Magic Tcl: `cells/<cell>/<cell>.mag.tcl` calls the primitives in
 `gen/cellgen.tcl`.  A double-height cell (plumbrow__tpdiceff_1) draws its upper row in row
 coordinates after `cg::row 1` and closes with `cg::finish <sites> 1 1 2`.  The schematic `cells/<cell>/<cell>.sch` is the source of truth; the
-Verilog model and the LEF written from the layout sit beside it.  See NOTES.md for the row
-geometry and the reasons behind its numbers.
+Verilog model and the LEF written from the layout sit beside it.  Design documentation is
+in docs/ (index: docs/README.md): docs/row.md for the row geometry and the reasons behind its
+numbers, docs/layout.md for the generators and double-height cells, docs/storage.md for the
+storage cells, docs/characterization.md, docs/extraction.md and docs/block.md for the flow,
+docs/kit.md for the kit's rules in detail, docs/testing.md for the tests, docs/limits.md for
+known limits.

@@ -1,4 +1,4 @@
-# Storage cells (issue 4): circuits, vulnerable node pairs, hardening floor
+# Storage cells: circuits, vulnerable node pairs, hardening floor
 
 Sources (in `../shared/refs/`):
 - [SET] D. R. Blum, J. G. Delgado-Frias, "Schemes for eliminating transient-width clock
@@ -50,11 +50,11 @@ the strong nMOS 0 do the write: the line at 0 pulls its two nodes down against c
 access devices it is held near 0.35 V by the two core nMOS (0.42) of the nodes it writes.
 So each write line has its own driver and drives no gate: DN = inverter(D) (0.74 / 1.00),
 DP = inverter(DI) (0.74 / 1.00), DI = inverter(D) (internal size, 0.42 / 0.64, gates only).
-The first version took DP from DN (DN -> DP, as the multi-path cells' buffers do): while
-writing 1 -> 0, DN at 0.35 V kept DP from falling and the cell could not be written 1 -> 0
-at any corner (tt ss ff sf fs, schematic and R+C).  It went unnoticed while the benches
-took the stored state from the DC operating point; sim/recovery.tcl now writes it by a real
-transition.  Cost: +2 T (18 -> 20) and the layout 14.88 -> 17.76 um (31 -> 37 sites).
+With DP taken from DN (a chain D -> DN -> DP), DN at 0.35 V keeps DP from falling while
+writing 1 -> 0, and the cell cannot be written 1 -> 0 at any corner (tt ss ff sf fs,
+schematic and R+C).  A bench that takes the stored state from the DC operating point does
+not see this; sim/recovery.tcl writes the state by a real transition.  The separate drivers
+cost 2 T (20 instead of 18) and 2.88 um (37 sites instead of 31).
 Writes 1 -> 0 and 0 -> 1 measured (R+C extraction, inv_1-size drivers, GATE rise to Q at
 0.9 V, Q loaded by one inv_1): tt 300 / 215 ps, ss 366 / 256, ff 247 / 180, sf 291 / 192,
 fs 319 / 241 ps.
@@ -86,8 +86,12 @@ A: DA -> n0 and !DA -> n3; B: DB -> n2, !DB -> n5; C: DC -> n4, !DC -> n1; each 
 TGs enabled by its own GATEx (local enable inverter) and fed by its own data buffer
 ("inverters are used to produce the complementary signals"): Dx -> DxN (write line of the
 complement node) and Dx -> DxI -> DxP (write line of the true node); each write line has a
-driver of its own and drives no gate (a shared chain Dx -> DxN -> DxP failed writes of 0 at
-sf, the write-line contention dice_1 had; session 2 fix, 3 inverters per path).  Outputs QA = inverter(n3), QB = inverter(n5), QC = inverter(n1): one per
+driver of its own and drives no gate (a shared chain Dx -> DxN -> DxP fails writes of 0 at
+sf, the write-line contention of dice_1): 3 inverters per path.  A lighter 42 T variant that
+writes the true node from the pin directly (one inverter per path) deadlocks at sf in the
+schematic bench: the pin's level sags through the TG, so the in-cell inverter making the
+complement line never switches, and the complement nodes stay up and hold the true nodes
+down.  Outputs QA = inverter(n3), QB = inverter(n5), QC = inverter(n1): one per
 path, so a strike alters at most one output (paper: "only one output (out of three) is
 altered").  Six TGs = 12 T + ring 12 T = the paper's 24 T (Fig. 6 version).
 
@@ -168,9 +172,9 @@ node flipped or because the latch was left in neither state (suffix n in the rep
 bisection over 0.1-100 fC in the same transients as the single-node slots.  ">100" = no upset at
 100 fC per node.
 
-Until session 6 the criterion was the full flip (every node opposite), and every TPDICE pair
-printed ">100": the latch never reaches the opposite state, it locks up instead.  By the upset
-criterion tpdice_1's pairs upset at 25.0-42.0 fC per node and tpdiceff_1's at 21.4-40.0 fC (slave
+By the full-flip criterion (every node opposite) every TPDICE pair would print ">100": the
+latch never reaches the opposite state, it locks up instead.  By the upset criterion
+tpdice_1's pairs upset at 25.0-42.0 fC per node and tpdiceff_1's at 21.4-40.0 fC (slave
 s0+s2, state 1, lowest), every one into neither state: some nodes flipped, others held, and two
 of the three outputs can be wrong (n0+n2, state 0: QB and QC), so a downstream majority reads the
 wrong value.  This is the lockout the paper describes for two struck nodes (section on TPDICE
@@ -184,8 +188,8 @@ DICE cells, not more, and a struck TPDICE needs a rewrite to recover.
 Value in `template/plumbrow_hs.tcl`.  Source and what it says:
 - O. A. Amusan, A. F. Witulski, L. W. Massengill et al., "Charge collection and charge
   sharing in a 130 nm CMOS technology", IEEE TNS 53(6), pp. 3253-3258, Dec. 2006: the
-  130 nm study of charge sharing between neighbouring transistors.  I could not read
-  the paper itself here; the 2 um figure is taken from Qi et al. (Harbin Institute of
+  130 nm study of charge sharing between neighbouring transistors.  The paper itself
+  is not at hand; the 2 um figure is taken from Qi et al. (Harbin Institute of
   Technology, "Radiation-hardened memory cell for ultralow power space applications"),
   which cites it as: "As stated in [Amusan 2006], the range of charge sharing is about
   2 um between NMOS (or PMOS) transistors", and spaces its sensitive nodes 1.8 um apart
@@ -207,7 +211,15 @@ charge for a same-value pair, so counting n-to-p distances too is conservative (
 than needed); the layout lead may ask to restrict it to same-type pairs if the area cost
 is real - that would be a change of the rule, to be decided, not a tolerance.
 
-## 4. Simulation (sim/storage_func.tcl)
+What the floor costs (`make floor-cost`, reports/floor_cost.txt): for dice_1 and setdice_1
+the report compares the library cell with the narrowest column order found without the floor
+(meas/nofloor).  diffdice_1, tpdice_1 and tpdiceff_1 have no no-floor variant: their closest
+declared pair is already 10.8 / 7.59 / 6.63 um apart (one path per block), so the floor costs
+those layouts nothing; whether a narrower layout exists without the floor is not known.
+
+## 4. Simulation
+
+Function and forced upsets (sim/storage_func.tcl):
 
     tclsh sim/storage_func.tcl ?cell ...?      # from the repo root, after netlisting
 
@@ -222,10 +234,20 @@ buffers of the paper's Fig. 13) so writes have to win against a real gate.
   flip-flops the holding latch is tested (master with CLK high, slave with CLK low).
 - SET (multi-path latches): one data path held wrong during a whole write; one enable
   pulsed alone with opposite data.
-Netlisting (from TOOLCHAIN.md section 4):
+Netlisting one schematic by hand (`make lib` netlists every schematic in one xschem run,
+flow/netlist.tcl):
 
     xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
         --tcl "set lvs_netlist 1; set top_subckt 1" -o build/lib/<cell> -N <cell>.spice cells/<cell>/<cell>.sch
+
+Recovery and bypass (sim/recovery.tcl): `make recovery` at tt and ss (part of `make test`),
+`make spread` at ff, sf, fs, a 50-sample mismatch Monte Carlo and the paper's Table II clock
+periods (reports/spread.txt).  Each cell is simulated from its R+C extraction.  The node pairs of
+the paper's recovery table are struck together; a case fails when a struck node does not reach
+the opposite rail, when a node ends wrong, and when an unstruck node crosses VDD/2 even though
+the cell comes back.  The planted tests/cases/tpdice_rewired_layout (one ring gate of tpdice_1
+rewired) returns from strike n2+n3 in state 101010 only by a race (margin -0.73 V) and fails;
+the library cells keep at least 0.394 V (reports/spread.txt).
 
 ## 5. Layout notes for the layout lead
 - Label every declared storage node in the layout with its schematic net name (li1
@@ -236,10 +258,10 @@ Netlisting (from TOOLCHAIN.md section 4):
   (and X1 and X3) not side by side; in TPDICE the three true nodes mutually, and the
   three complement nodes mutually.
 
-## 6. tpdice_1 layout (session 3)
+## 6. tpdice_1 layout
 `cells/plumbrow__tpdice_1/plumbrow__tpdice_1.mag.tcl` draws the cell by hand with the
-`gen/cellgen.tcl` primitives; gen/stdgen.tcl could not route it within the tap spacing
-(`wip.tcl` beside it keeps the record of those attempts).  54 T, 26.88 um (56 sites, limit 57).
+`gen/cellgen.tcl` and `gen/handgen.tcl` primitives; gen/stdgen.tcl cannot route it within the
+tap spacing (layout.md).  54 T, 26.88 um (56 sites, limit 57).
 - Three identical blocks, one per path (A: n0/n3, B: n2/n5, C: n4/n1), 36 slots of 0.24 um
   each: the true node, the complement node, their ring devices, TGs, the path's three write
   inverters, enable inverter and output inverter.  Same-value nodes sit in different blocks:
@@ -248,30 +270,31 @@ Netlisting (from TOOLCHAIN.md section 4):
   every poly pad sits beside its gate where no contact column crosses the row middle.
 - The six ring nodes run on met2 across the cell and drop to li (mcon + via1, short met1 jog)
   only at the ends of each block; local nets use met1 tracks T1..T3.  That removes the net-order
-  cycles that stopped the generator.
+  cycles that stop the generator.
 - After R+C extraction (sim/recovery.tcl, tt ss sf fs ff): recovery and bypass 80 passed,
   0 failed, worst recovery margin 0.749 V (sf, state 101010 strike n2+n3).
 
-## 7. tpdiceff_1: a double-height cell (session 4)
-90 T did not fit one row (about 45 um at tpdice_1's density against 27.52 um between taps), so
+## 7. tpdiceff_1: a double-height cell
+90 T do not fit one row (about 45 um at tpdice_1's density against 27.52 um between taps), so
 the flip-flop is a double-height cell: 50 sites x 2 rows (24.00 x 6.66 um, 159.8 um2), SITE
 unitdbl of the sky130hs tech LEF, rails VGND 0 / VPWR 3.33 / VGND 6.66, one nwell band around
-the middle rail.  The schematic (90 T) is unchanged.
+the middle rail.  The circuit is the 90 T one of section 1.
 - Lower row: the master, one block per path as in tpdice_1 without its output inverter (clock
   inverter, write buffer, master TGs enabled by CNx, master ring).  Upper row (drawn in row
-  coordinates with `cg::row 1`, mirrored about y = 6.66): the m->s inverters, slave TGs
-  (enabled by CLKx), slave ring and output inverters.  Both rows use the same three block
+  coordinates with `cg::row 1`, mirrored about the middle rail y = 3.33): the m->s inverters,
+  slave TGs (enabled by CLKx), slave ring and output inverters.  Both rows use the same three block
   positions, 7.68 um apart.
 - Per block four met3 verticals cross the VPWR rail (CLK, CN and the master's two nodes that
   feed the m->s inverters); met2 track 4 is kept free in both rows for their landings.  The
-  CLK pin's met3 is widened over a met4 track so a via3 can land on it (kit c.via, now that
-  the template names the met3/met4 tracks of make_tracks.tcl).
-- Kit: (a) height 2 rows on unitdbl; (b) the double-height band (kit/inv_abut.tcl
-  ::inv::b::band: beside every one-row cell in both rows and orientations, tap columns for the
-  band's nwell); (c) 9 pins on track with a via; (e) 90 elements; (f) every master and slave
-  pair >= 6.63 um; (k) clean.
+  CLK pin's met3 is widened over a met4 track so a via3 can land on it (kit c.via; the
+  template names the met3/met4 tracks of make_tracks.tcl).
+- Pins: the LEF carries each pin on its top layer only, QA/QB/QC and CLKA/CLKB/CLKC on met3
+  (`set ::lef_write_options -toplayer` in the cell script; why: block.md).  QA/QB/QC reach met3
+  through a via stack on met2 track 4, free at the output column, placed on a met2 track
+  (x = 0.24 + 0.48 k) so that it coincides with the via the router drops there (limits.md).
+- Kit: (a) height 2 rows on unitdbl; (b) the double-height band (kit.md); (c) 9 pins on track
+  with a via; (e) 90 elements; (f) every master and slave pair >= 6.63 um; (k) clean.
 - Two tpdiceff_1 side by side are wider than the tap spacing allows (2 x 24 > 27.52 um), so
   that join is not placed (reported on the (b) line).
-- The block platform places taps in aligned columns every 58 sites and at each row end
-  (platform/plumbrow_hs/tapcell.tcl): OpenROAD's tapcell staggers alternate rows, which leaves
-  no 24 um column free in two rows at once.
+- In the routed block the taps stand in aligned columns, so that the cell finds a free 24 um
+  column in two rows at once (block.md).

@@ -1,0 +1,59 @@
+# The routed block
+
+`make block` places and routes `block/plumbrow_block.v` with ORFS (`$FLOW_HOME`) on the platform
+`platform/plumbrow_hs`, with the cells of the committed tt Liberty; `make block-signoff` signs the
+result off into `reports/block.txt`.  Both run in `make test`.
+
+## The block
+`block/plumbrow_block.v` instantiates every library cell directly; the flow adds tap, fill,
+decap and, for constants, tie cells.  A storage cell is instantiated when the Liberty has it
+(`flow/block.mk` defines `PLUMBROW_HAS_<cell>` for every cell of the committed Liberty; a
+missing one drives its outputs low instead), and signoff fails if a library cell is not placed.
+The combinational path ends at y[0] through nand2_2, nor2_2, buf_1 and inv_8, so the ends of
+the drive ladders are routed too; the resizer may also use library cells (it picks buf_1 for
+five buffers).
+
+Every instance `u_*` is dont-touch, so the resizer neither swaps nor removes the cells the block
+is there to place (`block/dont_touch.tcl`, ORFS PRE_FLOORPLAN_TCL).  `block/pdn_pre.tcl` releases
+them for the PDN (global connections skip dont-touch cells: ODB-0383) and `block/pdn_post.tcl`
+holds them again.  Two rules follow:
+- the flip-flops (`u_ff`, `u_tpf`) are never dont-touch: clock tree synthesis must move their
+  clock pins onto its buffers (ODB-0370);
+- no net drives more than four dont-touch cells: the resizer may not buffer a net whose loads it
+  may not move (RSZ-3006), so some storage-cell inputs are wired from other nets.
+
+## Platform
+`platform/plumbrow_hs` is the ORFS platform of the library: rows on site `unit`, the
+double-height site `unitdbl` added with `ADDITIONAL_SITES`, tap cell `plumbrow__tap_1`.
+`make block-views` merges the LEFs (`block/merge_lef.tcl`) and GDS (`block/merge_gds.py`) of the
+Liberty's cells into `build/platform/`.
+
+**Taps in aligned columns.** `platform/plumbrow_hs/tapcell.tcl` places a tap every 58 sites
+(27.84 um) from the start of every one-row row, and one on its last site.  OpenROAD's tapcell
+staggers the taps of alternate rows, which leaves no column free in two rows at once for a
+double-height cell wider than half the tap spacing (tpdiceff_1, 24.00 um).  Aligned columns
+leave 27.36 um between two taps in every row and keep every point within 13.92 um of a tap in
+its own row (LU.2/LU.3: 15 um).
+
+## Pins on their top layer (tpdiceff_1)
+The detailed router lands on a pin's li1 shape where it finds an access point.  In tpdiceff_1
+(placed in an FS row) QB's li1 pin lies boxed in by the slave's met1 ring drops; the router took
+that pin, ran met1 through the s0 drop's obstruction for 64 iterations and left one short, ORFS
+wrote the GDS anyway, and netgen then showed s0 as an extra port joined to QB.  A met3 via stack
+on QB's net does not help while the li1 pin is offered.  So tpdiceff_1 writes its LEF pins on
+their top layer only (layout.md): QA/QB/QC and CLKA/CLKB/CLKC are met3 pins, the rest of their
+nets OBS, and the kit's (c) accepts met3 pins on their own or the next layer's track (kit.md).
+
+## Signoff (block/signoff.tcl)
+Each tool's run must print its own sentinel line.  The block passes only when all of these hold:
+| check | planted fault |
+|---|---|
+| the detailed router's report (`5_route_drc.rpt`) has 0 violations: ORFS writes the GDS after its last iteration even with violations left, and a short to a cell's obstruction shows in LVS only as a port | `tests/cases/block_drt_short` |
+| Magic `drc(full)` of the merged GDS: 0 errors | `block_drc_sliver` |
+| KLayout `sky130A_mr.drc` (feol, beol, offgrid): 0 markers | |
+| netgen LVS of the Magic extraction against OpenROAD's `write_cdl` with the schematic cell netlists: match | `block_lvs_swapped` |
+| every library cell placed | |
+
+The report also gives area, cell counts and the worst setup/hold slack at tt and ss.  The
+current result is in `reports/block.txt`: 0 router violations, DRC 0/0, LVS match
+(`tests/cases/block_clean` is the passing counterpart).

@@ -1,0 +1,75 @@
+# Characterization
+
+`make liberty` writes `lib/plumbrow__tt_025C_1v80.lib` and `lib/plumbrow__ss_100C_1v60.lib` (the
+two corners in parallel), `make liberty-ff` writes `lib/plumbrow__ff_n40C_1v95.lib`; both start
+from `make pex` (extraction.md).  The measurement conventions (delay, transition, energy,
+leakage, the Liberty models of the multi-path cells) are in `char/README` and in the header of
+each Liberty.
+
+The cells: `char/cells.tcl` takes every cell of `build/lib` that has a layout, LEF, schematic
+netlist and Verilog model; a multi-path storage cell also needs its Liberty model in
+`char::multipath` (`char/charlib.tcl`), else it is named on stderr and left out.  A new cell
+joins the Liberty, its checks and the routed block by itself.
+
+## Decks
+`char/char.tcl` (one corner per call) runs one ngspice process per deck:
+- an arc deck for all combinational cells, and one arc deck per storage cell;
+- a leakage deck;
+- a constraint deck per storage cell (`char/cons.tcl`): setup, hold and minimum pulse width by a
+  coarse sweep (0.1 ns steps, 17 transients), then a fine sweep (0.01 ns, 10 transients) below
+  each coarse boundary.
+
+In each deck the models are parsed once and every (slew, load) point is a transient changed with
+`alter`.  The solver is KLU (`.options method=gear klu`): on the R+C networks the sparse solve
+dominates, and KLU is about twice as fast as Sparse 1.3 on tpdice_1.
+
+Why a deck per storage cell: in one shared circuit every cell takes the time steps of the
+stiffest one (tpdice_1 alone takes 9.6 s per table point, 2.4 s of it KLU analysis, and about
+1.5 min per point inside the shared circuit), and adding a cell moves every other cell's figures
+in the last digits.  The combinational cells still share their deck, so a new combinational cell
+moves the others in the 6th digit: the committed Liberty is regenerated, every corner, whenever
+a cell joins.
+
+## Job pool
+At most `CHAR_JOBS` decks run at a time (default: the core count), the longest first.
+`char::ncores` asks `nproc` with OMP_NUM_THREADS unset: GNU nproc reports OMP_NUM_THREADS when it
+is set, and charlib sets it to 1 for ngspice, which would make the pool run one deck at a time.
+The decks are independent, so the Liberty does not depend on the job count.
+
+## ngspice set-up (.spiceinit)
+Every ngspice run of the project (char/, sim/, meas/) reads a `.spiceinit` written by
+`flow/spiceinit.tcl`: the PDK's `spinit` (sky130 BSIM behaviour, `ngbehavior=hsa`) and
+`set num_threads=1`.
+- **One OpenMP thread.** ngspice starts 2 OpenMP threads unless `num_threads` is set
+  (OMP_NUM_THREADS does not reach it), and libgomp spins its idle worker whenever the process may
+  use two cores.  With several decks on a two-core machine the spinning workers take the CPU: 4
+  copies of dff_1's tt constraint deck on 2 cores took 461 s with 2 threads and 68 s with 1, with
+  the same results.  A deck confined to a single core (`taskset -c N`) does not spin, so timing a
+  deck alone hides the effect.
+- **Written whole, and only when it differs** (a temporary file renamed over it): decks of one
+  folder start while others are starting.  An ngspice that reads the file empty (no
+  `ngbehavior=hsa`) moves dice_1's ss delays by about 1e-4 relative (2.899058e-10 against
+  2.898692e-10 s), enough to change the printed Liberty and fail the regeneration check.  Two ss
+  regenerations, one with FMA masked from glibc (`GLIBC_TUNABLES=glibc.cpu.hwcaps=-FMA...`), are
+  byte-identical to the committed file, so the host's floating point is not what moves it.
+
+## Checks of the committed Liberty (make libcheck, part of make test)
+- `char/funcheck.tcl`: the extracted netlists against the Verilog models, at tt and ss.
+- `char/check.tcl`, tt and ss: OpenSTA and Yosys read the Liberty; the first arc of every cell is
+  re-simulated at an off-index point and must lie within 10% of the table; a regeneration must
+  be byte-identical to the committed file (a difference names the first differing line, so a CI
+  log alone says what moved).
+- every committed LEF equals the layout's.
+
+Planted cases: `tests/cases/lib_delay_halved`, `lib_regen_changed`, `lib_resim_clean`.  The
+Verilog reader (`char::verilog_model`) evaluates every function once and stops with the file and
+output named when one is malformed (`tests/cases/char_bad_function`).  `build/lib/.netlist`
+depends on `cells/*/*.v`, so an edited model is restaged.
+
+## Run time
+Measured with `char/char.tcl` decks run standalone, one per free core, tt: arc decks tpdice_1
+110 s, tpdiceff_1 112 s; coarse constraint sweeps tpdice_1 79 s, diffdice_1 57 s, dice_1
+18-26 s, dff_1 24-29 s; loading the models 6 s.  That is roughly 1300 s of CPU per corner, half of
+it in the constraint sweeps (17 coarse + 10 fine transients per storage cell).  libcheck
+regenerates tt and ss, which makes it the longest part of `make test` on two cores; ways to cut
+it are in limits.md.

@@ -1,0 +1,63 @@
+# Known limits and open findings
+
+What is known and left as it is, with its measured numbers.  Each item says where its details
+are when another page has them.
+
+## Cells
+- **Storage cells are wide** against the sky130_fd_sc_hs cells of the same function
+  (`reports/plumbrow_hs.txt`, um): dlatch_1 8.64 against hs dlxtp_1 7.68, dff_1 13.44 against
+  hs dfxtp_1 8.16, maj3_1 6.72 against hs maj3_1 3.84.  gen/stdgen.tcl places one device per column on
+  the 0.24 um half pitch and gives every net its own met1 track; maj3_1 has a pin column per
+  input.  Shared-gate columns and track reuse would shrink them.
+- **dff_1's D pin is 10.1 fF** (`lib/plumbrow__tt_025C_1v80.lib`; dfxtp_1: 1.8 fF): D drives the
+  open master node through the transmission gate.  A D input buffer would fix it at some delay.
+- **Write margin of the multi-path cells.** A write line must never also drive a gate (dice_1,
+  storage.md section 1; tpdice_1 and tpdiceff_1 have a driver per write line).  setdice_1 and
+  diffdice_1 pass the function check (tt, ss) and the benches (`make recovery`, `make spread`),
+  but their write margin at sf/ss with real write transitions is not measured.
+- **TPDICE locks instead of flipping.** A struck same-value pair leaves tpdice_1 and tpdiceff_1
+  in neither state (storage.md section 2).  Why (floating nodes near +-0.28 V are seen in the
+  ngspice log) is not analysed node by node against the paper's Table I.
+- **No-floor layouts** of diffdice_1, tpdice_1 and tpdiceff_1: whether a narrower layout exists
+  without the hardening floor is not known (storage.md section 3).
+- gen/handgen.tcl: tpdiceff_1's slave run-1 rail/column list has the shape of the write block's
+  run 2 (other slots and widths) and is not folded into a shared piece.
+
+## Characterization
+- Setup and hold are single values at the middle slew (scalar tables), not 5x5 tables.
+- Storage-cell leakage is a transient average 9-10 ns after a write (the DC operating point of
+  the hold loop lands in a false state): an upper bound, still falling.
+
+## Kit
+- **(b) coverage on large libraries**: merged shapes straddling a join and three-cell
+  interactions (kit.md).
+- **hd double-height cells**: `template/sky130_fd_sc_hd.tcl` has no `max_rows`, so the hd run
+  skips its 7 double-height cells in (b).  Adding `max_rows 2` and `site_name_dbl unithddbl`
+  there would check them; it would change the foreign test cases and their CI time.
+- **Cuts off the router's track grid are not checked**: a cut (via1 and up) inside a pin's net
+  that is off the router's track grid.  The router drops its own via on the track beside such a
+  cut, and the union can be a cut of illegal size: tpdiceff_1's met3 stacks on QA/QB/QC, 0.02 um off
+  the met2 track, made a 0.17 x 0.15 cut with the router's via1 (KLayout via.1a, Magic "can't abut or
+  partially overlap between subcells"); on the track it coincides with the router's via.
+  tpdiceff_1's CLK crossings have such cuts (their vias sit at the p pad); they route clean on
+  li1/met1 in the block.  A (c) rule for them would also have to decide about the many li pins'
+  mcons off the li1 track.
+- A DRC message without a rule id can still be blamed on every cell under the error box (kit.md).
+
+## Flow
+- Concurrent `make lib` runs share the `build/lib` stamps and can leave a stale netlist: run one
+  at a time.
+- **CI time** (`.ci/run` runs `make test`; CI has an hour).  On two cores libcheck is the longest
+  part (characterization.md, run time).  If CI passes its hour:
+  - the fine constraint sweep (10 transients per storage cell) could bisect instead (4), on the
+    same grid, with the same result where the cell is monotonic inside the 0.1 ns coarse step;
+    bisecting both sweeps (about 10 transients, one ngspice session per cell driven through a
+    pipe as meas/measure.tcl does) would save about a third of libcheck.  Either must regenerate
+    the committed Liberty byte-identical before it lands;
+  - the kit's (b) and (k) could run the Euler rows in parallel Magic/KLayout shards, as the hd
+    run does;
+  - `make recovery` simulates tpdice_1 and tpdiceff_1 from their R+C netlists (tpdice_1 alone:
+    about 200 s a corner, measured on a loaded 8-core machine).
+- **make measure takes about 100 min** (5963 s on two busy cores): tpdiceff_1's 24 pair slots
+  double the shared transient (301 ns); a second instance of the cell in the same transient would
+  keep it at about 157 ns.
