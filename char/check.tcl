@@ -11,6 +11,7 @@
 #   regen  a regeneration (char/char.tcl) is byte-identical to the file
 # Prints PASS/FAIL lines; exit 1 on any FAIL, 2 on bad input.
 source [file join [file dirname [info script]] charlib.tcl]
+source [file join [file dirname [info script]] libread.tcl]
 set chardir [file dirname [file normalize [info script]]]
 set tolerance 0.10
 
@@ -37,30 +38,6 @@ proc result {ok what} {
     if {$ok} { puts "PASS $what" } else { puts "FAIL $what"; incr nfail }
 }
 
-# ---- a small Liberty reader: the text of a group by brace matching
-proc group_body {text start} {
-    set i [string first "\{" $text $start]
-    set depth 0
-    set n [string length $text]
-    for {set j $i} {$j < $n} {incr j} {
-        set ch [string index $text $j]
-        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {$depth == 0} { return [string range $text [expr {$i + 1}] [expr {$j - 1}]] } }
-    }
-    char::die "$::libfile: unbalanced braces"
-}
-# list of {name body} of the groups 'kind (...)' directly in text
-proc groups {text kind} {
-    set out {}
-    set pos 0
-    while {[regexp -indices -start $pos "\\m$kind\\s*\\((\[^)\]*)\\)\\s*\\x7b" $text m name]} {
-        set nm [string trim [string range $text {*}$name] "\" "]
-        set body [group_body $text [lindex $m 0]]
-        lappend out [list $nm $body]
-        set pos [expr {[lindex $m 0] + [string length $body] + 2}]
-    }
-    return $out
-}
-proc nums {s} { return [regexp -all -inline {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?} $s] }
 set lib_cells {}
 foreach g [groups $libtext cell] { dict set lib_cells [lindex $g 0] [lindex $g 1] }
 set templates {}
@@ -90,18 +67,6 @@ proc first_arc {body} {
         }
     }
     return {}
-}
-proc bilinear {x y xs ys rows} {
-    set i 0
-    while {$i < [llength $xs] - 2 && $x > [lindex $xs [expr {$i + 1}]]} { incr i }
-    set j 0
-    while {$j < [llength $ys] - 2 && $y > [lindex $ys [expr {$j + 1}]]} { incr j }
-    set x0 [lindex $xs $i]; set x1 [lindex $xs [expr {$i+1}]]
-    set y0 [lindex $ys $j]; set y1 [lindex $ys [expr {$j+1}]]
-    set v00 [lindex $rows $i $j]; set v01 [lindex $rows $i [expr {$j+1}]]
-    set v10 [lindex $rows [expr {$i+1}] $j]; set v11 [lindex $rows [expr {$i+1}] [expr {$j+1}]]
-    set u [expr {($x - $x0) / ($x1 - $x0)}]; set w [expr {($y - $y0) / ($y1 - $y0)}]
-    return [expr {(1-$u)*(1-$w)*$v00 + (1-$u)*$w*$v01 + $u*(1-$w)*$v10 + $u*$w*$v11}]
 }
 set arc_cells [lsort [lmap c [dict keys $lib_cells] {expr {[first_arc [dict get $lib_cells $c]] ne "" ? $c : [continue]}}]]
 
@@ -160,7 +125,7 @@ if {"resim" in $only} {
     set rlib [file join $work resim.lib]
     set cmd [list tclsh [file join $chardir char.tcl] -lib [dict get $opt lib] -pex [dict get $opt pex] \
                  -corner [dict get $opt corner] -work [file join $work resim] -out $rlib -slews $ps -loads $pl -cons 0 {*}$arc_cells]
-    if {[catch {exec {*}$cmd >& [file join $work resim.log]}]} {
+    if {[catch {exec {*}$cmd > [file join $work resim.log] 2>@stderr}]} {
         char::die "[file join $work resim.log]: re-simulation failed"
     }
     set rcells {}
@@ -197,7 +162,7 @@ if {"regen" in $only} {
     set libname [file rootname [file tail $libfile]]
     set cmd [list tclsh [file join $chardir char.tcl] -lib [dict get $opt lib] -pex [dict get $opt pex] \
                  -corner [dict get $opt corner] -work [file join $work regen] -out $glib -libname $libname {*}$cells]
-    if {[catch {exec {*}$cmd >& [file join $work regen.log]}]} { char::die "[file join $work regen.log]: regeneration failed" }
+    if {[catch {exec {*}$cmd > [file join $work regen.log] 2>@stderr}]} { char::die "[file join $work regen.log]: regeneration failed" }
     }
     set gtext [char::readfile $glib]
     set where ""

@@ -20,3 +20,10 @@ measure-check: lib
 .PHONY: floor-cost
 floor-cost: lib
 	@tclsh meas/floor_cost.tcl -lib build/lib -report reports/floor_cost.txt
+
+# the library's figures against sky130_fd_sc_hs (area, worst-arc delay at 0.05 ns / 5 fF, D pin
+# capacitance) from the committed tt Liberty and the LEFs; writes reports/vs_hs.txt (seconds;
+# test vs_hs_current keeps it current)
+.PHONY: vs-hs
+vs-hs:
+	@tclsh meas/vs_hs.tcl -out reports/vs_hs.txt
