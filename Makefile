@@ -15,13 +15,14 @@ LIB        := $(BUILD)/lib
 CELLS      := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.mag.tcl))))
 tpl         = $(shell tclsh flow/tpl.tcl $(TEMPLATE) $(1))
 
-.PHONY: all lib layout netlist views check test clean tools
+.PHONY: all lib layout netlist views check test unmet release clean tools
 all: check
 
 include flow/sim.mk
 include flow/foreign.mk
 include flow/meas.mk
 include flow/block.mk
+include flow/xor.mk
 
 tools:
 	@bash flow/check_tools.sh
@@ -60,13 +61,29 @@ check: lib
 	  rc=$$?; cp $(BUILD)/reports/plumbrow_hs/library.txt $(CHECK_REPORT); \
 	  echo "library report: $(CHECK_REPORT)"; $(MAKE) -s lib-where; exit $$rc
 
-# Liberty checks (function after extraction, sta/yosys, re-simulation, byte-identical regeneration),
-# the routed block and its signoff, then the runner: planted faults, unit tests, the whole-library
-# check, recovery/bypass at tt and ss (tests/cases)
-test: lib
-	@$(MAKE) -s libcheck
-	@$(MAKE) -s block block-signoff
-	@tclsh tests/run.tcl
+# The stages, each run to its end whatever the others did (flow/ci_stage.sh keeps status and time
+# in build/ci): the library, the Liberty checks (function after extraction, sta/yosys,
+# re-simulation, byte-identical regeneration), the routed block and its signoff; then the runner:
+# planted faults, unit tests, the whole-library check, recovery/bypass at tt and ss (tests/cases),
+# the stages counted as tests, the time table, the unmet list (spec/unmet.tcl), `N passed, N failed`.
+# PLUMBROW_CI_T0 (set by .ci/run): when CI started, for the CI time figure.
+CI := $(BUILD)/ci
+test:
+	@rm -rf $(CI); mkdir -p $(CI); echo $${PLUMBROW_CI_T0:-$$(date +%s)} > $(CI)/t0
+	@bash flow/ci_stage.sh lib $(MAKE) -s lib
+	@bash flow/ci_stage.sh libcheck $(MAKE) -s libcheck
+	@bash flow/ci_stage.sh block $(MAKE) -s block block-signoff
+	@tclsh tests/run.tcl -ci $(CI)
+
+# the unmet list of the brief (spec/brief.tcl) against the tree and the last make test
+unmet:
+	@tclsh spec/unmet.tcl
+
+# a release is the tag of a commit whose make test passed and whose unmet list is empty
+release:
+	@tclsh spec/unmet.tcl -release || { echo "release: refused while the unmet list holds a row"; exit 1; }
+	@git tag -a "release-$$(date -u +%Y%m%d-%H%M%S)" -m "plumbrow release: make test passed, unmet list empty"
+	@echo "release: tagged $$(git describe --tags)"
 
 clean:
 	rm -rf $(BUILD)

@@ -479,7 +479,7 @@ if {[llength $ctests]} {
 }
 # longest first (the pool's last deck sets the end): the constraint sweeps (the fine sweep waits
 # for all of them), then the arc decks, each by the size of the netlists it includes
-char::run_ngspice_all [by_weight $runs]
+char::run_ngspice_all [by_weight $runs] "char $corner ([file tail $work]): arcs, coarse constraints"
 if {[llength $ctests]} {
     set r1 [cons::parse [read_logs $cpairs1]]
     # reference CLK->Q delay: the last run (data earliest, widest pulse)
@@ -510,7 +510,7 @@ if {[llength $ctests]} {
     set cruns2 {}
     for {set i 0} {$i < [llength [lindex $fgrids 0]]} {incr i} { lappend cruns2 [lmap g $fgrids {lindex $g $i}] }
     set cpairs2 [cons_decks cons2 $cruns2]
-    char::run_ngspice_all [by_weight $cpairs2]
+    char::run_ngspice_all [by_weight $cpairs2] "char $corner ([file tail $work]): fine constraints"
     set ok2 [cons::evaluate $info $ctests $cruns2 [cons::parse [read_logs $cpairs2]] $vdd $refd]
     set k 0
     foreach t $ctests g $fgrids {

@@ -306,10 +306,17 @@ proc char::run_ngspice {deck log} {
 }
 
 # Run ngspice decks (deck log deck log ...), at most CHAR_JOBS (default: the core count) at a
-# time, the first ones first; return when all have ended.
-proc char::run_ngspice_all {pairs} {
+# time, the first ones first; return when all have ended.  Progress goes to stderr (decks done of
+# how many, at each end and at least once a minute) under the name `what`.
+proc char::run_ngspice_all {pairs {what ngspice}} {
     variable running 0
+    variable done 0
+    variable total [expr {[llength $pairs] / 2}]
+    variable what_ $what
+    variable t0 [clock seconds]
+    variable said [clock seconds]
     set jobs [expr {[info exists ::env(CHAR_JOBS)] ? $::env(CHAR_JOBS) : [ncores]}]
+    after 30000 [namespace current]::heartbeat
     foreach {deck log} $pairs {
         while {$running >= $jobs} { vwait [namespace current]::running }
         set dir [file dirname $deck]
@@ -319,16 +326,31 @@ proc char::run_ngspice_all {pairs} {
         set ch [open |[list sh -c "ngspice [file tail $deck] > [file tail $log] 2>&1 < /dev/null"] r]
         cd $here
         incr running
-        fileevent $ch readable [list [namespace current]::ngspice_ended $ch]
+        fileevent $ch readable [list [namespace current]::ngspice_ended $ch [file rootname [file tail $deck]]]
     }
     while {$running > 0} { vwait [namespace current]::running }
+    after cancel [namespace current]::heartbeat
 }
-proc char::ngspice_ended {ch} {
+proc char::ngspice_ended {ch name} {
     variable running
+    variable done
     read $ch
     if {![eof $ch]} return
     catch {close $ch}
+    incr done
+    progress "$name done"
     incr running -1
+}
+proc char::progress {msg} {
+    variable done; variable total; variable what_; variable t0; variable said
+    set said [clock seconds]
+    puts stderr "$what_: $done/$total decks done, [expr {$said - $t0}] s ($msg)"
+    flush stderr
+}
+proc char::heartbeat {} {
+    variable said; variable running
+    if {[clock seconds] - $said >= 50} { progress "$running running" }
+    after 30000 [namespace current]::heartbeat
 }
 proc char::ncores {} {
     # without OMP_NUM_THREADS: GNU nproc reports that instead of the cores (this file sets it to 1

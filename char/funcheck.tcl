@@ -198,7 +198,7 @@ foreach corner [dict get $opt corners] {
     lappend decks $deck [file join $work $corner func_$corner.log]
 }
 puts "funcheck: [llength $cells] cells, corners [dict get $opt corners]; ngspice running ..."
-char::run_ngspice_all $decks
+char::run_ngspice_all $decks funcheck
 
 set nfail 0
 foreach {deck log} $decks corner [dict get $opt corners] {

@@ -19,6 +19,9 @@ namespace eval kit {
     variable out ""
     variable build ""
     variable timing {}
+    # the kit's files a template names: each must be there before any tool starts (a tool started
+    # on a missing setup file fails later with a message that does not name it)
+    variable tpl_files {magicrc netgen_setup xschemrc klayout_drc tech_lef make_tracks compare_lef}
 }
 
 # Bad input: one line naming the file, exit 2.
@@ -40,8 +43,12 @@ proc kit::skip {cell inv msg} { result $cell $inv SKIP $msg }
 proc kit::tpl {name} {
     if {![info exists ::tpl::$name]} { die "template [set ::tpl::_file]: missing entry '$name'" }
     set v [set ::tpl::$name]
+    foreach {- e} [regexp -all -inline {\$([A-Z_]+)} $v] {
+        if {![info exists ::env($e)]} { die "template [set ::tpl::_file]: $name needs \$$e, which is not set" }
+    }
     return [subst -nocommands -nobackslashes [regsub -all {\$([A-Z_]+)} $v {$::env(\1)}]]
 }
+
 proc kit::tpl_has {name} { return [expr {[info exists ::tpl::$name] && [set ::tpl::$name] ne ""}] }
 
 # Path of a view of a cell, or "" if absent.
@@ -96,6 +103,10 @@ proc kit::main {argv} {
     namespace eval ::tpl {}
     set ::tpl::_file $template
     if {[catch {namespace eval ::tpl [list source $template]} err]} { die "$template: $err" }
+    variable tpl_files
+    foreach k $tpl_files {
+        if {[tpl_has $k] && ![file readable [tpl $k]]} { die "[tpl $k]: not found ($k of template $template)" }
+    }
     if {![file isdirectory $lib]} { die "$lib: library folder not found" }
     set lib [file normalize $lib]
     if {$out eq ""} { set out [file join [pwd] build reports [tpl name]] }
@@ -178,10 +189,13 @@ proc kit::report {cells total} {
         if {$rs eq "FAIL"} { puts $fh "FAIL $rc ($ri) $rm" }
     }
     puts $fh [format "violations: %d" $nfail]
-    set n [llength $cells]
-    puts $fh [format "kit runtime: %.1f s total, %.2f s per cell" $total [expr {$total/$n}]]
-    foreach {k t} $timing { puts $fh [format "  (%s) %.1f s" $k $t] }
     close $fh
+    # the run time changes every run: beside the report and on the terminal, not in it
+    set n [llength $cells]
+    set rt [format "kit runtime: %.1f s total, %.2f s per cell;" $total [expr {$total/$n}]]
+    foreach {k t} $timing { append rt [format " (%s) %.1f s" $k $t] }
+    set fh [open [file join $out runtime.txt] w]; puts $fh $rt; close $fh
+    puts $rt
     puts "plumbrow: [llength $cells] cells, $nfail violations; report [file join $out library.txt]"
     foreach r $results {
         lassign $r rc ri rs rm

@@ -685,7 +685,6 @@ if {$report ne ""} {
         }
     }
     if {[llength $sch]} { puts $fh "\nSchematic only (no layout yet, not proven): [join $sch {, }]" }
-    puts $fh "\nRuntime: [elapsed] ([exec nproc] cores)."
     close $fh
     say "report: $report"
 }

@@ -23,13 +23,20 @@
 set self [file normalize [info script]]
 set repo [file dirname [file dirname $self]]
 cd $repo
+# -ci DIR (make test): the stages make ran before (DIR/stages.txt, flow/ci_stage.sh) count as
+# tests; every result goes to DIR/results.txt; the time table and the unmet list
+# (spec/unmet.tcl) are printed before the closing line
+set ci ""
+if {[lindex $argv 0] eq "-ci"} { set ci [lindex $argv 1]; set argv [lrange $argv 2 end] }
 set only_cases $argv
 set npass 0; set nfail 0
+set outcome {}   ;# name PASS|FAIL, in the order they ended
 set t0 [clock seconds]
 
 proc result {ok name msg} {
     global npass nfail
     if {$ok} { incr npass; puts "PASS $name$msg" } else { incr nfail; puts "FAIL $name$msg" }
+    lappend ::outcome $name [expr {$ok ? "PASS" : "FAIL"}]
     flush stdout
 }
 
@@ -190,19 +197,71 @@ proc case_output {ch} {
     dict unset running $ch
     if {$lock ne ""} { set held [lsearch -all -inline -not -exact $held $lock] }
     # the child prints one PASS/FAIL line for its case; anything else (a crash) is a failure
-    if {[regexp -line "^PASS ${name}(\\M.*)?$" $out]} { incr npass } elseif {[regexp -line "^FAIL ${name}(\\M.*)?$" $out]} { incr nfail } else {
-        incr nfail; set out "FAIL $name: the case ended without a result:\n$out"
+    if {[regexp -line "^PASS ${name}(\\M.*)?$" $out]} { incr npass; lappend ::outcome $name PASS } elseif {[regexp -line "^FAIL ${name}(\\M.*)?$" $out]} { incr nfail; lappend ::outcome $name FAIL } else {
+        incr nfail; lappend ::outcome $name FAIL; set out "FAIL $name: the case ended without a result:\n$out"
     }
     # per-case time, to see where CI's hour goes
     puts "[string trimright $out]\n  ([expr {[clock seconds]-$t1}] s)"
     flush stdout
+    set ::said [clock seconds]
     start_ready
 }
+# a line at least once a minute while cases run: which are running, for how long
+set said [clock seconds]
+proc heartbeat {} {
+    global running queue said outcome
+    if {[clock seconds] - $said >= 55 && [dict size $running]} {
+        set now [clock seconds]
+        set r [lmap ch [dict keys $running] {set x [dict get $running $ch]; format "%s (%d s)" [lindex $x 0] [expr {$now - [lindex $x 2]}]}]
+        puts "tests: [expr {[llength $outcome] / 2}] ended, [llength $queue] waiting; running: [join $r {, }]"
+        flush stdout
+        set said $now
+    }
+    after 15000 heartbeat
+}
+after 15000 heartbeat
 # an error in the event handlers must not end the run silently
 interp bgerror {} {apply {{msg opts} { global nfail running queue; incr nfail; puts "FAIL tests/run.tcl: $msg"; set running {}; set queue {} }}}
 puts "tests: [llength $queue] cases, $jobs at a time"
 start_ready
 while {[dict size $running] || [llength $queue]} { vwait running }
-puts "runtime: [expr {[clock seconds]-$t0}] s"
+set t_cases [expr {[clock seconds] - $t0}]
+if {$ci ne ""} {
+    file mkdir $ci
+    # the stages make ran before the runner: each a test, and a row of the time table
+    set table {}
+    if {[file readable [file join $ci stages.txt]]} {
+        set fh [open [file join $ci stages.txt]]
+        foreach line [split [read $fh] \n] {
+            if {[scan $line "%s %d %d %d" name rc wall cpu] != 4} continue
+            result [expr {$rc == 0}] "stage $name" [expr {$rc ? " (exit $rc; its output: [file join $ci $name.out])" : ""}]
+            lappend table $name $wall $cpu
+        }
+        close $fh
+    }
+    # CPU of every child this runner waited for (/proc: cutime + cstime, in clock ticks)
+    set cpu ?
+    if {![catch {set fh [open /proc/self/stat]; set st [read $fh]; close $fh; exec getconf CLK_TCK} hz]} {
+        set f [split [string range $st [expr {[string last ")" $st] + 2}] end]]
+        set cpu [expr {round(([lindex $f 13] + [lindex $f 14]) / double($hz))}]
+    }
+    lappend table cases $t_cases $cpu
+    set fh [open [file join $ci results.txt] w]
+    foreach {name st} $outcome { puts $fh "$st [string map {{stage } stage:} $name]" }
+    close $fh
+    # the commit tested ("+dirty" when tracked files differ from it: make release then refuses)
+    set commit [expr {[catch {exec git rev-parse HEAD} h] ? "" : $h}]
+    if {[catch {exec git status --porcelain --untracked-files=no} d] || $d ne ""} { append commit +dirty }
+    foreach {f v} [list t1 [clock seconds] cores [ncores] commit $commit] {
+        set fh [open [file join $ci $f] w]; puts $fh $v; close $fh
+    }
+    set ci_t0 $t0
+    catch {set fh [open [file join $ci t0]]; set ci_t0 [string trim [read $fh]]; close $fh}
+    puts "time table (stage, wall s, CPU s), [ncores] cores:"
+    foreach {name wall cpu} $table { puts [format "  %-10s %6s %6s" $name $wall $cpu] }
+    puts [format "  %-10s %6s" total [expr {[clock seconds] - $ci_t0}]]
+    if {[catch {exec tclsh spec/unmet.tcl -ci $ci 2>@1} unmet]} { result 0 "unmet list" ": $unmet" } else { puts $unmet }
+}
+puts "runtime: $t_cases s"
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

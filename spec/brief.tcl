@@ -1,0 +1,120 @@
+# The brief: one row for every item the library promises.  spec/unmet.tcl evaluates each row's
+# probes against the tree, the committed reports and the results of the last `make test`
+# (build/ci), and prints the rows not yet met.  A row leaves the list only when all its probes
+# pass; nothing here is marked done by hand.
+#
+#   row ID TEXT PROBE ?PROBE ...?
+# Probes (spec/unmet.tcl):
+#   {cell C}              cells/C holds its views (.sch .mag.tcl .v .lef); C passes every kit
+#                         invariant in reports/plumbrow_hs.txt ((f) too if its schematic declares
+#                         vulnerable nodes); C is in each committed Liberty; C is not among the
+#                         routed block's "library cells not placed" (reports/block.txt)
+#   {invariant K}         the kit runs invariant K (kit/core.tcl) and reports/plumbrow_hs.txt has its column
+#   {case N ...}          tests/cases/N exists and passed in the last make test
+#   {stage S}             the make test stage S (libcheck, block) passed
+#   {log F RE ?RE ...?}   file F of the last make test (under build/) has a line matching each RE
+#   {nolog F RE}          file F exists and has no line matching RE
+#   {line F RE}           the committed file F has a line matching RE
+#   {figure F KEY WORD OP GOAL}  the line of F starting with KEY: the number after WORD, OP GOAL
+#   {liberty F}           the committed Liberty F holds every library cell
+#   {target T}            the Makefile (or a file it includes) defines target T
+#   {ci_time SECONDS CORES}  the last make test ran on at most CORES cores within SECONDS
+
+# ---- the cells of the brief
+foreach c {inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 nand2_1 nand2_2 nor2_1 nor2_2
+           tiehi_1 tielo_1 decap_4 decap_8 tap_1 fill_1 fill_2 fill_4 fill_8} {
+    row cell.$c "row cell plumbrow__$c" [list cell plumbrow__$c]
+}
+foreach {c what} {
+    dice_1     "DICE latch"
+    setdice_1  "SET-tolerant DICE latch"
+    diffdice_1 "fully-differential DICE latch"
+    tpdice_1   "TPDICE latch"
+    tpdiceff_1 "TPDICE flip-flop"
+    maj3_1     "majority voter"
+    dlatch_1   "plain latch"
+    dff_1      "plain flip-flop"
+} {
+    row cell.$c "$what plumbrow__$c" [list cell plumbrow__$c]
+}
+# next release (second reference of ../shared/refs: MNDT latch and its interleaved array)
+row cell.mndt_1   "eight-node dual-node-tolerant latch plumbrow__mndt_1" {cell plumbrow__mndt_1}
+row cell.mndt_3x3 "3x3 interleaved array of the eight-node latch plumbrow__mndt_3x3" {cell plumbrow__mndt_3x3}
+
+# ---- the kit
+row kit.a "kit (a): whole sites, one row, 0.005 um grid" {invariant a} {case grid_half_site grid_offgrid grid_dbl_site}
+row kit.b "kit (b): abutment with itself, its mirror and every other cell, nwell continuous" \
+    {invariant b} {case abut_clean abut_nwell_notch abut_diff_at_edge abut_dbl_clean abut_dbl_diff_at_edge}
+row kit.c "kit (c): LEF pins inside a labelled shape and reachable from a track" \
+    {invariant c} {case pinaccess_clean pinaccess_offtrack pinshape_moved pinshape_wrong_label pinvia_clean pinvia_squeezed}
+row kit.d "kit (d): LEF SIZE/OBS equal the layout" {invariant d} {case lef_size_mismatch lef_obs_missing}
+row kit.e "kit (e): netgen LVS against the xschem schematic" \
+    {invariant e} {case lvs_clean lvs_missing_device lvs_wrong_width lvs_stray_tie lvs_device_not_allowed}
+row kit.f "kit (f): declared vulnerable storage nodes at least the floor apart" \
+    {invariant f} {case harden_above_floor harden_below_floor harden_bad_declaration harden_node_unlabelled}
+row kit.g "kit (g): no straight line crosses a set of mutually vulnerable nodes of one latch" {invariant g}
+row kit.k "kit (k): the PDK KLayout deck on the abutment array" {invariant k} {case klayout_li_sliver}
+row kit.library "the kit on the whole library: 0 violations" {case library_clean} {line reports/plumbrow_hs.txt {^violations: 0$}}
+row kit.badinput "bad input: one-line error naming the file, exit 2 (bad .mag layer, malformed LEF, unknown cell, missing view, unknown kit)" \
+    {case bad_mag_layer lef_malformed bad_unknown_cell foreign_hd_missing_view kit_nokit}
+row kit.hd "the kit run on sky130_fd_sc_hd" {target foreign} {line reports/sky130_fd_sc_hd.txt {^ \(a\) }} \
+    {case foreign_hd_classes foreign_hd_blame foreign_hd_hier foreign_hd_hier_leaf foreign_hd_reduced}
+
+# ---- the planted faults of the brief
+row fault.pin_off_track   "planted: a pin off its track, caught by (c)" {case pinaccess_offtrack}
+row fault.nwell_notch     "planted: an nwell notch at a cell edge, caught by (b)" {case abut_nwell_notch}
+row fault.half_site       "planted: a 0.5-site width, caught by (a)" {case grid_half_site}
+row fault.below_floor     "planted: vulnerable diffusions below the floor, caught by (f)" {case harden_below_floor}
+row fault.tpdice_lvs      "planted: TPDICE cross-coupling rewired, caught by LVS" {case tpdice_rewired tpdice_rewired_layout}
+row fault.tpdice_recovery "planted: TPDICE cross-coupling rewired, caught by recovery" {case tpdice_rewired_recovery}
+# the five CI damages, on copies, each on at least two cells
+row damage.spacing  "damage: a spacing cut below the rule, inside a cell and across a join" {case damage_spacing_inside damage_spacing_join}
+row damage.contact  "damage: the only contact of a node removed (LVS sees the open node)" {case damage_contact_removed}
+row damage.swap     "damage: two inputs of an asymmetric cell swapped (nand2 A/B, dlatch D/GATE), an inner node cut" \
+    {case damage_swap_nand2 damage_swap_dlatch damage_inner_cut}
+row damage.pin      "damage: a LEF pin moved off its shape" {case pinshape_moved}
+row damage.delay    "damage: a Liberty delay halved" {case lib_delay_halved}
+
+# ---- no cell equal to a kit cell
+row xor.kit "KLayout XOR against every hs and hd cell of the same width: no plumbrow cell equal to a kit cell" \
+    {case xor_kit_library xor_kit_copy xor_kit_nudge xor_kit_nudge_pass xor_kit_missing_gds xor_kit_missing_lef xor_kit_unknown_cell} \
+    {line reports/xor_kit.txt {^xor-kit: \d+ cells, 0 FAIL$}} {nolog reports/xor_kit.txt {^FAIL }}
+
+# ---- simulation proof and characterization
+row sim.recovery "recovery and bypass of the storage cells at tt and ss" {case storage_recovery}
+row sim.spread   "make spread (ff, sf, fs, mismatch, Table II periods): every case passed, worst margin > 0" \
+    {target spread} {line reports/spread.txt {^Checks: \d+ passed, 0 failed\.$}} \
+    {figure reports/spread.txt {worst recovery margin overall:} overall: > 0}
+row lib.tt "Liberty at tt_025C_1v80 with every cell" {liberty lib/plumbrow__tt_025C_1v80.lib}
+row lib.ss "Liberty at ss_100C_1v60 with every cell" {liberty lib/plumbrow__ss_100C_1v60.lib}
+row lib.ff "Liberty at ff_n40C_1v95 with every cell" {liberty lib/plumbrow__ff_n40C_1v95.lib}
+row lib.function "every cell works after extraction (tt, ss)" {stage libcheck} {log build/char/funcheck.log {^funcheck: 0 failures}}
+row lib.regen.tt "committed tt Liberty equals its regeneration" {log build/char/check_tt.log {^PASS regen: }}
+row lib.regen.ss "committed ss Liberty equals its regeneration" {log build/char/check_ss.log {^PASS regen: }}
+row lib.regen.ff "committed ff Liberty equals its regeneration" {log build/char/check_ff.log {^PASS regen: }}
+row lib.regen.lef "committed LEF views equal the layout's" {stage libcheck} {log build/ci/libcheck.out {lef rc=0}}
+row lib.resim "one arc a cell re-simulated within 10 % (tt, ss)" \
+    {log build/char/check_tt.log {^PASS resim }} {nolog build/char/check_tt.log {^FAIL resim }} \
+    {log build/char/check_ss.log {^PASS resim }} {nolog build/char/check_ss.log {^FAIL resim }}
+row block.routed "the routed block with every library cell: 0 router violations, DRC 0, LVS match" \
+    {stage block} {case block_clean} \
+    {line reports/block.txt {library cells not placed: none$}} \
+    {line reports/block.txt {^detailed route .*: 0 violations$}} \
+    {line reports/block.txt {^Magic drc\(full\): 0 errors$}} \
+    {line reports/block.txt {^KLayout .*: 0 markers$}} \
+    {line reports/block.txt {^LVS .*: match }}
+
+# ---- figures
+row ci.time "CI on 2 cores <= 60 min" {ci_time 3600 2}
+# against sky130_fd_sc_hs (our row's peer), read by meas/vs_hs.tcl from both Liberty files and LEFs
+# (reports/vs_hs.txt, kept equal to its regeneration by tests/cases/vs_hs_current)
+foreach c {inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 nand2_1 nand2_2 nor2_1 nor2_2} {
+    row fig.area.$c  "$c area <= hs $c" [list figure reports/vs_hs.txt "area plumbrow__$c " ratio <= 1.00]
+    row fig.delay.$c "$c worst-arc delay (slew 0.05 ns, load 5 fF) <= 1.10 x hs $c" [list figure reports/vs_hs.txt "delay plumbrow__$c " ratio <= 1.10]
+}
+row fig.area.dff_1    "dff_1 area <= hs dfxtp_1 (27.17 um2)"   {figure reports/vs_hs.txt {area plumbrow__dff_1 } ratio <= 1.00}
+row fig.area.dlatch_1 "dlatch_1 area <= hs dlxtp_1 (25.57 um2)" {figure reports/vs_hs.txt {area plumbrow__dlatch_1 } ratio <= 1.00}
+row fig.area.maj3_1   "maj3_1 area <= hs maj3_1 (12.79 um2)"    {figure reports/vs_hs.txt {area plumbrow__maj3_1 } ratio <= 1.00}
+row fig.dcap.dlatch_1 "dlatch_1 D capacitance <= 2 x hs dlxtp_1" {figure reports/vs_hs.txt {dcap plumbrow__dlatch_1 } ratio <= 2.00}
+row fig.dcap.dff_1    "dff_1 D capacitance <= 2 x hs dfxtp_1"    {figure reports/vs_hs.txt {dcap plumbrow__dff_1 } ratio <= 2.00}
+row fig.vs_hs "reports/vs_hs.txt equals its regeneration from the committed Liberty" {case vs_hs_current}
