@@ -479,7 +479,7 @@ if {[llength $ctests]} {
 }
 # longest first (the pool's last deck sets the end): the constraint sweeps (the fine sweep waits
 # for all of them), then the arc decks, each by the size of the netlists it includes
-char::run_ngspice_all [by_weight $runs] "char $corner ([file tail $work]): arcs, coarse constraints"
+char::run_ngspice_all [by_weight $runs] "char $corner ([file tail $work]): arcs[expr {[llength $ctests] ? ", coarse constraints" : ""}]"
 if {[llength $ctests]} {
     set r1 [cons::parse [read_logs $cpairs1]]
     # reference CLK->Q delay: the last run (data earliest, widest pulse)

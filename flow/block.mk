@@ -44,7 +44,10 @@ block: block-views
 	@echo "block: ORFS on plumbrow_block with $(words $(LIB_CELLS)) library cells"
 	@rm -rf $(BLOCK_WORK); mkdir -p $(BLOCK_WORK)/tmp
 	@t0=$$(date +%s); \
-	TMPDIR=$(CURDIR)/$(BLOCK_WORK)/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) $(ORFS_ARGS) > $(BLOCK_WORK)/orfs.log 2>&1; rc=$$?; \
+	TMPDIR=$(CURDIR)/$(BLOCK_WORK)/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) $(ORFS_ARGS) > $(BLOCK_WORK)/orfs.log 2>&1 & pid=$$!; \
+	n=0; while kill -0 $$pid 2>/dev/null; do sleep 1; n=$$((n + 1)); \
+	  [ $$((n % 30)) = 0 ] && echo "block: $$(sed -n 's/^Running \([^ ]*\), stage \(.*\)/stage \2 (\1)/p' $(BLOCK_WORK)/orfs.log | tail -1), $$(( $$(date +%s) - t0 )) s"; done; \
+	wait $$pid; rc=$$?; \
 	echo "block: ORFS exit $$rc, $$(( $$(date +%s) - t0 )) s (log $(BLOCK_WORK)/orfs.log)"; \
 	[ $$rc = 0 ] || { tail -20 $(BLOCK_WORK)/orfs.log; exit 1; }
 

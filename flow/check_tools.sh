@@ -5,12 +5,13 @@ ok=1
 declare -A ver=(
   [magic]="magic -dnull -noconsole --version" [netgen]="netgen -batch quit" [xschem]="xschem --version"
   [klayout]="klayout -v" [openroad]="openroad -version" [sta]="sta -version" [ngspice]="ngspice -v"
-  [yosys]="yosys -V" [tclsh]="tclsh flow/tpl.tcl template/plumbrow_hs.tcl name"
+  [yosys]="yosys -V"
 )
 for t in magic netgen xschem klayout openroad sta ngspice yosys tclsh; do
   if ! command -v $t >/dev/null 2>&1; then echo "missing tool: $t"; ok=0; continue; fi
   if [ "$1" = --run ]; then
-    out=$(timeout 120 ${ver[$t]} </dev/null 2>&1); rc=$?
+    if [ $t = tclsh ]; then out=$(echo 'puts "Tcl [info patchlevel]"' | tclsh 2>&1); rc=$?
+    else out=$(timeout 120 ${ver[$t]} </dev/null 2>&1); rc=$?; fi
     [ $rc = 0 ] && echo "tool $t: $(echo "$out" | tr -d '*' | grep -m1 -v '^ *$' | sed 's/^ *//')" \
       || { echo "tool $t does not start (exit $rc): $(echo "$out" | head -1)"; ok=0; }
   fi
