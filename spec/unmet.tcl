@@ -133,9 +133,10 @@ proc probe_line {f re} {
 }
 proc probe_figure {f key word op goal} {
     if {![file exists [path $f]]} { return "$f: not found" }
-    set v ""
+    set v ""; set line ""
     foreach l [split [slurp [path $f]] \n] {
         if {[string first $key $l] != 0} continue
+        set line [string trim $l]
         set w [lsearch -exact $l $word]
         if {$w >= 0} { set v [lindex $l [expr {$w + 1}]] }
         break
@@ -143,7 +144,7 @@ proc probe_figure {f key word op goal} {
     if {![string is double -strict $v]} { return "$f: no figure '[string trim $key]' ... $word <number>" }
     if {$op ni {<= < >= > ==}} { die "[dict get $::opt brief]: figure operator '$op'" }
     if {[expr "\$v $op \$goal"]} { return "" }
-    return "measured $v, goal $op $goal"
+    return "measured $v, goal $op $goal ($f: $line)"
 }
 proc probe_liberty {f} {
     if {![file exists [path $f]]} { return "$f: not found" }

@@ -36,8 +36,9 @@ the ones whose probes do not all pass, with the measured value or the missing th
 leaves the list only when its probe passes; nothing is marked done by hand.
 
     make unmet      # the list against the tree and the last make test (build/ci)
-    make release    # tags HEAD; refused (exit 1) while the list holds a row or while the
-                    # last make test is not of this commit with a clean tree
+    make release    # tags HEAD; refused while the list holds a row or while the last
+                    # make test is not of this commit with a clean tree (spec/unmet.tcl
+                    # -release exits 1; make reports "Error 1" and exits 2, as make does)
 
 The figures against sky130_fd_sc_hs come from `make vs-hs` (meas/vs_hs.tcl): areas from the LEF
 SIZE of both libraries, the worst-arc delay interpolated at input slew 0.05 ns and load 5 fF
