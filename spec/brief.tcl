@@ -85,6 +85,21 @@ row sim.recovery "recovery and bypass of the storage cells at tt and ss" {case s
 row sim.spread   "make spread (ff, sf, fs, mismatch, Table II periods): every case passed, worst margin > 0" \
     {target spread} {line reports/spread.txt {^Checks: \d+ passed, 0 failed\.$}} \
     {figure reports/spread.txt {worst recovery margin overall:} overall: > 0}
+row meas.storage "every storage cell measured after extraction: area, delay, setup, energy, leakage, critical charge (make measure)" \
+    {target measure} {case storage_measure_sanity} \
+    {line reports/storage_measure.txt {^plumbrow__dice_1 }} {line reports/storage_measure.txt {^plumbrow__setdice_1 }} \
+    {line reports/storage_measure.txt {^plumbrow__diffdice_1 }} {line reports/storage_measure.txt {^plumbrow__tpdice_1 }} \
+    {line reports/storage_measure.txt {^plumbrow__tpdiceff_1 }} {line reports/storage_measure.txt {^plumbrow__maj3_1 }} \
+    {line reports/storage_measure.txt {^plumbrow__dlatch_1 }} {line reports/storage_measure.txt {^plumbrow__dff_1 }} \
+    {line reports/storage_measure.txt {^plumbrow__mndt_1 }}
+row meas.peer "measured beside the row's peer cells, sky130_fd_sc_hs dlxtp_1, dfxtp_1, maj3_1, extracted the same way" \
+    {line reports/storage_measure.txt {^sky130_fd_sc_hs__dlxtp_1 }} {line reports/storage_measure.txt {^sky130_fd_sc_hs__dfxtp_1 }} \
+    {line reports/storage_measure.txt {^sky130_fd_sc_hs__maj3_1 }}
+row lib.independent "every Liberty entry type (delay, transition, power, leakage, capacitance, constraints, limits) against an independent simulation" \
+    {case lib_independent}
+row gates.edges "every gate with a planted case just past its limit on each side and a passing one inside, listed in tests/README.md" \
+    {line tests/README.md {^\| *gate *\|}}
+row block.spec "a test compares the block's SDC, derates, limits and corner/RC pairs with the spec that states them" {case block_spec}
 row lib.tt "Liberty at tt_025C_1v80 with every cell" {liberty lib/plumbrow__tt_025C_1v80.lib}
 row lib.ss "Liberty at ss_100C_1v60 with every cell" {liberty lib/plumbrow__ss_100C_1v60.lib}
 row lib.ff "Liberty at ff_n40C_1v95 with every cell" {liberty lib/plumbrow__ff_n40C_1v95.lib}
