@@ -34,7 +34,9 @@ a cell joins.
 At most `CHAR_JOBS` decks run at a time (default: the core count), the longest first.
 `char::ncores` asks `nproc` with OMP_NUM_THREADS unset: GNU nproc reports OMP_NUM_THREADS when it
 is set, and charlib sets it to 1 for ngspice, which would make the pool run one deck at a time.
-The decks are independent, so the Liberty does not depend on the job count.
+The decks are independent, so the Liberty does not depend on the job count.  The pool prints
+its progress on stderr (`char <corner> (<run>): <done>/<total> decks done, <s> s (...)`) when a
+deck ends and at least once a minute, so libcheck's regeneration shows where it is.
 
 ## ngspice set-up (.spiceinit)
 Every ngspice run of the project (char/, sim/, meas/) reads a `.spiceinit` written by
