@@ -79,7 +79,7 @@ set dcap_pairs {dff_1 dfxtp_1 dlatch_1 dlxtp_1}
 # ---- Liberty: header (units, templates) and the bodies of the wanted cells
 proc read_liberty {file want} {
     if {![file readable $file]} { die "$file: file not found" }
-    set ::libfile $file   ;# named by check.tcl's group_body on unbalanced braces
+    set ::libfile $file   ;# named by char/libread.tcl's group_body on unbalanced braces
     set fh [open $file]; set text [read $fh]; close $fh
     set starts [regexp -all -indices -inline {\mcell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{} $text]
     if {![llength $starts]} { die "$file: no cell groups (not a Liberty file?)" }

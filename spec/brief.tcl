@@ -132,4 +132,5 @@ row fig.area.dlatch_1 "dlatch_1 area <= hs dlxtp_1 (25.57 um2)" {figure reports/
 row fig.area.maj3_1   "maj3_1 area <= hs maj3_1 (12.79 um2)"    {figure reports/vs_hs.txt {area plumbrow__maj3_1 } ratio <= 1.00}
 row fig.dcap.dlatch_1 "dlatch_1 D capacitance <= 2 x hs dlxtp_1" {figure reports/vs_hs.txt {dcap plumbrow__dlatch_1 } ratio <= 2.00}
 row fig.dcap.dff_1    "dff_1 D capacitance <= 2 x hs dfxtp_1"    {figure reports/vs_hs.txt {dcap plumbrow__dff_1 } ratio <= 2.00}
-row fig.vs_hs "reports/vs_hs.txt equals its regeneration from the committed Liberty" {case vs_hs_current}
+row fig.vs_hs "reports/vs_hs.txt equals its regeneration from the committed Liberty; its delays agree with OpenSTA" \
+    {case vs_hs_current vs_hs_stale vs_hs_sta vs_hs_sta_off}

@@ -43,7 +43,9 @@ leaves the list only when its probe passes; nothing is marked done by hand.
 The figures against sky130_fd_sc_hs come from `make vs-hs` (meas/vs_hs.tcl): areas from the LEF
 SIZE of both libraries, the worst-arc delay interpolated at input slew 0.05 ns and load 5 fF
 from both tt Liberty files, the D pin capacitance of the latch and the flip-flop.  The case
-vs_hs_current keeps reports/vs_hs.txt equal to what the committed Liberty gives.
+vs_hs_current keeps reports/vs_hs.txt equal to what the committed Liberty gives; vs_hs_sta
+has OpenSTA time every cell of the report from both Liberty files and agree within 0.02 ps (a
+figure moved 0.03 ps away fails: vs_hs_sta_off).
 
 The CI time figure is measured by the run itself: .ci/run sets PLUMBROW_CI_T0, the runner
 writes the end time and the core count (nproc, so `taskset -c 0,1` counts as 2).  It is met
