@@ -28,13 +28,13 @@ tools:
 	@bash flow/check_tools.sh
 
 # --- layout: one Magic run draws every cell, writes .mag, .lef and .gds -------------------------
-$(LIB)/.layout: $(wildcard cells/*/*.mag.tcl) $(wildcard cells/*/*.sch) gen/cellgen.tcl gen/handgen.tcl gen/stdgen.tcl flow/layout.tcl flow/implants.py $(TEMPLATE) | tools
+$(LIB)/.layout: $(wildcard cells/*/*.mag.tcl) $(wildcard cells/*/*.sch) gen/cellgen.tcl gen/handgen.tcl gen/stdgen.tcl flow/layout.tcl kit/gds_implants.py $(TEMPLATE) | tools
 	@mkdir -p $(LIB)
 	@echo "layout: $(words $(CELLS)) cells"
 	@CELLS="$(CELLS)" $(MAGIC) flow/layout.tcl </dev/null > $(BUILD)/layout.log 2>&1; \
 	  grep -q LAYOUT_DONE $(BUILD)/layout.log || { echo "layout: Magic did not finish, see $(BUILD)/layout.log"; exit 1; }; \
 	  if grep LAYOUT_ERROR $(BUILD)/layout.log; then exit 1; fi
-	@klayout -b -r flow/implants.py -rd gds="$(foreach c,$(CELLS),$(LIB)/$(c)/$(c).gds)" \
+	@klayout -b -r kit/gds_implants.py -rd gds="$(foreach c,$(CELLS),$(LIB)/$(c)/$(c).gds)" \
 	  -rd nsdm=$(call tpl,nsdm_y) -rd psdm=$(call tpl,psdm_y) -rd margin=$(call tpl,tap_implant_margin) -rd row=$(call tpl,row_height) \
 	  > $(BUILD)/implants.log 2>&1 || { cat $(BUILD)/implants.log; exit 1; }
 	@test $$(grep -c IMPLANT_OK $(BUILD)/implants.log) = $(words $(CELLS)) || { echo "implants: not every cell done"; exit 1; }

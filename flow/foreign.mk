@@ -1,5 +1,6 @@
 # The kit on a foreign library: sky130_fd_sc_hd from $PDK_ROOT, read in place (views staged
-# under build/foreign/, never copied into the repository).  Included from the Makefile.
+# under build/foreign/, never copied into the repository; each cell's GDS is cut out of the
+# library GDS, -gds, for (d) to compare with its .mag).  Included from the Makefile.
 #   make foreign        every cell of the library, report reports/sky130_fd_sc_hd.txt (full run)
 #   make foreign-test   a handful of hd cells (FOREIGN_TEST_CELLS), used by make test
 # Another library: FOREIGN_LIB=<libs.ref name> FOREIGN_TEMPLATE=<its row template>.
@@ -16,7 +17,7 @@ FOREIGN_TEST_ARGS  ?=
 .PHONY: foreign foreign-test
 foreign:
 	@mkdir -p reports
-	tclsh flow/stage_foreign.tcl -lib $(FOREIGN_LIB) -out $(FOREIGN)/lib
+	tclsh flow/stage_foreign.tcl -lib $(FOREIGN_LIB) -out $(FOREIGN)/lib -gds
 	@start=$$(date +%s); \
 	  PLUMBROW_JOBS=$(FOREIGN_JOBS) kit/plumbrow check -template $(FOREIGN_TEMPLATE) -lib $(FOREIGN)/lib \
 	    -out $(FOREIGN)/reports -only $(FOREIGN_ONLY) > $(FOREIGN)/kit.log; rc=$$?; \
@@ -28,6 +29,6 @@ foreign:
 
 # reduced run: exit status of the kit (1: findings) is passed on; tests/cases/foreign_* judge it
 foreign-test:
-	@tclsh flow/stage_foreign.tcl -lib $(FOREIGN_LIB) -out $(BUILD)/foreign/test/lib $(FOREIGN_TEST_CELLS) >/dev/null
+	@tclsh flow/stage_foreign.tcl -lib $(FOREIGN_LIB) -out $(BUILD)/foreign/test/lib -gds $(FOREIGN_TEST_CELLS) >/dev/null
 	@PLUMBROW_JOBS=$(FOREIGN_JOBS) kit/plumbrow check -template $(FOREIGN_TEMPLATE) -lib $(BUILD)/foreign/test/lib \
 	  -out $(BUILD)/foreign/test/reports -only $(FOREIGN_ONLY) $(FOREIGN_TEST_ARGS) $(FOREIGN_TEST_CELLS)

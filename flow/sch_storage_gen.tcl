@@ -46,11 +46,12 @@ proc cinv {in out en enb tag} {
 set cells [dict create]
 
 # Plain D latch, transparent while GATE=1.  TG D->M, M->MB, keeper MB->M while GATE=0.
-dict set cells dlatch_1 [list {D GATE} Q {} [concat \
+# A storage loop that is not hardened: declared so (kit (f) fails a loop without a declaration).
+dict set cells dlatch_1 [list {D GATE} Q unhardened [concat \
     [inv GATE GN] [tg D M GATE GN] [inv M MB] [cinv MB M GN GATE fb] [oinv MB Q]]]
 
 # D flip-flop, positive edge: master transparent while CLK=0, slave while CLK=1.
-dict set cells dff_1 [list {D CLK} Q {} [concat \
+dict set cells dff_1 [list {D CLK} Q unhardened [concat \
     [inv CLK CN] \
     [tg D M CN CLK] [inv M MB] [cinv MB M CLK CN mfb] \
     [tg MB S CLK CN] [inv S SB] [cinv SB S CN CLK sfb] [oinv S Q]]]

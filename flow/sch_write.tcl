@@ -11,7 +11,10 @@ proc write_sch {file cell ins outs devs {pairs ""}} {
     set fh [open $file w]
     puts $fh "v {xschem version=3.4.5 file_version=1.2}"
     puts $fh "G {}\nK {}\nV {}\nS {}\nE {}"
-    if {$pairs ne ""} {
+    if {$pairs eq "unhardened"} {
+        # read by kit/inv_harden.tcl (key f): a storage loop that a single-node upset flips
+        puts $fh "T {plumbrow_storage=unhardened} -400 -520 0 0 0.3 0.3 {}"
+    } elseif {$pairs ne ""} {
         # read by kit/inv_harden.tcl (key f): pairs of storage nodes whose simultaneous upset flips the cell
         puts $fh "T {plumbrow_vulnerable_pairs=$pairs} -400 -520 0 0 0.3 0.3 {}"
     }

@@ -6,13 +6,13 @@ namespace eval kit {
     variable kitdir [file dirname [file normalize [info script]]]
     # name  file  description
     variable invariants {
-        a  inv_grid.tcl    "width in whole sites, shapes on the manufacturing grid"
-        b  inv_abut.tcl    "abutment DRC (self, mirrors, every pair), taps, nwell continuity"
-        c  inv_pins.tcl    "LEF pins inside labelled layout shapes, pin access on a track"
-        d  inv_lefgeom.tcl "LEF SIZE and OBS equal the layout"
+        a  inv_grid.tcl    "width in whole sites, shapes on the manufacturing grid, rails as the template"
+        b  inv_abut.tcl    "abutment DRC (self, mirrors, every pair), blame by own shape, taps and their contacts, nwell continuity"
+        c  inv_pins.tcl    "LEF pins inside labelled layout shapes, DIRECTION/USE as the schematic, pin access on a track"
+        d  inv_lefgeom.tcl "LEF and GDS equal the layout"
         e  inv_lvs.tcl     "netgen LVS, layout against the schematic netlist"
-        f  inv_harden.tcl  "vulnerable node pairs: drain diffusions at least the floor apart"
-        k  inv_klayout.tcl "KLayout sky130A_mr.drc (feol, beol, offgrid) in a tapped row"
+        f  inv_harden.tcl  "storage declared, node labels on their LVS nets, vulnerable pairs at least the floor apart"
+        k  inv_klayout.tcl "KLayout sky130A_mr.drc (feol, beol, offgrid) on the abutment array, markers blamed on the cell that holds them"
     }
     variable results {}     ;# list of {cell inv status message}
     variable lib ""
@@ -162,6 +162,12 @@ proc kit::report {cells total} {
         }
         close $fh
         lappend lines $row
+    }
+    # a FAIL on a cell that was not asked for (the template's tap cell, placed by (b) and (k)) is
+    # still a violation of this run: it is listed below and counted
+    foreach r $results {
+        lassign $r rc ri rs rm
+        if {$rs eq "FAIL" && $rc ni $cells} { incr nfail }
     }
     set fh [open [file join $out library.txt] w]
     puts $fh "plumbrow library report: template [tpl name], [llength $cells] cells"

@@ -13,9 +13,14 @@
 # A library too large for that circuit (more than abut_max_joins ordered pairs, e.g. the
 # ~870 nodes of sky130_fd_sc_hd: 770k joins) is covered by edge classes instead (see
 # ::inv::b::class_sequence), and the array is cut into shards that Magic checks in parallel.
+#
+# Each DRC error of the array is put on the cell whose own shape breaks the rule, naming the
+# neighbour it met (::inv::b::blame, below), not on every cell at the error box.  The tap cell's
+# own content (its substrate and well contacts on their rails) is checked in kit/abut_tap.tcl.
 
 source [file join $kit::kitdir magread.tcl]
 source [file join $kit::kitdir geom.tcl]
+source [file join $kit::kitdir abut_tap.tcl]
 
 namespace eval ::inv::b {}
 
@@ -173,8 +178,31 @@ proc ::inv::b::run {cells} {
         dict for {l rs} [dict get $magd($c) layers] {
             set lx($c,$l) [lmap r $rs { lassign $r a b c2 d; list [um [expr {$a-$bx}]] [um [expr {$b-$by}]] [um [expr {$c2-$bx}]] [um [expr {$d-$by}]] }]
         }
+        # and per Magic type, for deciding which cell breaks a rule (::inv::b::blame)
+        dict for {t rs} [dict get $magd($c) types] {
+            set ::inv::b::tx($c,$t) [lmap r $rs { lassign $r a b c2 d; list [um [expr {$a-$bx}]] [um [expr {$b-$by}]] [um [expr {$c2-$bx}]] [um [expr {$d-$by}]] }]
+        }
+        set ::inv::b::wid($c) $W($c)
+        set ::inv::b::nr($c) $nrows($c)
     }
-    if {[lsearch $placeable $tap] < 0} return
+    # the template's tap cell must hold its substrate and well contacts on their rails
+    if {[info exists magd($tap)]} {
+        set tapfails [tap_content $tap]
+        if {[llength $tapfails]} {
+            # the tap cell fails; the kit exits 1 whatever cells were asked for: a tap cell that is
+            # not among them is named on every checked cell, whose array rows rely on it
+            set on [expr {$tap in $cells ? [list $tap] : $cells}]
+            foreach c $on {
+                foreach m $tapfails { kit::fail $c b $m }
+                set tapbad($c) 1
+            }
+        }
+    }
+    if {[lsearch $placeable $tap] < 0} {
+        # no array without the tap cell: that fails every checked cell, never a silent pass
+        foreach c $cells { if {$c ne $tap} { kit::fail $c b "template tap cell $tap cannot be placed in the abutment array (no layout, no FIXED_BBOX or not one row high), so no abutment was checked (b.tap)" } }
+        return
+    }
     # nodes: {cell orient}; orient N or FN (mirrored about the y axis)
     set nodes {}
     foreach c $placeable { lappend nodes [list $c N] [list $c FN] }
@@ -330,6 +358,23 @@ quit -noprompt}
     # map each error box to the instances it touches
     set maxrow [expr {[llength $dbl] ? 4*$nshard + 4 : 4*($nshard-1) + 2}]
     set bad {}
+    set agg [dict create]
+    set pending [dict create]
+    variable plc $place
+    variable rowH $H
+    # placements by row, sorted by x, for finding the ones near an error box
+    variable byrow [dict create]
+    variable maxw_cell 0.0
+    set pi -1
+    foreach p $place {
+        incr pi
+        lassign $p r c o x0 x1
+        dict lappend byrow $r [list $x0 $pi]
+        set maxw_cell [expr {max($maxw_cell, $x1 - $x0)}]
+    }
+    dict for {r l} $byrow { dict set byrow $r [lsort -real -index 0 $l] }
+    variable byrow_x [dict map {r l} $byrow { lmap q $l {lindex $q 0} }]
+    tech_rules [dict get $magd($tap) tech]
     foreach line [split $log \n] {
         if {![regexp {^ABUT_ERR (\{.*\}|\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> msg bx1 by1 bx2 by2]} continue
         set msg [lindex $msg 0]
@@ -379,29 +424,113 @@ quit -noprompt}
         # cells whose geometry reaches past their boundary there, if any
         if {![llength $rl] && [llength $outside]} { set near [lsort -unique $outside] }
         if {[llength $near]} { set who $near }
-        set key "$msg|$who"
-        if {[info exists seen($key)]} continue
-        set seen($key) 1
-        foreach w [lsort -unique $who] {
-            regexp {^(.*)\(} $w -> wc
-            if {$wc in $cells} {
-                lappend bad $wc
-                kit::fail $wc b [format "DRC %s at (%.3f, %.3f) um, row %d, between %s (b.drc)" $msg $ex1 $ey $row [join $who { | }]]
+        # which of them breaks the rule (::inv::b::blame): those cells only, each with the
+        # neighbour it met; "" when the kit cannot tell, and then every one of them as above
+        lassign [rule_info $msg] kind ta tb touchok dist shown
+        set faults [blame $kind $ta $tb $touchok $dist [list $ex1 $ey1 $ex2 $ey2] $row]
+        set note ""
+        if {[llength $faults]} {
+            set checked 0
+            foreach f $faults { if {[lindex $place [lindex $f 0] 1] in $cells} { set checked 1 } }
+            if {$checked} {
+                set keys {}
+                foreach f [lsort -unique $faults] {
+                    lassign $f pi side desc partners
+                    set wc [lindex $place $pi 1]
+                    if {$wc ni $cells} continue
+                    lappend bad $wc
+                    # one line per cell, rule and edge (or the cell's own layout): the first shape
+                    # found is named, every neighbour met is listed
+                    set key "$wc|$shown|$side"
+                    if {![dict exists $agg $key]} { dict set agg $key [list $wc [format "DRC %s at (%.3f, %.3f) um, row %d: %s's %s" $shown $ex1 $ey $row $wc $desc] {} 0] }
+                    set a [dict get $agg $key]
+                    foreach q $partners { lset a 2 [lsort -unique [concat [lindex $a 2] [list "[lindex $place $q 1]([lindex $place $q 2])"]]] }
+                    if {$key ni $keys} { lset a 3 [expr {[lindex $a 3] + 1}]; lappend keys $key }
+                    dict set agg $key $a
+                }
+                continue
+            }
+            # the cell at fault is not among the checked cells: the error still fails the cells at the box
+            set note "; the shape at fault is [join [lsort -unique [lmap f $faults {lindex $place [lindex $f 0] 1}]] {, }]'s, a cell not checked in this run"
+        }
+        dict lappend pending $msg [list $shown $who $ex1 $ey $row $note]
+    }
+    # The errors the geometry could not split: the array puts every cell beside every other, so a
+    # cell whose own layout breaks the rule is in the errors of its joins with every neighbour,
+    # while a neighbour is in them only beside it.  Per rule, the errors go to the fewest cells that
+    # are in all of them (greedy: the cells in most of the errors left, ties all taken); a cell in
+    # none of the chosen errors is not blamed.  Every error still fails a cell.
+    dict for {msg errs} $pending {
+        set left [lsearch -all [lmap x $errs {lindex $x 5}] ""]
+        set owner [dict create]
+        while {[llength $left]} {
+            set n [dict create]
+            foreach i $left {
+                foreach c [lsort -unique [lmap w [lindex $errs $i 1] {regsub {\(.*$} $w ""}]] { dict incr n $c }
+            }
+            set top [lsort -integer -decreasing [dict values $n]]
+            set top [lindex $top 0]
+            set pick [dict keys [dict filter $n value $top]]
+            set rest {}
+            foreach i $left {
+                set mine [lmap w [lindex $errs $i 1] { expr {[regsub {\(.*$} $w ""] in $pick ? [regsub {\(.*$} $w ""] : [continue]} }]
+                if {[llength $mine]} { dict set owner $i [lsort -unique $mine] } else { lappend rest $i }
+            }
+            set left $rest
+        }
+        set nerr [llength $errs]
+        set incount [dict create]
+        foreach x $errs { foreach c [lsort -unique [lmap w [lindex $x 1] {regsub {\(.*$} $w ""}]] { dict incr incount $c } }
+        set i -1
+        foreach x $errs {
+            incr i
+            lassign $x shown who ex1 ey row note
+            set to [lsort -unique [lmap w $who {regsub {\(.*$} $w ""}]]
+            set why ""
+            if {[dict exists $owner $i]} {
+                set o [dict get $owner $i]
+                # the chosen cells fail; if none of them is checked here, the checked cells at the box do
+                if {[llength [lmap c $o {expr {$c in $cells ? $c : [continue]}}]]} {
+                    if {[llength $o] < [llength $to]} {
+                        set k [tcl::mathfunc::max {*}[lmap c $o {dict get $incount $c}]]
+                        set why "; [join $o {, }] [expr {[llength $o] > 1 ? "are" : "is"}] in $k of the $nerr errors of this rule in the array, the other cells only beside it"
+                    }
+                    set to $o
+                } else {
+                    set why "; the errors of this rule point at [join $o {, }], a cell not checked in this run"
+                }
+            }
+            set key "$msg|$to|[lsort -unique $who]"
+            if {[info exists seen($key)]} continue
+            set seen($key) 1
+            foreach wc $to {
+                if {$wc in $cells} {
+                    lappend bad $wc
+                    kit::fail $wc b [format "DRC %s at (%.3f, %.3f) um, row %d, between %s%s%s (b.drc)" $shown $ex1 $ey $row [join $who { | }] $why $note]
+                }
             }
         }
     }
+    # one line per cell, rule and shape at fault, naming every neighbour it met
+    dict for {key a} $agg {
+        lassign $a wc text partners n
+        set met [expr {[llength $partners] ? ", met [join [lrange $partners 0 7] {, }][expr {[llength $partners] > 8 ? " and [expr {[llength $partners]-8}] more" : ""}]" : ""}]
+        kit::fail $wc b "$text$met ([expr {$n > 1 ? "$n error boxes" : "1 error box"}] in the array) (b.drc)"
+    }
     set cnt 0
     foreach {- k} [regexp -all -inline {ABUT_COUNT (\d+)} $log] { incr cnt $k }
+    # the tap cell's own line says what its content check found
+    set tapok "; as the template's tap cell it holds [join [lmap {t n} [kit::tpl tap_contacts] {string cat "$t on $n"}] { and }], each in its rail's half row"
     foreach c $cells {
-        if {$c ni $placeable || $c in $bad || [info exists nwbad($c)]} continue
+        if {$c ni $placeable || $c in $bad || [info exists nwbad($c)] || [info exists tapbad($c)]} continue
         if {$mode eq "euler"} {
-            kit::pass $c b "abuts itself, its mirrors and [expr {[llength $placeable]-1}] other cells DRC clean (array of [llength $place] instances, $cnt errors in total), nwell covers both edges"
+            kit::pass $c b "abuts itself, its mirrors and [expr {[llength $placeable]-1}] other cells DRC clean (array of [llength $place] instances, $cnt errors in total), nwell covers both edges[expr {$c eq $tap ? $tapok : ""}]"
         } else {
-            kit::pass $c b "abuts itself, its mirrors and all $nclass edge classes on both edges DRC clean (array of [llength $place] instances, $cnt errors in total), nwell covers both edges"
+            kit::pass $c b "abuts itself, its mirrors and all $nclass edge classes on both edges DRC clean (array of [llength $place] instances, $cnt errors in total), nwell covers both edges[expr {$c eq $tap ? $tapok : ""}]"
         }
     }
     foreach c $dbl {
-        if {$c ni $cells || $c in $bad || [info exists nwbad($c)]} continue
+        if {$c ni $cells || $c in $bad || [info exists nwbad($c)] || [info exists tapbad($c)]} continue
         kit::pass $c b "double height: abuts the tap and [expr {[llength $placeable]-1}] other cells on both edges, in both orientations, in its lower and its upper row, DRC clean (band of $nband placements, $cnt errors in total), nwell covers both edges[expr {[dict exists $::inv::b::dbl_apart $c] ? "; not beside [join [dict get $::inv::b::dbl_apart $c] {, }]: together wider than the tap spacing allows" : ""}]"
     }
     set ::inv::b::placed [concat $placeable $dbl]
@@ -502,4 +631,515 @@ proc ::inv::b::chunk {seq nodes wv maxw} {
     }
     if {[llength $cur] > 1 || ![llength $chunks]} { lappend chunks $cur }
     return $chunks
+}
+
+# ---- Blame: which cell at an error box breaks the rule -------------------------------------
+# A DRC error at a join lies between shapes of two cells, but Magic writes it on the array, not
+# on a cell.  The kit reads the rule behind each message from the drc section of Magic's tech
+# file (drc(full) variants): its kind and the Magic types on each side, and the distance from
+# the message itself.  The library's convention at an edge is that a cell keeps its share of
+# every rule inside its own boundary, so that it may abut any cell.  By kind:
+#   spacing (spacing, widespacing: shapes of types A and B closer than d): for two shapes of
+#     abutting cells, d > gap >= uP + uQ with u = each shape's distance from the shared edge, so
+#     at least one shape is within d/2 of its own edge; that one breaks the rule.  A shape that
+#     keeps d/2 is not at fault.  Two shapes of the same cell closer than d: that cell.
+#   merged shape (width, area: a shape merged across the join is too narrow or too small): only
+#     a shape that reaches its own edge (u <= 0) can merge with a neighbour's; a shape that keeps
+#     off its edge is whole inside its cell and not at fault.  A merged shape that does not cross
+#     a join is its cell's own.
+#   enclosure (surround, overhang: inner type I needs outer material within d): an inner shape
+#     within d of its own edge needs material beyond it, from the neighbour; that cell breaks the
+#     rule.  An inner shape farther than d from every edge has its enclosure inside its own cell.
+# Template features drawn to the edge in every cell (the li1/met1 rails inside their rail band,
+# the nwell inside its band) merge with the neighbour's by design and are never at fault.
+# Any other rule (edge rules, CIF rules such as LU.2/LU.3/nwell.4, hvi.5 and met1.3a, angles,
+# messages without a rule) or a case the kit cannot split (no distance in the message, cells that
+# do not abut, no pair of shapes found, both shapes template features): "" and the caller takes
+# the cells holding the rule's layer at the box, as before; of those, the errors of one rule go
+# to the fewest cells that are in all of them (see ::inv::b::run), so no error is ever dropped.
+
+# Parse the drc section of the tech file once: ::inv::b::rules = list of {regexp template kind
+# typesA typesB touching_ok} per rule of drc(full).
+proc ::inv::b::tech_rules {tech} {
+    variable rules
+    variable rules_tech
+    if {[info exists rules_tech] && $rules_tech eq $tech} return
+    set T [mag::load_tech $tech]
+    set canon [dict get $T canon]
+    variable phys [dict get $T phys]
+    set fh [open [dict get $T file]]; set text [read $fh]; close $fh
+    regsub -all {\\[ \t]*\n} $text " " text
+    set section ""; set aliases [dict create]; set contacts [dict create]; set raw {}
+    set active 1
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#" || ![regexp {^(\S+)} $line -> w0]} continue
+        if {$section eq ""} { set section $w0; continue }
+        if {$line eq "end"} { set section ""; continue }
+        if {[catch {llength $line}]} continue
+        switch -- $section {
+            aliases { dict set aliases [lindex $line 0] [lindex $line 1] }
+            contact {
+                if {$w0 in {stackable contact}} continue
+                set res {}
+                foreach r [lrange $line 1 end] { if {[dict exists $canon $r]} { lappend res [dict get $canon $r] } }
+                if {[dict exists $canon $w0]} { dict set contacts [dict get $canon $w0] $res }
+            }
+            drc {
+                if {$w0 eq "variants"} { set v [split [lindex $line 1] ,]; set active [expr {"*" in $v || "(full)" in $v}]; continue }
+                if {$active} { lappend raw $line }
+            }
+        }
+    }
+    set rules {}
+    foreach line $raw {
+        set kw [lindex $line 0]
+        # the message is the rule's quoted last word (exact_overlap has none)
+        if {![regexp {"([^"]*)"\s*$} $line -> msg]} continue
+        set la {}; set lb {}; set kind other
+        switch -- $kw {
+            spacing     { set kind spacing; set la [lindex $line 1]; set lb [lindex $line 2] }
+            widespacing { set kind spacing; set la [lindex $line 1]; set lb [lindex $line 3] }
+            width - area { set kind merged; set la [lindex $line 1]; set lb $la }
+            surround    { set kind enclosure; set la [lindex $line 1]; set lb [lindex $line 2] }
+            overhang    { set kind enclosure; set la [lindex $line 2]; set lb [lindex $line 1] }
+        }
+        if {[string match *~* "$la $lb"]} { set kind other }
+        set ta [expand_types $la $aliases $canon $contacts]
+        set tb [expand_types $lb $aliases $canon $contacts]
+        if {$kind ne "other" && (![llength $ta] || ![llength $tb])} { set kind other }
+        set re [regsub -all {[][{}()*+?.\\^$|]} $msg {\\&}]
+        set re "^[string map {%d (-?[0-9.]+) %a (-?[0-9.]+)} $re]\$"
+        lappend rules [list $re $msg $kind $ta $tb [expr {"touching_ok" in $line}]]
+    }
+    set rules_tech $tech
+}
+
+# Magic type list of a drc rule ("allm1,*obsm1,m1fill", "(*psd)/a") -> canonical types:
+# aliases expanded, "*t" = t and every contact type with t as a residue, "/plane" dropped.
+proc ::inv::b::expand_types {list aliases canon contacts {depth 0}} {
+    set out {}
+    foreach it [split $list ,] {
+        regsub {/[^/]*$} [string trim $it] "" it
+        set it [string trim $it "()"]
+        set star [expr {[string index $it 0] eq "*"}]
+        set it [string trimleft $it *]
+        if {[dict exists $aliases $it] && $depth < 10} {
+            lappend out {*}[expand_types [dict get $aliases $it] $aliases $canon $contacts [expr {$depth+1}]]
+        } elseif {[dict exists $canon $it]} {
+            set c [dict get $canon $it]
+            lappend out $c
+            if {$star} { dict for {ct res} $contacts { if {$c in $res} { lappend out $ct } } }
+        }
+    }
+    return [lsort -unique $out]
+}
+
+# A Magic message of the array -> {kind typesA typesB touching_ok distance-um shown-message}.
+# The scripts list the errors in internal units (the template grid), so "%d" came out as a
+# count of grid steps; the shown message gives it in um.  Rules sharing one message text are
+# merged (union of their types; one kind, else "other").
+proc ::inv::b::rule_info {msg} {
+    variable rules
+    variable info_cache
+    if {[info exists info_cache($msg)]} { return $info_cache($msg) }
+    set grid [kit::tpl grid]
+    set kinds {}; set ta {}; set tb {}; set tok 1; set num ""; set shown $msg
+    foreach r $rules {
+        lassign $r re tpl kind a b t
+        if {![regexp $re $msg -> n]} continue
+        lappend kinds $kind
+        lappend ta {*}$a; lappend tb {*}$b
+        if {!$t} { set tok 0 }
+        if {$n ne "" && [string is double -strict $n]} {
+            if {[string first %a $tpl] >= 0} {
+                set shown [string map [list %a "[format %.4g [expr {$n*$grid*$grid}]]um^2"] $tpl]
+            } else {
+                set num [expr {$n*$grid}]
+                set shown [string map [list %d "[format %.4g $num]um"] $tpl]
+            }
+        }
+    }
+    set kinds [lsort -unique $kinds]
+    set kind [expr {[llength $kinds] == 1 ? [lindex $kinds 0] : "other"}]
+    if {$kind in {spacing enclosure} && $num eq ""} { set kind other }
+    set info_cache($msg) [list $kind [lsort -unique $ta] [lsort -unique $tb] $tok $num $shown]
+    return $info_cache($msg)
+}
+
+# Cell-relative rect (um) -> array rect of placement p {row cell orient x0 x1}.
+proc ::inv::b::xf {q p} {
+    variable rowH; variable wid
+    lassign $p r c o x0
+    lassign $q a y0 b y1
+    if {$o eq "FN"} { lassign [list [expr {$wid($c)-$b}] [expr {$wid($c)-$a}]] a b }
+    # odd rows are mirrored about their top edge
+    if {$r % 2 == 1} {
+        lassign [list [expr {($r+1)*$rowH - $y1}] [expr {($r+1)*$rowH - $y0}]] y0 y1
+    } else {
+        set y0 [expr {$r*$rowH + $y0}]; set y1 [expr {$r*$rowH + $y1}]
+    }
+    return [list [expr {$x0+$a}] $y0 [expr {$x0+$b}] $y1]
+}
+
+# Distance of two rects as Magic's spacing rules measure it (largest of the x and y gaps; 0 when
+# they touch or overlap).
+proc ::inv::b::gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    return [expr {max(0.0, $bx1-$ax2, $ax1-$bx2, $by1-$ay2, $ay1-$by2)}]
+}
+proc ::inv::b::overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    return [expr {min($ax2,$bx2) - max($ax1,$bx1) > 0.001 && min($ay2,$by2) - max($ay1,$by1) > 0.001}]
+}
+
+# The edge placements pi and qi share: {v|h coordinate side-of-pi}, side lo = pi lies below/left
+# of the edge; "" when they do not abut.
+proc ::inv::b::shared {pi qi} {
+    variable plc; variable rowH; variable nr
+    lassign [lindex $plc $pi] rp cp op xp0 xp1
+    lassign [lindex $plc $qi] rq cq oq xq0 xq1
+    set yp0 [expr {$rp*$rowH}]; set yp1 [expr {($rp+$nr($cp))*$rowH}]
+    set yq0 [expr {$rq*$rowH}]; set yq1 [expr {($rq+$nr($cq))*$rowH}]
+    set e 0.001
+    set yov [expr {min($yp1,$yq1) - max($yp0,$yq0) > $e}]
+    set xov [expr {min($xp1,$xq1) - max($xp0,$xq0) > $e}]
+    if {$yov && abs($xp1-$xq0) < $e} { return [list v $xp1 lo] }
+    if {$yov && abs($xq1-$xp0) < $e} { return [list v $xp0 hi] }
+    if {$xov && abs($yp1-$yq0) < $e} { return [list h $yp1 lo] }
+    if {$xov && abs($yq1-$yp0) < $e} { return [list h $yp0 hi] }
+    return ""
+}
+proc ::inv::b::other_side {line} { lassign $line d e s; return [list $d $e [expr {$s eq "lo" ? "hi" : "lo"}]] }
+
+# Distance of array rect s inside its cell from the shared edge (negative: past it).
+proc ::inv::b::inward {s line} {
+    lassign $line d e side
+    lassign $s x1 y1 x2 y2
+    if {$d eq "v"} { return [expr {$side eq "lo" ? $e - $x2 : $x1 - $e}] }
+    return [expr {$side eq "lo" ? $e - $y2 : $y1 - $e}]
+}
+
+# The shared edge named in the cell's own frame (FN mirrors x, odd rows mirror y).
+proc ::inv::b::edge_name {pi line} {
+    variable plc
+    lassign [lindex $plc $pi] r c o
+    lassign $line d e side
+    if {$d eq "v"} {
+        set n [expr {$side eq "lo" ? "right" : "left"}]
+        if {$o eq "FN"} { set n [expr {$n eq "right" ? "left" : "right"}] }
+    } else {
+        set n [expr {$side eq "lo" ? "top" : "bottom"}]
+        if {$r % 2 == 1} { set n [expr {$n eq "top" ? "bottom" : "top"}] }
+    }
+    return $n
+}
+
+# A template feature drawn to the edge in every cell: the band a cell-relative rect q of Magic
+# type t lies in, {lo hi} in um (a rail band for li1/met1 types: the rail width centred on a row
+# edge; the nwell band, nwell_y, about the middle rail of a double-height cell), or "".
+proc ::inv::b::band_of {c t q} {
+    variable phys; variable rowH; variable nr
+    set ls [expr {[dict exists $phys $t] ? [dict get $phys $t] : {}}]
+    lassign $q a y0 b y1
+    set e 0.001
+    set hw ""
+    if {"met1" in $ls} { set hw [expr {[kit::tpl rail_met1_width]/2.0}] } elseif {"li1" in $ls} { set hw [expr {[kit::tpl rail_li1_width]/2.0}] }
+    if {$hw ne ""} {
+        for {set k 0} {$k <= $nr($c)} {incr k} {
+            set ry [expr {$k*$rowH}]
+            if {$y0 >= $ry - $hw - $e && $y1 <= $ry + $hw + $e} { return [list [expr {$ry - $hw}] [expr {$ry + $hw}]] }
+        }
+    }
+    if {"nwell" in $ls && [kit::tpl_has nwell_y]} {
+        lassign [kit::tpl nwell_y] n0 n1
+        if {$nr($c) == 2} { set n1 [expr {2*$rowH - $n0}] }
+        if {$y0 >= $n0 - $e && $y1 <= $n1 + $e} { return [list $n0 $n1] }
+    }
+    return ""
+}
+
+# 1 when the cell's shapes of the rule's types cover the band over the cell's whole width: the
+# template feature is intact, and a shape of it merges with the neighbour's by design.  A cut
+# band (a notched nwell, a broken rail) is not a template feature: its shapes are judged.
+proc ::inv::b::intact {c types band} {
+    variable tx; variable wid; variable intact_memo
+    set k "$c|$types|$band"
+    if {![info exists intact_memo($k)]} {
+        set flat {}
+        foreach t $types { if {[info exists tx($c,$t)]} { foreach q $tx($c,$t) { lappend flat {*}$q } } }
+        lassign $band b0 b1
+        set intact_memo($k) [filled [list 0.0 $b0 $wid($c) $b1] $flat]
+    }
+    return $intact_memo($k)
+}
+
+# The rectangle between two disjoint rects (their gap in one axis, their overlap or gap in the other).
+proc ::inv::b::between {a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    set x1 [expr {max($ax1,$bx1)}]; set x2 [expr {min($ax2,$bx2)}]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    set y1 [expr {max($ay1,$by1)}]; set y2 [expr {min($ay2,$by2)}]
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    return [list $x1 $y1 $x2 $y2]
+}
+# 1 when rect r is wholly covered by the shapes sh (array rects at index 3): two rects with
+# nothing but material between them have no facing edges (say two rects of one shape).
+proc ::inv::b::filled {r flat} {
+    lassign $r x1 y1 x2 y2
+    if {$x2 - $x1 <= 0.001 && $y2 - $y1 <= 0.001} { return 0 }
+    # two rects that meet only at a corner line: facing edges only if no material flanks the line
+    if {$x2 - $x1 <= 0.001} { return [expr {[filled [list [expr {$x1-0.002}] $y1 $x1 $y2] $flat] || [filled [list $x1 $y1 [expr {$x1+0.002}] $y2] $flat]}] }
+    if {$y2 - $y1 <= 0.001} { return [expr {[filled [list $x1 [expr {$y1-0.002}] $x2 $y1] $flat] || [filled [list $x1 $y1 $x2 [expr {$y1+0.002}]] $flat]}] }
+    set cl {}
+    set sum 0.0
+    foreach {a b c d} $flat {
+        if {$c <= $x1 || $a >= $x2 || $d <= $y1 || $b >= $y2} continue
+        if {$a < $x1} { set a $x1 }; if {$c > $x2} { set c $x2 }
+        if {$b < $y1} { set b $y1 }; if {$d > $y2} { set d $y2 }
+        if {$c - $a > 0.0001 && $d - $b > 0.0001} { lappend cl [list $a $b $c $d]; set sum [expr {$sum + ($c-$a)*($d-$b)}] }
+    }
+    if {$sum < ($x2-$x1)*($y2-$y1) - 1e-6} { return 0 }
+    # union area by coordinate compression
+    set xs [lsort -real -unique [concat $x1 $x2 {*}[lmap q $cl {list [lindex $q 0] [lindex $q 2]}]]]
+    set area 0.0
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        set ivs {}
+        foreach q $cl { lassign $q a b c d; if {$a <= $xa + 1e-9 && $c >= $xb - 1e-9} { lappend ivs [list $b $d] } }
+        set cov 0.0; set top -1e18
+        foreach iv [lsort -real -index 0 $ivs] {
+            lassign $iv b d
+            if {$d <= $top} continue
+            set cov [expr {$cov + $d - max($b,$top)}]; set top $d
+        }
+        set area [expr {$area + ($xb-$xa)*$cov}]
+    }
+    return [expr {$area >= ($x2-$x1)*($y2-$y1) - 1e-6}]
+}
+
+proc ::inv::b::fmt_rect {q} { return [format "%.3f %.3f %.3f %.3f" {*}$q] }
+
+# Indices of the placements in rows row-2..row+2 whose x span meets [xa, xb].
+proc ::inv::b::near_placements {row xa xb} {
+    variable byrow; variable byrow_x; variable maxw_cell; variable plc
+    set out {}
+    for {set r [expr {$row - 2}]} {$r <= $row + 2} {incr r} {
+        if {![dict exists $byrow $r]} continue
+        set l [dict get $byrow $r]
+        set i [lsearch -sorted -real -bisect [dict get $byrow_x $r] [expr {$xa - $maxw_cell}]]
+        if {$i < 0} { set i 0 }
+        for {} {$i < [llength $l]} {incr i} {
+            lassign [lindex $l $i] x0 pi
+            if {$x0 > $xb} break
+            if {[lindex $plc $pi 4] >= $xa} { lappend out $pi }
+        }
+    }
+    return $out
+}
+
+# The cells at fault for one error box (um, array coordinates) in row `row`: list of
+# {placement-index description partner-indices}; "" when the kit cannot tell (see above).
+# The shapes of types ta/tb within R of rect box, from the placements near row `row`:
+# list of {pi type cell-rect array-rect inA inB band}.
+proc ::inv::b::gather {ta tb box R row} {
+    variable plc; variable tx; variable xcache; variable xbb
+    set e 0.001
+    lassign $box bx1 by1 bx2 by2
+    set sh {}
+    set types [lsort -unique [concat $ta $tb]]
+    foreach pi [near_placements $row [expr {$bx1 - 20.0}] [expr {$bx2 + 20.0}]] {
+        set p [lindex $plc $pi]
+        lassign $p r c o x0 x1
+        # (shapes may reach past their cell's boundary, as the met5 of sky130_fd_sc_hd__probec_p_8
+        # does: the placements up to 20 um and two rows from the box)
+        foreach t $types {
+            if {![info exists tx($c,$t)]} continue
+            # the placement's rects of type t in array coordinates, and their bounding box, once
+            if {![info exists xcache($pi,$t)]} {
+                set xs {}; set bb {}
+                foreach q $tx($c,$t) {
+                    set s [xf $q $p]
+                    lappend xs [list $q $s [band_of $c $t $q]]
+                    if {$bb eq ""} { set bb $s } else {
+                        lassign $bb ba bb1 bc bd; lassign $s a2 b2 c3 d2
+                        set bb [list [expr {min($ba,$a2)}] [expr {min($bb1,$b2)}] [expr {max($bc,$c3)}] [expr {max($bd,$d2)}]]
+                    }
+                }
+                set xcache($pi,$t) $xs; set xbb($pi,$t) $bb
+            }
+            if {[gap $xbb($pi,$t) $box] > $R + $e} continue
+            set inA [expr {$t in $ta}]; set inB [expr {$t in $tb}]
+            foreach x $xcache($pi,$t) {
+                lassign $x q s band
+                if {[gap $s $box] > $R + $e} continue
+                lappend sh [list $pi $t $q $s $inA $inB [expr {$band ne "" && [intact $c $types $band]}]]
+            }
+        }
+    }
+    return $sh
+}
+
+# Indices of the placements in rows row-2..row+2 whose x span meets [xa, xb].
+proc ::inv::b::near_placements {row xa xb} {
+    variable byrow; variable byrow_x; variable maxw_cell; variable plc
+    set out {}
+    for {set r [expr {$row - 2}]} {$r <= $row + 2} {incr r} {
+        if {![dict exists $byrow $r]} continue
+        set l [dict get $byrow $r]
+        set i [lsearch -sorted -real -bisect [dict get $byrow_x $r] [expr {$xa - $maxw_cell}]]
+        if {$i < 0} { set i 0 }
+        for {} {$i < [llength $l]} {incr i} {
+            lassign [lindex $l $i] x0 pi
+            if {$x0 > $xb} break
+            if {[lindex $plc $pi 4] >= $xa} { lappend out $pi }
+        }
+    }
+    return $out
+}
+
+# The cells at fault for one error box (um, array coordinates) in row `row`: list of
+# {placement-index edge-or-own description partner-indices}; "" when the kit cannot tell.
+proc ::inv::b::blame {kind ta tb touchok d box row} {
+    variable plc
+    if {$kind ni {spacing merged enclosure}} { return "" }
+    set e 0.001
+    set faults {}
+    switch -- $kind {
+        spacing {
+            # the shapes of the box (Magic marks the offending material within d of the other
+            # shape's edge) and every shape of the other side closer than d to one of them; the
+            # verdict on one shape does not depend on the box, so it is kept for the other boxes
+            variable shapememo; variable ownmemo
+            foreach s [gather $ta $tb $box 0.0 $row] {
+                lassign $s sp st sq sa sA sB sband
+                if {![overlaps $sa $box]} continue
+                set mk "$ta|$tb|$d|$sp|$st|$sq"
+                if {![info exists shapememo($mk)]} {
+                    set f0 {}
+                    set near [gather $ta $tb $sa $d $row]
+                    set flat {}; set ownflat {}
+                    foreach t $near { lappend flat {*}[lindex $t 3]; if {[lindex $t 0] == $sp} { lappend ownflat {*}[lindex $t 3] } }
+                    foreach t $near {
+                        lassign $t tp tt tq tarr tA tB tband
+                        if {($tp == $sp && $tt eq $st && $tq eq $sq) || !(($sA && $tB) || ($sB && $tA))} continue
+                        set g [gap $sa $tarr]
+                        if {$g >= $d - $e || ($g <= $e && $touchok)} continue
+                        # (material of the rule's types all the way between them: no facing edges,
+                        # e.g. two rects of one shape, or a nearer pair elsewhere)
+                        if {$sp == $tp} {
+                            if {$sband && $tband} continue
+                            # two shapes of one cell: the cell's own geometry decides, in any placement
+                            set ck "[lindex $plc $sp 1]|$d|$st|$sq|$tt|$tq"
+                            if {![info exists ownmemo($ck)]} {
+                                set ownmemo($ck) [expr {$g <= $e || ![filled [between $sa $tarr] $ownflat]}]
+                            }
+                            if {$ownmemo($ck)} { lappend f0 [list $sp own [format "%s (%s) and %s (%s) %.3f um apart inside the cell" $st [fmt_rect $sq] $tt [fmt_rect $tq] $g] {}] }
+                            continue
+                        }
+                        set line [shared $sp $tp]
+                        if {$line eq ""} continue
+                        set us [inward $sa $line]; set ut [inward $tarr [other_side $line]]
+                        set fp {}
+                        foreach {p typ q u band l o} [list $sp $st $sq $us $sband $line $tp $tp $tt $tq $ut $tband [other_side $line] $sp] {
+                            if {$band || $u >= $d/2.0 - $e} continue
+                            lappend fp [list $p [edge_name $p $l] [format "%s (%s) within %.3f um of its %s edge, under half the %.3f um rule distance" $typ [fmt_rect $q] [expr {max($u, 0.0)}] [edge_name $p $l] $d] [list $o]]
+                        }
+                        if {[llength $fp] && ($g <= $e || ![filled [between $sa $tarr] $flat])} { lappend f0 {*}$fp }
+                    }
+                    set shapememo($mk) $f0
+                }
+                lappend faults {*}$shapememo($mk)
+            }
+        }
+        merged {
+            # the merged shape: the box's shapes and every shape touching them, transitively
+            set sh [gather $ta $tb $box 2.0 $row]
+            set comp {}
+            set todo {}
+            set i -1
+            foreach s $sh { incr i; if {[lindex $s 4] && [overlaps [lindex $s 3] $box]} { lappend todo $i } }
+            # (a box in a notch or hole of the merged shape: the shapes around it)
+            if {![llength $todo]} {
+                set i -1
+                foreach s $sh { incr i; if {[lindex $s 4] && [gap [lindex $s 3] $box] <= $e} { lappend todo $i } }
+            }
+            set seed $todo
+            while {[llength $todo]} {
+                set i [lindex $todo 0]; set todo [lrange $todo 1 end]
+                if {$i in $comp} continue
+                lappend comp $i
+                set j -1
+                foreach t $sh {
+                    incr j
+                    if {$j in $comp || ![lindex $t 4]} continue
+                    if {[gap [lindex $sh $i 3] [lindex $t 3]] <= $e} { lappend todo $j }
+                }
+            }
+            foreach i $comp {
+                lassign [lindex $sh $i] sp st sq sa - - sband
+                foreach j $comp {
+                    lassign [lindex $sh $j] tp
+                    if {$tp == $sp || [gap $sa [lindex $sh $j 3]] > $e} continue
+                    set line [shared $sp $tp]
+                    if {$line eq "" || $sband} continue
+                    set u [inward $sa $line]
+                    if {$u > $e} continue
+                    lappend faults [list $sp [edge_name $sp $line] [format "%s (%s) reaches its %s edge and merges with the neighbour's" $st [fmt_rect $sq] [edge_name $sp $line]] [list $tp]]
+                }
+            }
+            if {![llength $faults]} {
+                # no cell's shape reaches across a join: the merged shape is one cell's own
+                set own {}
+                foreach i $seed { lassign [lindex $sh $i] sp - - - - - sband; if {!$sband} { dict set own $sp 1 } }
+                foreach sp [dict keys $own] {
+                    set ts {}; set bb {}
+                    foreach i $comp {
+                        lassign [lindex $sh $i] tp tt tq
+                        if {$tp != $sp} continue
+                        lappend ts $tt
+                        if {$bb eq ""} { set bb $tq } else {
+                            lassign $bb ba bb1 bc bd; lassign $tq a2 b2 c2 d2
+                            set bb [list [expr {min($ba,$a2)}] [expr {min($bb1,$b2)}] [expr {max($bc,$c2)}] [expr {max($bd,$d2)}]]
+                        }
+                    }
+                    lappend faults [list $sp own [format "%s shape (bounding box %s), which merges with no neighbour's" [join [lsort -unique $ts] /] [fmt_rect $bb]] {}]
+                }
+            }
+        }
+        enclosure {
+            # inner shapes (types A) within d of the box: those within d of their own edge need the
+            # neighbour's material there
+            variable nr
+            foreach s [gather $ta $tb $box $d $row] {
+                lassign $s sp st sq sa sA - sband
+                if {!$sA || $sband || [gap $sa $box] >= $d - $e} continue
+                set nb {}; set edges {}; set umin ""
+                lassign $sa ax1 ay1 ax2 ay2
+                foreach qi [near_placements [lindex $plc $sp 0] [expr {$ax1 - $d}] [expr {$ax2 + $d}]] {
+                    set p [lindex $plc $qi]
+                    if {$qi == $sp} continue
+                    set line [shared $sp $qi]
+                    if {$line eq ""} continue
+                    set u [inward $sa $line]
+                    if {$u >= $d - $e} continue
+                    # the neighbour must lie beside the shape, not just along the same edge line
+                    lassign $p r c o x0 x1
+                    lassign $sa ax1 ay1 ax2 ay2
+                    if {[lindex $line 0] eq "v"} {
+                        set y0 [expr {$r*$::inv::b::rowH}]; set y1 [expr {($r+$nr($c))*$::inv::b::rowH}]
+                        if {$y1 <= $ay1 - $d || $y0 >= $ay2 + $d} continue
+                    } elseif {$x1 <= $ax1 - $d || $x0 >= $ax2 + $d} continue
+                    lappend nb $qi
+                    lappend edges [edge_name $sp $line]
+                    if {$umin eq "" || $u < $umin} { set umin $u }
+                }
+                if {[llength $nb]} {
+                    lappend faults [list $sp [join [lsort -unique $edges] /] [format "%s (%s) within %.3f um of its %s edge, inside the %.3f um it must be enclosed by" $st [fmt_rect $sq] [expr {max($umin, 0.0)}] [join [lsort -unique $edges] /] $d] $nb]
+                } else {
+                    lappend faults [list $sp own [format "%s (%s), whose enclosure lies inside its own cell" $st [fmt_rect $sq]] {}]
+                }
+            }
+        }
+    }
+    return $faults
 }

@@ -3,7 +3,10 @@
 #   lef::read file  -> dict macro-name -> macro dict (cached per file)
 # A macro dict holds:
 #   name class origin {x y} size {w h} site symmetry file line
-#   pins   dict pin -> {direction use ports}   ports: list of port, a port is a list of {layer rect line}
+#   pins   dict pin -> {direction use ports line direction_line use_line tristate}
+#          ports: list of port, a port is a list of {layer rect line}; line: the PIN statement's
+#          line, direction_line/use_line: those statements' lines ("" when absent); tristate 1 for
+#          DIRECTION OUTPUT TRISTATE (direction then reads OUTPUT)
 #   obs    list of {layer rect line}
 #   vias   list of {name x y line}             (VIA statements inside PORT/OBS; not expanded)
 # Coordinates are integers in geom::unit per um (exact).  Bad input -> ::kit::die "<file>:<line>: <what>".
@@ -214,8 +217,8 @@ proc ::lef::skip_block_plain {what} {
 
 proc ::lef::parse_pin {pn at mvar} {
     upvar 1 $mvar m
-    variable pos
-    set p [dict create direction "" use "" ports {}]
+    variable pos; variable lines
+    set p [dict create direction "" use "" ports {} line [lindex $lines $at] direction_line "" use_line "" tristate 0]
     set simple {SHAPE TAPERRULE MUSTJOIN NETEXPR SUPPLYSENSITIVITY GROUNDSENSITIVITY PROPERTY}
     while {1} {
         if {[eof]} { err "PIN $pn: missing END $pn" $at }
@@ -224,16 +227,18 @@ proc ::lef::parse_pin {pn at mvar} {
         switch -glob -- $t {
             DIRECTION {
                 set d [next DIRECTION]
-                if {[peek] eq "TRISTATE"} { incr pos }
+                if {[peek] eq "TRISTATE"} { incr pos; dict set p tristate 1 }
                 if {$d ni {INPUT OUTPUT INOUT FEEDTHRU}} { err "bad DIRECTION '$d' in PIN $pn" $sat }
                 if {[next DIRECTION] ne ";"} { err "missing ';' after DIRECTION" $sat }
                 dict set p direction $d
+                dict set p direction_line [lindex $lines $sat]
             }
             USE {
                 set u [next USE]
                 if {$u ni {SIGNAL ANALOG POWER GROUND CLOCK}} { err "bad USE '$u' in PIN $pn" $sat }
                 if {[next USE] ne ";"} { err "missing ';' after USE" $sat }
                 dict set p use $u
+                dict set p use_line [lindex $lines $sat]
             }
             PORT {
                 dict lappend p ports [parse_geometry "PORT of PIN $pn" $sat m]

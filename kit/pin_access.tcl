@@ -9,6 +9,9 @@
 # track when a wire on a track reaches it: its own layer's track across that layer's direction
 # (planar), or the track of the layer above it (a via dropped from a wire on that track).
 # A pin without access point, or whose access points are all off track, fails with its rects.
+# OpenROAD's pin_access stops the whole run on a pin it finds no access point for at all
+# (DRT-0073, e.g. a pin only on nwell that the LEF calls USE SIGNAL/CLOCK): the pin is then
+# failed by name, left unconnected (pin_access skips unconnected pins) and the run repeated.
 
 namespace eval ::kit::pa {}
 
@@ -25,13 +28,14 @@ proc ::kit::pa::tracks {dbu} {
 
 # The OpenROAD script.  It writes one line per result to the file named by $result:
 #   PIN cell pin {ap_list} {rects}     ap_list: {x y layer} absolute DBU; rects: {layer x0 y0 x1 y1} cell-relative DBU
+#                                      (the pins in @EXCLUDE@, {cell pin} pairs, are left unconnected)
 #   NOPINS cell                        a cell without signal pins
 #   TRACK layer first pitch            the track grid OpenROAD built (checked against the template)
 #   DBU n
 #   PA_DONE
-proc ::kit::pa::script {lefs cells site tracksfile work result} {
+proc ::kit::pa::script {lefs cells site tracksfile work result exclude} {
     return [string map [list @LEFS@ [list $lefs] @CELLS@ [list $cells] @SITE@ [list $site] \
-        @TRACKS@ [list $tracksfile] @WORK@ [list $work] @RESULT@ [list $result]] {
+        @TRACKS@ [list $tracksfile] @WORK@ [list $work] @RESULT@ [list $result] @EXCLUDE@ [list $exclude]] {
 set out [open @RESULT@ w]
 foreach lef @LEFS@ {
     if {[catch {read_lef $lef} err]} { puts $out "LEF_ERR [list $lef] [list [lindex [split $err \n] 0]]"; close $out; exit 0 }
@@ -51,6 +55,7 @@ foreach cell @CELLS@ {
     foreach mt [$m getMTerms] {
         if {[$mt getSigType] ni {SIGNAL CLOCK}} continue
         set pin [$mt getName]
+        if {[list $cell $pin] in @EXCLUDE@} continue
         puts $v "  wire n_${cell}_$pin ;"
         lappend conns ".$pin\(n_${cell}_$pin\)"
     }
@@ -110,6 +115,7 @@ foreach cell $signals {
     foreach it [$inst getITerms] {
         set mt [$it getMTerm]
         if {[$mt getSigType] ni {SIGNAL CLOCK}} continue
+        if {[list $cell [$mt getName]] in @EXCLUDE@} continue
         set aps {}
         foreach ap [$it getPrefAccessPoints] {
             lassign [$ap getPoint] ax ay
@@ -129,7 +135,9 @@ close $out
 }]
 }
 
-proc ::kit::pin_access {cells} {
+# exclude: {cell pin} pairs left out of the run (kit/pin_dir.tcl: supply and body pins that the
+# LEF calls USE SIGNAL or CLOCK; c.use reports them).
+proc ::kit::pin_access {cells {exclude {}}} {
     set res [dict create]
     set lefs {}; set todo {}
     foreach c $cells {
@@ -138,11 +146,11 @@ proc ::kit::pin_access {cells} {
         lappend lefs $lef; lappend todo $c
     }
     if {![llength $todo]} { return $res }
-    return [dict merge $res [::kit::pa::run $lefs $todo]]
+    return [dict merge $res [::kit::pa::run $lefs $todo $exclude]]
 }
 
 # Run OpenROAD on the given LEFs (besides the template's tech LEF) for the given cells.
-proc ::kit::pa::run {lefs cells} {
+proc ::kit::pa::run {lefs cells {given {}}} {
     set work [file join $kit::build pin_access]
     file delete -force $work
     file mkdir $work
@@ -150,13 +158,23 @@ proc ::kit::pa::run {lefs cells} {
     set tracksfile [kit::tpl make_tracks]
     foreach f [list $tlef $tracksfile] { if {![file readable $f]} { kit::die "$f: not found (template [set ::tpl::_file])" } }
     set result [file join $work result.txt]
-    set fh [open [file join $work pa.tcl] w]
-    puts $fh [script [concat [list $tlef] $lefs] $cells [kit::tpl site_name] $tracksfile $work $result]
-    close $fh
-    set log [kit::run_tool [file join $work openroad.log] "" openroad -no_init -exit [file join $work pa.tcl]]
-    if {![file readable $result]} { kit::die "openroad did not start (see [file join $work openroad.log])" }
-    set fh [open $result]; set text [read $fh]; close $fh
-    set lines [split [string trim $text] \n]
+    # pins OpenROAD stopped on (DRT-0073: no access point at all), left out of the next run
+    set exclude {}
+    while {1} {
+        set skip [concat $given $exclude]
+        file delete -force $result
+        set fh [open [file join $work pa.tcl] w]
+        puts $fh [script [concat [list $tlef] $lefs] $cells [kit::tpl site_name] $tracksfile $work $result $skip]
+        close $fh
+        set log [kit::run_tool [file join $work openroad.log] "" openroad -no_init -exit [file join $work pa.tcl]]
+        if {![file readable $result]} { kit::die "openroad did not start (see [file join $work openroad.log])" }
+        set fh [open $result]; set text [read $fh]; close $fh
+        set lines [split [string trim $text] \n]
+        if {[lindex $lines end] eq "PA_DONE"} break
+        if {![regexp -line {^\[ERROR DRT-0073\] No access point for i_(\S+)/(\S+) \(} $log -> xc xp]} break
+        if {$xc ni $cells || [list $xc $xp] in $skip} break
+        lappend exclude [list $xc $xp]
+    }
     foreach line $lines {
         switch -- [lindex $line 0] {
             LEF_ERR  { kit::die "[lindex $line 1]: OpenROAD cannot read this LEF ([lindex $line 2])" }
@@ -194,6 +212,10 @@ proc ::kit::pa::run {lefs cells} {
 
     set res [dict create]
     foreach c $cells { dict set res $c {} }
+    foreach x $exclude {
+        lassign $x xc xp
+        dict lappend res $xc [list $xp FAIL "pin $xp has no access point on any layer (OpenROAD pin_access stops on it, DRT-0073; the other pins were checked in a run without it)"]
+    }
     foreach line $lines {
         if {[lindex $line 0] ne "PIN"} continue
         lassign $line - cell pin aps rects

@@ -45,7 +45,7 @@ foreach c $cells {
 set tpl template/plumbrow_hs.tcl
 proc tplv {k} { return [exec tclsh flow/tpl.tcl $::tpl $k] }
 set gds [join [lmap c $kitcells {file join $out $c $c.gds}] " "]
-catch {exec klayout -b -r flow/implants.py -rd gds=$gds -rd nsdm=[tplv nsdm_y] -rd psdm=[tplv psdm_y] \
+catch {exec klayout -b -r kit/gds_implants.py -rd gds=$gds -rd nsdm=[tplv nsdm_y] -rd psdm=[tplv psdm_y] \
     -rd margin=[tplv tap_implant_margin] -rd row=[tplv row_height] >& $out/implants.log}
 set fh [open $out/implants.log]; set ilog [read $fh]; close $fh
 foreach c $kitcells {

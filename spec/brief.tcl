@@ -54,6 +54,23 @@ row kit.f "kit (f): declared vulnerable storage nodes at least the floor apart" 
     {invariant f} {case harden_above_floor harden_below_floor harden_bad_declaration harden_node_unlabelled}
 row kit.g "kit (g): no straight line crosses a set of mutually vulnerable nodes of one latch" {invariant g}
 row kit.k "kit (k): the PDK KLayout deck on the abutment array" {invariant k} {case klayout_li_sliver}
+# the kit's blind spots closed (each with its planted cases and passing counterparts)
+row kit.blame.b "kit (b): a join error blamed on the cell whose own shape breaks the rule, naming the neighbour met" \
+    {case abut_li_at_edge abut_li_past_half abut_li_half_clean abut_diff_at_edge abut_nwell_notch abut_dbl_diff_at_edge foreign_hd_blame}
+row kit.blame.k "kit (k): a KLayout marker blamed on the cell that holds it, never dropped" \
+    {case klayout_li_sliver klayout_wide_sliver klayout_sub_sliver klayout_tap_unchecked klayout_unclaimed klayout_multi_clean}
+row kit.gds "kit (d): every cell's GDS equals the layout the kit checked (XOR per layer, labels)" \
+    {case gds_licon_deleted gds_mcon_moved gds_label_moved gds_clean gds_split_clean gds_missing gds_unreadable gds_wrong_cell gds_hd_edited gds_hd_clean gds_hd_vendor_missing}
+row kit.rails "kit (a): met1 and li1 rails at the template's width and position, labelled" \
+    {case rail_met1_narrowed_end rail_li1_shortened rail_shifted rail_widened_edge rail_past_edge rail_unlabelled rail_tab_inside rail_label_met2 rail_clean rail_bad_template}
+row kit.pindir "kit (c): LEF pin DIRECTION and USE as the schematic's port kinds and the template" \
+    {case pindir_fill4_vpb_output pindir_fill1_vgnd_power pindir_setdice_gatea_inout pindir_buf1_x_clock pindir_fill2_vpwr_output pindir_nor2_vpb_clock pindir_no_direction pindir_no_use pindir_tristate pindir_extra_pin pindir_missing_pin pindir_verilog_dir pindir_sch_not_xschem pindir_sch_no_port pindir_clean pindir_dff_clk_clock pindir_verilog_clean}
+row kit.storage "kit (f): every storage loop declared, every hardened cell declares its pairs" \
+    {case harden_no_pairs harden_hardened_unhardened harden_loop_undeclared harden_unhardened_no_loop harden_tie_latch harden_self_gate harden_diode_pass harden_bad_storage harden_both_declared harden_storage_pass}
+row kit.labels "kit (f): each declared storage-node label on the net LVS matches to that schematic node" \
+    {case harden_label_swap harden_label_moved harden_label_swap_sym harden_label_automorph harden_label_lvs_mismatch harden_label_property_pass harden_label_no_netlist}
+row kit.tap "kit (b): the tap cell holds the template's substrate and well contacts on its rails" \
+    {case tap_no_psubdiffcont tap_ntap_off_vpwr tap_ntap_low tap_clean tap_bad_contacts}
 row kit.library "the kit on the whole library: 0 violations" {case library_clean} {line reports/plumbrow_hs.txt {^violations: 0$}}
 row kit.badinput "bad input: one-line error naming the file, exit 2 (bad .mag layer, malformed LEF, unknown cell, missing view, unknown kit)" \
     {case bad_mag_layer lef_malformed bad_unknown_cell foreign_hd_missing_view kit_nokit}

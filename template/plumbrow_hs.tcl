@@ -31,16 +31,21 @@ set rail_met1_width 0.48
 set rail_li1_width  0.17
 set rails {VGND 0.0 VPWR 3.33}
 set body_pins {VNB VGND VPB VPWR}  ;# body pin -> rail it is tied to through the tap cell
+# LEF USE of the supply and body pins (the schematic draws them as iopin: LEF DIRECTION INOUT);
+# every other pin is USE SIGNAL, or USE CLOCK where its name matches one of clock_pins.
+set pin_use    {VGND GROUND VNB GROUND VPWR POWER VPB POWER}
+set clock_pins {CLK* GATE*}
 
 # Wells and implants (y of the edges inside one row; x spans the whole cell).
 # Magic derives implants per cell from the diffusions, which leaves 0.02 um gaps between
 # abutting cells; so the cell GDS carries implant bands drawn edge to edge instead
-# (flow/implants.py), as the sky130_fd_sc_hs cells do.  A tap gets the opposite implant
+# (kit/gds_implants.py), as the sky130_fd_sc_hs cells do.  A tap gets the opposite implant
 # over its tap diffusion grown by tap_implant_margin, full cell width.
 set nwell_y   {1.66 3.52}         ;# nwell from mid-row to 0.19 above the VPWR rail (merges with the mirrored row)
 set nsdm_y    {-0.19 1.66}        ;# n+ implant band
 set psdm_y    {1.66 3.52}         ;# p+ implant band
 set tap_implant_margin 0.13       ;# > psd.5a/nsd.5a enclosure of a tap (0.125)
+set gds_implant_bands 1            ;# (d.gds) the cell GDS carries these bands: the kit draws them (kit/gds_implants.py) on Magic's GDS of each .mag before the XOR
 
 # Tap cell and its maximum spacing.  sky130 latch-up rules LU.2/LU.3 (periphery rule
 # manual, also enforced by Magic's sky130A.tech): no N-diff farther than 15 um from a
@@ -49,6 +54,9 @@ set tap_implant_margin 0.13       ;# > psd.5a/nsd.5a enclosure of a tap (0.125)
 set tap_cell       plumbrow__tap_1
 set tap_max_spacing 28.0
 set tapless        1              ;# only the tap cell may contain ntap/ptap
+# What the tap cell must hold: per Magic contact type, the rail net it ties to the body
+# (a p+ substrate contact on VGND in the lower half row, an n+ well contact on VPWR in the upper).
+set tap_contacts {psubdiffcont VGND nsubdiffcont VPWR}
 
 # Devices a cell may use (SPICE model names).
 set devices_allowed  {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
@@ -59,6 +67,9 @@ set devices_optional {sky130_fd_pr__nfet_01v8_lvt}
 # (Amusan et al., "Charge collection and charge sharing in a 130 nm CMOS technology",
 # IEEE TNS 53(6), 2006, as cited for that figure by Qi et al.); source and limits in docs/storage.md.
 set harden_min_distance 2.0
+# Cells that are hardened: each must declare its vulnerable pairs in its schematic.  Any other
+# cell whose schematic holds a storage loop must declare itself unhardened (docs/storage.md).
+set hardened_cells {plumbrow__dice_1 plumbrow__setdice_1 plumbrow__diffdice_1 plumbrow__tpdice_1 plumbrow__tpdiceff_1}
 
 # Tool set-up (environment variables are expanded by the kit).
 set magicrc   {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}

@@ -23,6 +23,12 @@ set rail_met1_width 0.48
 set rail_li1_width  0.17
 set rails {VGND 0.0 VPWR 2.72}
 set body_pins {VNB VGND VPB VPWR}
+# Supplies as the hd Liberty types them: KAPWR is pg_type backup_power (the always-on rail of the
+# lpflow cells), VPWRIN and LOWLVPWR primary_power (level shifters).
+set pin_use    {VGND GROUND VNB GROUND VPWR POWER VPB POWER KAPWR POWER VPWRIN POWER LOWLVPWR POWER}
+# the hd LEF writes USE CLOCK on these; SLEEP_B of lpflow_inputisolatch_1 is its latch enable
+# (Liberty: clock : true)
+set clock_pins {CLK CLK_N GATE GATE_N SLEEP_B}
 
 # nwell of the hd cells: y 1.305 to 2.91 (0.19 above the VPWR rail), full cell width + 0.19.
 set nwell_y   {1.305 2.91}
@@ -34,6 +40,7 @@ set tap_implant_margin 0.13
 # hd taps with tapcell -distance 14 ($FLOW_HOME/platforms/sky130hd/tapcell.tcl).
 set tap_cell        sky130_fd_sc_hd__tapvpwrvgnd_1
 set tap_max_spacing 28.0
+set tap_contacts {psubdiffcont VGND nsubdiffcont VPWR}
 
 # Devices of the hd SPICE netlists (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice):
 # hvt pfets, special_* in the latches/flops, a poly resistor in conb_1, a diode in diode_2.
@@ -42,6 +49,7 @@ set devices_optional {sky130_fd_pr__special_nfet_01v8 sky130_fd_pr__special_pfet
                       sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_generic_po sky130_fd_pr__diode_pw2nd_05v5}
 
 set harden_min_distance 2.0
+set hardened_cells {}
 
 set magicrc   {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
 set netgen_setup {$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl}

@@ -10,6 +10,8 @@
 #   only <keys>               invariants to run (comma-separated)
 #   template <file>           template (default template/plumbrow_hs.tcl)
 #   expect <cell> <key> <text>  a "FAIL <cell> (<key>) ...<text>..." line is required, and exit 1
+#   clean <cell> <key>        no "FAIL <cell> (<key>)" line may be printed (a neighbour that must
+#                             not be blamed for another cell's fault)
 #   expect_error <text>       exit 2 with <text> on stderr (bad input)
 #   shell <command>           instead of the kit: run a shell command in the repo; it must exit
 #                             nonzero (or zero with `shell_pass`), its output must hold each `expect_text`
@@ -41,7 +43,7 @@ proc result {ok name msg} {
 }
 
 proc read_case {f} {
-    set d [dict create cells {} only {} template template/plumbrow_hs.tcl expect {} expect_error {} shell {} expect_text {} shell_pass 0 lock {} slow 0]
+    set d [dict create cells {} only {} template template/plumbrow_hs.tcl expect {} clean {} expect_error {} shell {} expect_text {} shell_pass 0 lock {} slow 0]
     set fh [open $f]
     while {[gets $fh line] >= 0} {
         set line [string trim $line]
@@ -53,6 +55,7 @@ proc read_case {f} {
             only { dict set d only $rest }
             template { dict set d template $rest }
             expect { dict lappend d expect $rest }
+            clean { dict lappend d clean $rest }
             expect_error { dict set d expect_error $rest }
             shell { dict set d shell $rest }
             shell_pass { dict set d shell_pass 1; dict set d shell $rest }
@@ -138,6 +141,12 @@ proc run_case {dir} {
         }
     } else {
         if {$rc != 0} { set ok 0; append why " (passing counterpart exited $rc: [string trim [lindex [split $out \n] end-1]] [string trim $errt])" }
+    }
+    foreach e [dict get $d clean] {
+        lassign $e cell key
+        foreach line [split $out \n] {
+            if {[string match "FAIL $cell ($key) *" $line]} { set ok 0; append why " (blamed: $line)"; break }
+        }
     }
     result $ok $name $why
 }

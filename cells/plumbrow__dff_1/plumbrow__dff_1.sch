@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {plumbrow_storage=unhardened} -400 -520 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=CLK}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=VGND}

@@ -1,3 +1,4 @@
+# Deliberate test bug (planted fault): an ndiff strip x 0-0.135 um at inv_1's left cell edge.
 set f plumbrow__inv_1/plumbrow__inv_1.mag
 set fh [open $f]; set t [read $fh]; close $fh
 if {![regexp {<< ndiff >>\n} $t]} { puts stderr "mutate: no ndiff"; exit 1 }

@@ -1,3 +1,4 @@
+# Deliberate test bug (planted fault): a notch in inv_1's nwell at its left cell edge.
 # cut a 0.3 x 0.5 um notch out of the nwell at the left cell edge (magscale 1 2: 0.005 um units)
 set f plumbrow__inv_1/plumbrow__inv_1.mag
 set fh [open $f]; set t [read $fh]; close $fh

@@ -1,7 +1,10 @@
 # How the plumbrow__dice_1.mag of the harden_* cases were drawn (not read by the runner):
 #   cd tests/cases/<case>/lib/plumbrow__dice_1 && LAYOUT=pass|fail|nolabel magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../harden_below_floor/draw_layout.tcl </dev/null
 # pass: harden_above_floor, fail: harden_below_floor, nolabel: harden_node_unlabelled.
-# n- and p-fets whose drains carry the DICE storage node labels.
+# n- and p-fets whose drains carry the DICE storage node labels.  The storage nodes are pins of
+# this test structure; its schematic (plumbrow__dice_1.sch beside each .mag, with the DICE's pair
+# declaration) and the xschem netlist of it (.spice) are staged with the layout, so that the
+# label check of (f) (rule f.label) finds a layout that LVS-matches its schematic.
 units microns
 set mode $env(LAYOUT)
 load plumbrow__dice_1
@@ -16,6 +19,9 @@ proc fet {type x0 y0 node {lab 1}} {
         box [expr {$x0+$cx}] [expr {$y0+0.285}] [expr {$x0+$cx+0.17}] [expr {$y0+0.455}]; paint $c
         box [expr {$x0+$cx}] [expr {$y0+0.2}] [expr {$x0+$cx+0.17}] [expr {$y0+0.54}]; paint locali
         if {$lab || $net eq $rail} { label $net c locali }
+        # the storage nodes are pins of the test structure, so that netgen, which takes a net
+        # with one connection for an open one, still tells its fets apart
+        if {$lab && $net ne $rail} { port make }
     }
 }
 box -0.5 1.5 6 3.2; paint nwell

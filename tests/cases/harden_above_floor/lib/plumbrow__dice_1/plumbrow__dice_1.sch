@@ -5,100 +5,28 @@ V {}
 S {}
 E {}
 T {plumbrow_vulnerable_pairs=X0 X2, X1 X3} -400 -520 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=D}
-C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=GATE}
-C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=VGND}
-C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VNB}
-C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VPB}
-C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=VPWR}
-C {devices/opin.sym} -300 -280 0 0 {name=p7 lab=Q}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VPWR}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=X3}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=X0}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=X0}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=X1}
+T {test structure of the harden_* cases: four fets whose drains are the DICE storage nodes; gates open, the storage nodes are its pins} -400 -560 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=X0}
+C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=X1}
+C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=X2}
+C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=X3}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.74 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=X0}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g0}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VGND}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.15 W=0.74 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=X2}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=g2}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 lab=VGND}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l8 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 L=0.15 W=0.74 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=VPWR}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=X0}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=g1}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=X1}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=X1}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=X2}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=VGND}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=VPWR}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=X1}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l19 lab=X2}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l20 lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l21 lab=X2}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=X3}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l23 lab=VGND}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l24 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l25 lab=VPWR}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=X2}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l27 lab=X3}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l28 lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l29 lab=X3}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 lab=X0}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l31 lab=VGND}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l32 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M9 L=0.15 W=0.74 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l33 lab=DN}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l34 lab=D}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l35 lab=VGND}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l36 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M10 L=0.15 W=1.00 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l37 lab=VPWR}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l38 lab=D}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l39 lab=DN}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l40 lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M11 L=0.15 W=0.74 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l41 lab=DP}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l42 lab=DN}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l43 lab=VGND}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l44 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M12 L=0.15 W=1.00 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l45 lab=VPWR}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l46 lab=DN}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l47 lab=DP}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l48 lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M13 L=0.15 W=0.74 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l49 lab=X0}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l50 lab=GATE}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l51 lab=DP}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l52 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M14 L=0.15 W=0.74 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l53 lab=X1}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l54 lab=GATE}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l55 lab=DN}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l56 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M15 L=0.15 W=0.74 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l57 lab=X2}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l58 lab=GATE}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l59 lab=DP}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l60 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 L=0.15 W=0.74 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l61 lab=X3}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l62 lab=GATE}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=l63 lab=DN}
-C {devices/lab_pin.sym} 1420 200 0 1 {name=l64 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M17 L=0.15 W=0.74 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l65 lab=Q}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l66 lab=X1}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l67 lab=VGND}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l68 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M18 L=0.15 W=1.00 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 370 0 1 {name=l69 lab=VPWR}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l70 lab=X1}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l71 lab=Q}
-C {devices/lab_pin.sym} 220 400 0 1 {name=l72 lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M4 L=0.15 W=0.74 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=VPWR}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=g3}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=X3}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=VPB}

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386225
+timestamp 1797509033
 << checkpaint >>
 rect -1360 -960 2460 1900
 rect -1260 -1260 2030 -960
@@ -87,9 +87,12 @@ rect 708 40 742 57
 << labels >>
 rlabel locali 28 40 62 108 0 VGND
 rlabel locali 148 40 182 108 0 X0
+port 1 nsew
 rlabel locali 588 40 622 108 0 VGND
 rlabel locali 708 40 742 108 0 X2
+port 2 nsew
 rlabel locali 308 440 342 508 0 VPWR
 rlabel locali 428 440 462 508 0 X1
+port 3 nsew
 rlabel locali 868 440 902 508 0 VPWR
 << end >>

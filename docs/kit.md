@@ -8,6 +8,10 @@ row-specific is in the kit.
 A cell may be 1..`max_rows` rows high (template; plumbrow_hs: 2) on the matching site:
 `site_name` for one row, `site_name_dbl` for more.  A template without `max_rows` allows one row.
 
+## (a) Rails (a.rail)
+Every cell, fill and tap included, draws each rail of the template on met1 and on li1. A double-height cell has three rails, at 0, H and 2H, with the upper row mirrored: VGND VPWR VGND. Each rail is a band of exactly `rail_met1_width` / `rail_li1_width` centred on the rail's y, drawn without a gap from the cell's left edge to its right edge (FIXED_BBOX). A notch, a rail narrowed or shortened at one end, or a shifted rail leaves part of the band undrawn and fails, with the undrawn rectangle named. The rail's width is measured on the two vertical cell edges, where it meets the neighbour's rail: there the layer must span exactly the band. Inside the cell, shapes joined to the rail (li1 tabs to source contacts, mcon pads) are connections, not width; their spacing is for (b) and (k). Nothing in the band's y range may reach past a cell edge. The rail's net must carry a label of the rail's name; the net is the shapes joined by touching and by the contacts from li1 up to met5. Planted cases: `rail_met1_narrowed_end`, `rail_li1_shortened`, `rail_shifted`, `rail_widened_edge` and `rail_past_edge` fail, beside `rail_tab_inside` (the same sliver one grid step inside the edge), `rail_clean` and `rail_label_met2`, which pass; `rail_unlabelled` fails and `rail_bad_template` exits 2 on bad input. On sky130_fd_sc_hd it finds one cell, probec_p_8, whose met1 via stack on both rails reaches 0.32 um past its right edge (as its LEF pins do).
+The limit: a rail widened inside the cell but exact at both cell edges passes (a).
+
 ## (b) Abutment arrays
 - **Small libraries** (plumbrow_hs): one Magic `drc(full)` run on three rail-sharing rows
   holding an Eulerian circuit of all ordered (cell, orientation) pairs.
@@ -25,16 +29,11 @@ A cell may be 1..`max_rows` rows high (template; plumbrow_hs: 2) on the matching
   for the band's nwell.  Two cells wider together than the tap spacing allows are never joined
   (they cannot abut in a tapped row); the (b) line says so.
 
-**Blame.** A DRC error in the array is reported on the cells it belongs to:
-- a message with a rule id, e.g. `(met5.2)`: the cells of any array row that have a shape of the
-  rule's layer at the error box;
-- a message without one (`can't abut or partially overlap between subcells`): the cells whose
-  geometry at the box reaches past their own boundary (li1/met1 by more than half a rail width);
-- when no cell qualifies: every cell under the box, so no error is dropped.  A few errors may
-  therefore still be blamed on a neighbour.
+**Blame.** Each DRC error in the abutment array is put on the cell whose own shape breaks the rule, and the FAIL line names that shape, the edge, and every neighbour it met. The kit reads the rule behind each Magic message from the drc section of the tech file (its kind and the Magic types on each side) and takes the distance from the message. A cell keeps its share of every rule inside its own boundary, so that it can abut any cell. For a spacing rule of distance d, the cell whose shape comes within d/2 of the shared edge is at fault; a shape that keeps d/2 is not. For the width or area of a shape merged across a join, only a shape that reaches its own edge can be at fault. For an enclosure rule, an inner shape within d of its own edge is at fault. The rails and nwell drawn across their template band are never at fault; a band that is cut is judged like any other shape. Where the geometry cannot tell (CIF rules such as LU.2, LU.3, nwell.4 and hvi.5, edge rules, messages without a rule, cells that do not abut), the cells holding the rule's layer at the box are taken. Because the array places every cell beside every other, the errors of one rule then go to the fewest cells that are in all of them, and the line says so. No error is dropped: if the cell at fault is not checked in the run, the checked cells at the box fail with a note. The template's tap cell is also checked on its own (`kit/abut_tap.tcl`). For each Magic contact type in `tap_contacts` (psubdiffcont on VGND, nsubdiffcont on VPWR), the cell must hold such a contact that is on the rail net by Magic's connectivity (`getnode` against the net's label) and lies in the half row of that rail. A tap cell that fails is reported on itself, or on every checked cell when it is not among them, and the kit exits 1. Planted cases: `abut_li_at_edge`, `abut_li_past_half` with `abut_li_half_clean`, `tap_no_psubdiffcont`, `tap_ntap_off_vpwr`, `tap_ntap_low` with `tap_clean`, and `tap_bad_contacts`.
 
 On sky130_fd_sc_hd this puts the errors of probe_p_8/probec_p_8 metal reaching past their
 boundary on those two cells instead of their neighbours (`tests/cases/foreign_hd_blame`).
+LU.2/LU.3 errors that a broken tap causes fail the cells at the box as well as the tap.
 
 ## (c) Pin access
 - Every LEF pin lies inside a labelled layout shape of the same net and layer.
@@ -51,6 +50,18 @@ boundary on those two cells instead of their neighbours (`tests/cases/foreign_hd
   `pinvia_clean`.  On sky130_fd_sc_hd it adds 62 pins on 47 cells to those OpenROAD fails:
   there the 0.17 mcon li1 pad at every on-track point overhangs the pin's li1 by a few nm.
   OpenROAD may use an off-track point for such a pin; the kit reports it, not hides it.
+- **c.dir / c.use** (`kit/pin_dir.tcl`): every LEF pin's DIRECTION matches the kind of its port in the schematic (ipin.sym INPUT, opin.sym OUTPUT, iopin.sym INOUT; never OUTPUT TRISTATE, which a schematic port cannot say). Every LEF pin is a port and every port a LEF pin. A cell without a schematic takes its port kinds from its Verilog model; with neither, c.dir is SKIP and says why. USE follows the template: `pin_use` gives the supply and body pins; every other pin is USE SIGNAL, or USE CLOCK when its name matches a `clock_pins` glob. A missing DIRECTION or USE fails, because the router would have to guess. Messages name the LEF file and line, the pin and both values. A supply or body pin that the LEF calls a signal is left out of the OpenROAD pin-access run, which would otherwise stop on it (DRT-0073). A pin OpenROAD still finds no access point for at all is failed by name, and the run is repeated without it. Planted cases: `tests/cases/pindir_*`.
+
+## (d) The GDS is the layout (d.gds)
+The kit compares each cell's GDS with the layout it checked. One Magic run writes a GDS from every .mag. Where the template sets `gds_implant_bands`, `kit/gds_implants.py` (the same step `make lib` runs) replaces Magic's implants with the template's bands. KLayout (`kit/gds_xor.py`) then XORs every layer/datatype in either file, flattened and merged, and compares every label both ways by string, layer and position. A difference fails with the layer's sky130 name and number, the XOR area and its bounding box. For example, a contact deleted from the GDS alone gives `GDS differs from the layout on licon1 (66/44): 0.0289 um2 within … (d.gds)`, and a shape moved by one 0.005 um grid step fails as well. A .mag that names a vendor GDS (property GDS_FILE, as in the PDK's sky130_fd_sc_hd) makes Magic copy that GDS verbatim instead of writing its paint. For such a cell the GDS is compared both with that copy (every layer and label) and with the .mag's own paint, which Magic writes with the vendor pointer removed. The paint comparison covers the drawn layers (nwell, diff, tap, poly, contacts, vias, metals), and each pin label of the GDS must lie inside a .mag label with the same text and layer. The pass line names the layers the paint cannot hold (implants, pin shapes, boundary, area ids), which are therefore not compared with the layout. A missing .gds is reported per cell (SKIP). An unreadable GDS, a GDS without the cell, or a vendor GDS Magic cannot open is one line naming the file and exit 2. Planted cases: `gds_licon_deleted`, `gds_mcon_moved`, `gds_label_moved`, `gds_hd_edited`; passing counterparts `gds_clean`, `gds_split_clean`, `gds_hd_clean`. On the 29-cell library (d) takes about 6 s, about 3 s of it KLayout's start-up; on sky130_fd_sc_hd the GDS part adds about 13 s for 437 cells.
+Limits: labels are matched by string, layer and position, not by text size or orientation; the
+.mag reader flattens subcell labels one level deep.
+
+## (f) Storage declarations, pair distance, node labels
+Every cell that the template lists in `hardened_cells` declares its vulnerable storage-node pairs in its schematic (`T {plumbrow_vulnerable_pairs=…}`, docs/storage.md). Every other cell whose schematic netlist holds a storage loop declares either its pairs or `T {plumbrow_storage=unhardened}`. A cell without a declaration therefore cannot pass unmeasured. To find a storage loop, the kit groups the netlist's nets into channel-connected components through transistor source/drain; rails and body pins are excluded, and any other element also joins its nets, which is the cautious side. A component gates another when one of its nets gates a transistor in the other, and a cycle of that graph is a storage loop. A component gating itself counts too, unless it does so through a diode-connected transistor. A component that only one rail drives and that holds no pin cannot hold two values and carries no loop, which is why the tie cells' cross-coupled pair is not storage. The loop is named by its feedback nets (dlatch_1: M MB). For each declared pair, the drain diffusions of both nodes must be at least `harden_min_distance` apart. Rule f.label checks that those distances measure the right nets: the same Magic run extracts the layout, and netgen compares layout and schematic netlists as they are and again with the declared nodes added as ports on both sides. Since netgen matches ports by name, a node label on a net other than the one LVS matches to that schematic node is a pin mismatch, and the FAIL names the node and the schematic net its label sits on. On a symmetric circuit, labels that no valid matching accepts make the port copies fail to match, and the FAIL names the declared nodes together. Labels that the circuit's own symmetry maps onto each other pass, since such a layout is a correct match under those names. If the layout does not match its schematic netlist at all (property differences aside), or the netlist is missing, the labels cannot be checked and the cell fails. Planted cases: `harden_*`.
+
+## (k) KLayout deck
+(k) builds (b)'s abutment array as one GDS from the cells' GDS files (`kit/klayout_array.py`, which also writes `array.map`: every placement with its transformation and drawn box, and every instance path of a cell below a library cell). It runs `sky130A_mr.drc` on it with feol, beol and offgrid on, and refuses a report with fewer than 50 rule categories. The deck runs in deep (hierarchical) mode: a marker that is the same in every placement of a cell comes back once, in that cell's own coordinates, with the report item naming the cell; markers that differ between placements come back in the top cell. **Blame.** A top-cell marker goes to the cells whose placement box it overlaps; a marker ending on a join does not reach the cell beyond. If no placement box holds it, it goes to the cells whose drawn extent (wells, implants) holds it. A marker in a library cell, or in a cell below one, is that library cell's own. Its FAIL line gives the position in the cell and, for context, one placement in the array (the deck's example placement when the report names one), and names the neighbours when the marker reaches past the cell's edge. A variant name in the report (`cell:variant`, `cell$N`, `cell$VARn`) resolves through the report's cell list to the cell of the array. A marker on the tap is reported even when the tap is not among the cells checked, and counts as a violation of the run. Every item is put on a cell or stops the run (exit 2, one line naming the report and the item): a marker no cell holds, a cell the array does not hold, a value that does not parse. Planted cases: `klayout_li_sliver`, `klayout_wide_sliver`, `klayout_tap_unchecked`, `klayout_sub_sliver`, `klayout_unclaimed`, `klayout_report_unknown_cell`, `klayout_report_bad_value`. Passing counterparts: `klayout_multi_clean`, `klayout_report_forms`.
 
 ## Run time
 The kit prints its run time per invariant at the end of a run.  On the 29-cell library

@@ -2,7 +2,7 @@
 
 Every layout is a Magic Tcl script, `cells/<cell>/<cell>.mag.tcl`.  `make lib` runs all of them
 in one Magic (`flow/layout.tcl`), which saves `<cell>.mag` and writes `<cell>.lef` and
-`<cell>.gds` into `build/lib/<cell>/`; `flow/implants.py` then redraws the implants in each GDS
+`<cell>.gds` into `build/lib/<cell>/`; `kit/gds_implants.py` then redraws the implants in each GDS
 (row.md).  `make views` copies the LEFs into `cells/`, where they are committed (`make libcheck`
 fails when a committed LEF differs from the layout's).
 
@@ -56,7 +56,7 @@ A cell may be two rows high: the template names the tech LEF's double-height sit
 as usual, switches with `cg::row 1` to the upper row, which it draws in row coordinates (every y
 mirrored about the middle rail, y -> 6.66 - y), and closes with `cg::finish <sites> 1 1 2`: rails
 VGND 0 / VPWR 3.33 / VGND 6.66, one nwell band around the middle rail, LEF SITE unitdbl.
-flow/implants.py draws the implant bands per row.  tpdiceff_1 is the one such cell (storage.md
+kit/gds_implants.py draws the implant bands per row.  tpdiceff_1 is the one such cell (storage.md
 section 7).
 
 ## LEF pins

@@ -55,7 +55,7 @@ schematics from its own copy of this table and `flow/sch_storage_gen.tcl` the st
 ## Implants
 Magic derives nsdm/psdm per cell from the diffusions, which leaves 0.02 um gaps between
 abutting cells; the KLayout deck flags them (nsdm.2/psdm.2).  So the `.mag` carries no implant
-layers, and `flow/implants.py` (run by `make lib` on every cell GDS) replaces Magic's implants
+layers, and `kit/gds_implants.py` (run by `make lib` on every cell GDS) replaces Magic's implants
 with the template's edge-to-edge bands, as sky130_fd_sc_hs does: nsdm y -0.19..1.66, psdm
 1.66..3.52 (`nsdm_y`, `psdm_y`).  A tap diffusion gets the opposite implant over the diffusion
 grown by `tap_implant_margin` (0.13, above the 0.125 enclosure of psd.5a/nsd.5a), full cell

@@ -138,7 +138,14 @@ Grammar: the line starts with `T {plumbrow_vulnerable_pairs=`; pairs are separat
 commas, each pair is two net names of the schematic.  The kit reads it with the regexp
 `^T \{plumbrow_vulnerable_pairs=([^\}]*)\}` (per line); a malformed entry or a name
 that is no net of the schematic is a bad-input error.  dlatch_1 and dff_1 are not
-hardened (any single node flips them) and declare nothing; neither does maj3_1.
+hardened (any single node flips them) and declare so:
+
+    T {plumbrow_storage=unhardened} -400 -520 0 0 0.3 0.3 {}
+
+The kit finds every storage loop in a schematic netlist (docs/kit.md, (f)): a cell with a
+loop and neither declaration fails, and so does a cell of the template's `hardened_cells`
+without its pairs.  maj3_1 holds no loop and declares nothing.  flow/sch_storage_gen.tcl
+writes both kinds of declaration.
 
 | cell | declared pairs |
 |---|---|
