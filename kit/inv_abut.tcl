@@ -937,8 +937,6 @@ proc ::inv::b::near_placements {row xa xb} {
     return $out
 }
 
-# The cells at fault for one error box (um, array coordinates) in row `row`: list of
-# {placement-index description partner-indices}; "" when the kit cannot tell (see above).
 # The shapes of types ta/tb within R of rect box, from the placements near row `row`:
 # list of {pi type cell-rect array-rect inA inB band}.
 proc ::inv::b::gather {ta tb box R row} {
@@ -977,24 +975,6 @@ proc ::inv::b::gather {ta tb box R row} {
         }
     }
     return $sh
-}
-
-# Indices of the placements in rows row-2..row+2 whose x span meets [xa, xb].
-proc ::inv::b::near_placements {row xa xb} {
-    variable byrow; variable byrow_x; variable maxw_cell; variable plc
-    set out {}
-    for {set r [expr {$row - 2}]} {$r <= $row + 2} {incr r} {
-        if {![dict exists $byrow $r]} continue
-        set l [dict get $byrow $r]
-        set i [lsearch -sorted -real -bisect [dict get $byrow_x $r] [expr {$xa - $maxw_cell}]]
-        if {$i < 0} { set i 0 }
-        for {} {$i < [llength $l]} {incr i} {
-            lassign [lindex $l $i] x0 pi
-            if {$x0 > $xb} break
-            if {[lindex $plc $pi 4] >= $xa} { lappend out $pi }
-        }
-    }
-    return $out
 }
 
 # The cells at fault for one error box (um, array coordinates) in row `row`: list of

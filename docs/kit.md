@@ -65,6 +65,8 @@ Every cell that the template lists in `hardened_cells` declares its vulnerable s
 
 ## Run time
 The kit prints its run time per invariant at the end of a run.  On the 29-cell library
-(`make check`): 595.3 s, of which (b) 220.6 s and (k) 353.1 s.  Both work on the abutment array,
-which grows with the square of the cell count, and tpdice_1 is wide.  On sky130_fd_sc_hd (a)-(e)
-take 485 s on 4 Magic shards (`reports/sky130_fd_sc_hd.txt`).
+(`make check` at commit 099af4f, with two other kit runs on the machine): 1273.9 s, of which (a)
+6.0 s, (b) 312.6 s, (c) 21.5 s, (d) 4.3 s, (e) 1.5 s, (f) 5.7 s, (k) 922.3 s.  (b) and (k) work on
+the abutment array, which grows with the square of the cell count, and tpdice_1 is wide.  On
+sky130_fd_sc_hd (a)-(e) take 1051 s on 3 Magic shards under the same load
+(`reports/sky130_fd_sc_hd.txt`).
