@@ -5,7 +5,7 @@
 # VGND/VPWR nets into the pins though only their met1 rails are labelled.  Also: every
 # port label of the layout has a LEF PIN.
 #   ::kit::pin_shape cells -> dict cell -> list of {pin status detail}, status PASS FAIL SKIP
-# The lead's inv_pins.tcl turns these into kit results, next to the pin-access half.
+# kit/inv_pins.tcl turns these into kit results, next to the pin-access half.
 namespace eval ::kit::pinshape {
     foreach readerfile {geom.tcl lefread.tcl magread.tcl} { source [file join $::kit::kitdir $readerfile] }
 }

@@ -8,7 +8,7 @@
 #     -ref-lef  hs LEF             (default $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef)
 #     -out      the report         (default reports/vs_hs.txt)
 # Default paths are from the repo root; given ones from the current folder.
-# Figures (the goal in brackets; the lead's brief keeps the goal, it is repeated here for the reader):
+# Figures (the goal in brackets; spec/brief.tcl keeps the goal, it is repeated here for the reader):
 #   area   LEF SIZE w x h of each row cell whose function hs has, at each of our drives, against
 #          the hs cell of the same name (dff_1: dfxtp_1, dlatch_1: dlxtp_1)        [<= hs]
 #          (the Liberty `area` of both cells is checked against it; a disagreement is noted)

@@ -37,7 +37,8 @@ foreach {c what} {
 } {
     row cell.$c "$what plumbrow__$c" [list cell plumbrow__$c]
 }
-# next release (second reference of ../shared/refs: MNDT latch and its interleaved array)
+# next release ("Hardened by Design Techniques for Implementing Multiple-Bit Upset Tolerant Static
+# Memories": the MNDT latch and its interleaved array)
 row cell.mndt_1   "eight-node dual-node-tolerant latch plumbrow__mndt_1" {cell plumbrow__mndt_1}
 row cell.mndt_3x3 "3x3 interleaved array of the eight-node latch plumbrow__mndt_3x3" {cell plumbrow__mndt_3x3}
 

@@ -1,4 +1,4 @@
-# plumbrow row template: the SKY130 3.33 um row (sky130_fd_sc_hs/ms/ls geometry).
+# plumbrow row template: the SKY130 3.33 um row (sky130_fd_sc_hs geometry).
 # Every row-specific number the kit checks against lives here, in micrometres.
 # The kit reads this file with `source` inside namespace ::tpl.
 

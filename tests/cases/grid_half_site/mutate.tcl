@@ -1,3 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case grid_half_site (tests/cases/grid_half_site/case says what must catch it).
 # Widen plumbrow__inv_1 by half a site: FIXED_BBOX x2 + 48 units (magscale 1 2: 0.005 um), LEF SIZE w + 0.24.
 set cell plumbrow__inv_1
 proc edit {f script} {

@@ -1,3 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case grid_offgrid (tests/cases/grid_offgrid/case says what must catch it).
 set f plumbrow__inv_1/plumbrow__inv_1.mag
 if {![file exists $f]} { puts stderr "mutate: $f not found"; exit 1 }
 set fh [open $f]; set lines [split [read $fh] \n]; close $fh

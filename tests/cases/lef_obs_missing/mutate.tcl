@@ -1,3 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case lef_obs_missing (tests/cases/lef_obs_missing/case says what must catch it).
 set f plumbrow__buf_2/plumbrow__buf_2.lef
 if {![file exists $f]} { puts stderr "mutate: $f not found"; exit 1 }
 set fh [open $f]; set lines [split [read $fh] \n]; close $fh

@@ -1,3 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case lib_delay_halved (tests/cases/lib_delay_halved/case says what must catch it).
 # Planted fault for char/check.tcl (resim): halve every value of the first cell_rise table.
 #   tclsh tests/cases/lib_delay_halved/mutate.tcl IN.lib OUT.lib
 lassign $argv in out

@@ -1,3 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case lib_regen_changed (tests/cases/lib_regen_changed/case says what must catch it).
 # Planted fault for char/check.tcl (regen): the last digit of the first cell_leakage_power changed.
 #   tclsh mutate.tcl IN.lib OUT.lib
 lassign $argv in out

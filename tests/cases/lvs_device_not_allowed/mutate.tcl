@@ -1,3 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case lvs_device_not_allowed (tests/cases/lvs_device_not_allowed/case says what must catch it).
 # Turn the pfet XM2 of the schematic netlist into an hvt pfet.
 set f plumbrow__inv_1/plumbrow__inv_1.spice
 set fh [open $f]; set t [read $fh]; close $fh

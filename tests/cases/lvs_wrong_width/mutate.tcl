@@ -1,3 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case lvs_wrong_width (tests/cases/lvs_wrong_width/case says what must catch it).
 # Change W of the nfet XM1 in the schematic netlist from 0.74 to 0.64.
 set f plumbrow__inv_1/plumbrow__inv_1.spice
 set fh [open $f]; set t [read $fh]; close $fh

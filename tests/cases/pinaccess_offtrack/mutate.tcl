@@ -1,3 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case pinaccess_offtrack (tests/cases/pinaccess_offtrack/case says what must catch it).
 # Shrink the li1 rect of PIN A in the LEF between two vertical li1 tracks.
 set f plumbrow__inv_1/plumbrow__inv_1.lef
 set fh [open $f]; set t [read $fh]; close $fh

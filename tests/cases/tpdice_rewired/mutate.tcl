@@ -1,3 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case tpdice_rewired (tests/cases/tpdice_rewired/case says what must catch it).
 # Netlist the rewired schematic copy (staged over the real one) into the staged .spice, which
 # is what the kit compares the layout with.  Runs in the staged library folder.
 set cell plumbrow__tpdice_1

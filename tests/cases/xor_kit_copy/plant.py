@@ -1,3 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case xor_kit_copy (tests/cases/xor_kit_copy/case says what must catch it).
 # Plant a copy of a kit cell as a plumbrow cell, at run time, into a build/tests folder (nothing
 # read from the kit is ever committed):
 #   klayout -b -r tests/cases/xor_kit_copy/plant.py -rd kit=hs|hd -rd cell=<kit cell> -rd name=<new cell>

@@ -1,7 +1,7 @@
 # plumbrow
 
 A Tcl QA kit for SKY130 standard-cell libraries on the 3.33 um row (site `unit` 0.48 um,
-met1 pitch 0.37 um: the sky130_fd_sc_hs/ms/ls template), and a radiation-hardened storage
+met1 pitch 0.37 um: the row of sky130_fd_sc_hs), and a radiation-hardened storage
 library that the kit checks.
 
 ## Two commands on a fresh machine

@@ -1,6 +1,6 @@
 # The row
 
-plumbrow cells sit on the SKY130 3.33 um row of sky130_fd_sc_hs/ms/ls: site `unit` 0.48 um,
+plumbrow cells sit on the SKY130 3.33 um row of sky130_fd_sc_hs: site `unit` 0.48 um,
 met1 tracks every 0.37 um (offset 0.185), li1 and met2 tracks every 0.48 um (offset 0.24).
 Every number the kit checks is in `template/plumbrow_hs.tcl`; this page gives the plan that
 `gen/cellgen.tcl` draws (the variables at its top) and the reasons behind its numbers.

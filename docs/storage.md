@@ -7,7 +7,7 @@ Sources (in `../shared/refs/`):
   table), TPDICE (Figs. 6, 7) and the transistor counts (Table IV: 12 / 16 / 24).
 - [MBU] D. R. Blum, J. G. Delgado-Frias, "Hardened by design techniques for implementing
   multiple-bit upset tolerant static memories": "mutually vulnerable nodes", node spacing.
-- The DICE core itself: T. Calin, M. Nicolaidis, R. Velazco, IEEE TNS 43(6), 1996 ([SET] ref. 25).
+- The DICE core itself: T. Calin, M. Nicolaidis, R. Velazco, IEEE TNS 43(6), 1996, as cited in [SET].
 
 The figures of the papers are not in the text copies, so the circuits below were
 rebuilt from the text and the tables and then checked by simulation (section 4).
@@ -124,7 +124,7 @@ the logic and clock and votes at the end with maj3_1.  The complements the paths
 | data-path buffers (two inverters per path) | 0.74 | 1.00 | drive the access devices against the core |
 | internal inverters (enable complements, master -> slave, dice_1 DI) | 0.42 | 0.64 | light loads; pMOS 1.5 x for roughly balanced edges |
 | output inverters | 0.74 | 1.00 | drive 1, like inv_1 |
-All within the brief's ranges (nfet 0.42-0.74, pfet 0.42-1.0, L 0.15); nfet_01v8_lvt not used.
+All within the specification's ranges (nfet 0.42-0.74, pfet 0.42-1.0, L 0.15); nfet_01v8_lvt not used.
 
 ## 2. Vulnerable pairs: declaration
 
@@ -204,7 +204,7 @@ Value in `template/plumbrow_hs.tcl`.  Source and what it says:
   against the primary paper before it is relied on.
 - The reference papers do not give a number for 130 nm.  [MBU] says non-grazing strikes
   "typically affect a radius on the order of 10 um or less" (citing Dodd 1994) and its
-  interleaved 0.18 um layout keeps 9.2 um between nodes of one latch; that is the
+  interleaved layout in the paper's process keeps 9.2 um between nodes of one latch; that is the
   spacing needed against heavy-ion tracks in general and is not reachable inside one
   3.33 um-row cell.
 So 2.0 um is a floor against charge sharing between two drains of one cell, not a
