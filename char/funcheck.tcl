@@ -4,7 +4,11 @@
 # combinational: every input vector; latch: write/hold sequence; tie: output level;
 # decap: capacitance VPWR-VGND (AC, reported, must exceed decap_min_ff); tap/fill/decap:
 # supply current below leak_max_a.  One ngspice per corner, corners in parallel.
-# Prints "PASS|FAIL <corner> <cell> ..." per cell; exit 1 if any FAIL.
+# Prints "PASS|FAIL <corner> <cell> ..." per cell and corner, then
+#   funcheck: <n> cells, <m> checks at <corner> and <corner>, <v> values compared, <f> failures; <s> s
+# (a check: one cell at one corner; a value: one output sample, tie level, supply current or
+# capacitance compared with its bound).  A cell of the list without a check at a corner, a check
+# that compared nothing, and zero checks are failures.  Exit 1 if any FAIL, 2 on bad input.
 source [file join [file dirname [info script]] charlib.tcl]
 
 set step 2.0e-9           ;# time per input vector
@@ -23,6 +27,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     } else { lappend cells $a }
 }
 foreach k {lib pex work} { if {[dict get $opt $k] eq ""} { puts stderr "funcheck.tcl: -$k missing"; exit 2 } }
+if {![llength [dict get $opt corners]]} { puts stderr "funcheck.tcl: -corners '[dict get $opt corners]' names no corner"; exit 2 }
+foreach corner [dict get $opt corners] { char::corner $corner }
 set cells [char::cells_of [dict get $opt lib] $cells]
 set work [file normalize [dict get $opt work]]
 set t_start [clock milliseconds]
@@ -201,6 +207,9 @@ puts "funcheck: [llength $cells] cells, corners [dict get $opt corners]; ngspice
 char::run_ngspice_all $decks funcheck
 
 set nfail 0
+set nchecks 0           ;# verdicts given (cell x corner)
+set nvalues 0           ;# values compared in them
+set checked {}          ;# corner -> cells with a verdict
 foreach {deck log} $decks corner [dict get $opt corners] {
     lassign [char::corner $corner] modsec temp vdd
     set text [char::readfile $log]
@@ -212,10 +221,11 @@ foreach {deck log} $decks corner [dict get $opt corners] {
     foreach c $cells {
         set ci [dict get $info $c]
         set class [dict get $ci class]
-        if {[dict get $expect $corner $c] eq "skip"} { incr nfail; continue }
+        if {[dict get $expect $corner $c] eq "skip"} { incr nfail; dict lappend checked $corner $c; continue }
         set r [expr {[dict exists $got $c] ? [dict get $got $c] : {}}]
         set bad {}
         set note ""
+        set nv 0        ;# values compared for this cell
         switch -- $class {
             comb - latch - ff {
                 set exp [dict get $expect $corner $c]
@@ -227,6 +237,7 @@ foreach {deck log} $decks corner [dict get $opt corners] {
                     if {![string is double -strict $v]} { lappend bad "step $i $o: no value"; continue }
                     set want [dict get [lindex $exp $i] $o]
                     if {$want eq "X"} continue
+                    incr nv
                     set lvl [expr {$v > $hi_frac * $vdd ? 1 : ($v < $lo_frac * $vdd ? 0 : "X")}]
                     if {$lvl ne $want} { lappend bad "step $i $o=[format %.3f $v] V, model $want" }
                 }
@@ -239,29 +250,40 @@ foreach {deck log} $decks corner [dict get $opt corners] {
                     if {[lindex $e 0] ne "OPV"} continue
                     lassign $e - o v
                     set want [char::eval_func [dict get $ci func $o] {}]
+                    if {![string is double -strict $v]} { lappend bad "$o: no value"; continue }
+                    incr nv
                     set lvl [expr {$v > $hi_frac * $vdd ? 1 : ($v < $lo_frac * $vdd ? 0 : "X")}]
                     if {$lvl ne $want} { lappend bad "$o=[format %.3f $v] V, model $want" }
                     append note "$o=[format %.3f $v]V "
                 }
-                if {$note eq ""} { lappend bad "no output level measured" }
+                if {$note eq ""} { lappend bad "no output level measured" } elseif {$nv != [llength [dict get $ci outputs]]} {
+                    lappend bad "$nv of [llength [dict get $ci outputs]] output levels measured"
+                }
             }
             tap - fill - decap {
                 set ip ""
                 foreach e $r { if {[lindex $e 0] eq "OPI"} { set ip [lindex $e 1] } }
-                if {![string is double -strict $ip]} { lappend bad "supply current not measured" } elseif {abs($ip) > $leak_max_a} {
-                    lappend bad "supply current [format %.3e $ip] A above [format %.1e $leak_max_a] A: leakage path"
+                if {![string is double -strict $ip]} { lappend bad "supply current not measured" } else {
+                    incr nv
+                    if {abs($ip) > $leak_max_a} { lappend bad "supply current [format %.3e $ip] A above [format %.1e $leak_max_a] A: leakage path" }
                 }
-                set note "I(VPWR)=[format %.3e $ip] A (bound [format %.1e $leak_max_a])"
+                set note "I(VPWR)=[if {[string is double -strict $ip]} { format %.3e $ip } else { string cat ? }] A (bound [format %.1e $leak_max_a])"
                 if {$class eq "decap"} {
                     set cap ""
                     foreach e $r { if {[lindex $e 0] eq "CAP"} { set cap [lindex $e 1] } }
-                    if {![string is double -strict $cap]} { lappend bad "capacitance not measured" } elseif {$cap < $decap_min_ff} {
-                        lappend bad "capacitance [format %.3f $cap] fF below $decap_min_ff fF"
+                    if {![string is double -strict $cap]} { lappend bad "capacitance not measured" } else {
+                        incr nv
+                        if {$cap < $decap_min_ff} { lappend bad "capacitance [format %.3f $cap] fF below $decap_min_ff fF" }
                     }
-                    append note ", C=[format %.3f $cap] fF"
+                    append note ", C=[if {[string is double -strict $cap]} { format %.3f $cap } else { string cat ? }] fF"
                 }
             }
         }
+        # a check that compared nothing is no pass (a cell with no output, a sample list lost)
+        if {!$nv} { lappend bad "nothing compared" }
+        dict lappend checked $corner $c
+        incr nchecks
+        incr nvalues $nv
         if {[llength $bad]} {
             incr nfail
             puts "FAIL $corner $c ($class): [join [lrange $bad 0 4] {; }]"
@@ -270,5 +292,13 @@ foreach {deck log} $decks corner [dict get $opt corners] {
         }
     }
 }
-puts "funcheck: $nfail failures; [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]] s"
+# every cell of the list checked at every corner, and something checked at all
+foreach corner [dict get $opt corners] {
+    set done [expr {[dict exists $checked $corner] ? [dict get $checked $corner] : {}}]
+    foreach c $cells {
+        if {$c ni $done} { incr nfail; puts "FAIL $corner $c: no check (the cell is in the list and got no verdict)" }
+    }
+}
+if {!$nchecks} { incr nfail; puts "FAIL funcheck: no check ran" }
+puts "funcheck: [llength $cells] cells, $nchecks checks at [join [dict get $opt corners] { and }], $nvalues values compared, $nfail failures; [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]] s"
 exit [expr {$nfail ? 1 : 0}]

@@ -1,7 +1,10 @@
 # The project's Liberty reader (char/check.tcl, meas/vs_hs.tcl, tests/cases/vs_hs_sta/sta_cross.tcl).
 #   lib_validate FILE TEXT   reads the whole text statement by statement with line numbers and stops
 #                            (char::die, exit 2) at the first thing it cannot read, naming
-#                            "<file>:<line>: cell <c>, <group path>: <what>"; returns the templates
+#                            "<file>:<line>: cell <c>, <group path>: <what>"; returns the templates.
+#                            Every values/index_N of every table (delay, transition, power,
+#                            constraint, templates) must be numbers of its indices' shape, and the
+#                            number attributes (libread::numattrs: area, capacitance, ...) one number
 #   group_body, groups       the text of a group by brace matching, the groups of a kind in a text
 #   nums                     the numbers of a table string; anything not a number ends the run
 #   bilinear                 table interpolation as STA does
@@ -21,6 +24,12 @@ namespace eval libread {
     # one line's tokens, longest alternative first wins: a closed or unclosed string, a closed or
     # unclosed comment, punctuation, a backslash, a word; \S takes any other character, so no
     # character but white space is ever passed over
+    # simple attributes whose value is one number (value: in a leakage_power group)
+    variable numattrs {area capacitance rise_capacitance fall_capacitance max_capacitance min_capacitance
+        max_transition cell_leakage_power nom_process nom_temperature nom_voltage default_max_transition
+        input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise
+        slew_upper_threshold_pct_fall slew_derate_from_library}
     variable tokre {"(?:[^"\\]|\\.)*"|"[^"]*$|/\*(?:[^*]|\*+[^*/])*\*+/|/\*(?:[^*]|\*+[^*/])*\**$|[{}();:,]|\\|(?:[^\s{}();:,"\\/]|/(?!\*))+|\S}
 }
 
@@ -169,6 +178,14 @@ proc libread::simple_attr {file sl name vals} {
     switch -glob -- $name {
         variable_[123] { dict set cur $name 1 }
         related_pin { dict set cur related_pin [string trim [join $vals] "\""] }
+    }
+    # the number attributes the project's readers and the tools take a value of (area, pin
+    # capacitance, leakage, limits): a value that is not one number ends the run like a table's
+    variable numattrs
+    variable numre
+    if {$name in $numattrs || ($name eq "value" && [dict get $cur kind] eq "leakage_power")} {
+        set v [string trim [join $vals] "\""]
+        if {[llength $vals] != 1 || ![regexp $numre [string trim $v]]} { fail $file $sl $stack $cur "$name '[join $vals]' is not a number" }
     }
 }
 proc libread::complex_attr {file sl name alist} {
@@ -402,4 +419,21 @@ proc bilinear {x y xs ys rows} {
     set v10 [lindex $rows [expr {$i+1}] $j]; set v11 [lindex $rows [expr {$i+1}] [expr {$j+1}]]
     set u [expr {($x - $x0) / ($x1 - $x0)}]; set w [expr {($y - $y0) / ($y1 - $y0)}]
     return [expr {(1-$u)*(1-$w)*$v00 + (1-$u)*$w*$v01 + $u*(1-$w)*$v10 + $u*$w*$v11}]
+}
+
+# ---- run as a program: tclsh char/libread.tcl FILE ...  reads each file whole (lib_validate) and
+# prints "libread: <file>: <n> cells read"; exit 2 with one line on the first fault.  For readers
+# that hand the file to a tool (OpenROAD, ORFS) and read no values themselves.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    namespace eval char {}
+    if {![llength [info commands char::die]]} { proc char::die {msg} { puts stderr "libread: error: $msg"; exit 2 } }
+    if {![llength $::argv]} { puts stderr "usage: tclsh char/libread.tcl FILE.lib ..."; exit 2 }
+    foreach f $::argv {
+        set ::libfile $f
+        if {![file readable $f]} { char::die "$f: file not found" }
+        set fh [open $f]; set t [read $fh]; close $fh
+        lib_validate $f $t
+        puts "libread: $f: [llength [regexp -all -line -inline {^\s*cell\s*\(} $t]] cells read"
+    }
+    exit 0
 }

@@ -21,13 +21,14 @@ lib-where:
 
 libcheck: pex
 	@echo "libcheck: $(words $(CHAR_CELLS)) cells: function (tt, ss), then sta/yosys/resim/regen for tt and ss"
+	@[ -n "$(strip $(CHAR_CELLS))" ] || { echo "FAIL libcheck: no cells (char/cells.tcl $(CHAR_LIB) named none): nothing to check"; exit 1; }
 	@t0=$$(date +%s); \
 	tclsh char/funcheck.tcl -lib $(CHAR_LIB) -pex $(CHAR_PEX) -work build/char/func $(CHAR_CELLS) > build/char/funcheck.log; rf=$$?; \
 	grep -E '^(FAIL|funcheck:)' build/char/funcheck.log; \
 	tclsh char/check.tcl -liberty $(LIB_TT) -corner tt_025C_1v80 -lib $(CHAR_LIB) -pex $(CHAR_PEX) -work build/char/check_tt $(CHAR_CELLS) > build/char/check_tt.log & p1=$$!; \
 	tclsh char/check.tcl -liberty $(LIB_SS) -corner ss_100C_1v60 -lib $(CHAR_LIB) -pex $(CHAR_PEX) -work build/char/check_ss $(CHAR_CELLS) > build/char/check_ss.log & p2=$$!; \
 	wait $$p1; r1=$$?; wait $$p2; r2=$$?; \
-	grep -h -E '^(FAIL|check:)' build/char/check_tt.log build/char/check_ss.log; \
+	grep -h -E '^(FAIL|check:|sta: [0-9]+ cells:|resim: [0-9]+ cells:|PASS regen:)' build/char/check_tt.log build/char/check_ss.log; \
 	for c in $(CHAR_CELLS); do [ -f cells/$$c/$$c.lef ] && cmp -s cells/$$c/$$c.lef $(CHAR_LIB)/$$c/$$c.lef || { echo "FAIL lef: cells/$$c/$$c.lef differs from the layout's $(CHAR_LIB)/$$c/$$c.lef (make views)"; rl=1; }; done; \
 	echo "libcheck: function rc=$$rf, tt rc=$$r1, ss rc=$$r2, lef rc=$${rl:-0}; $$(( $$(date +%s) - t0 )) s (logs build/char/*.log)"; \
 	[ $$rf = 0 ] && [ $$r1 = 0 ] && [ $$r2 = 0 ] && [ -z "$$rl" ]
@@ -35,6 +36,7 @@ libcheck: pex
 # merged cell views of the Liberty's cells, for the platform
 block-views:
 	@mkdir -p $(BLOCK_VIEWS)
+	@tclsh char/libread.tcl $(LIB_TT) $(LIB_SS) > /dev/null   # ORFS reads them: read whole first, or stop naming file and line
 	@tclsh block/merge_lef.tcl $(BLOCK_VIEWS)/plumbrow_hs.lef $(foreach c,$(LIB_CELLS),$(CHAR_LIB)/$(c)/$(c).lef)
 	@klayout -b -r block/merge_gds.py -rd out=$(BLOCK_VIEWS)/plumbrow_hs.gds \
 	  -rd gds="$(foreach c,$(LIB_CELLS),$(CHAR_LIB)/$(c)/$(c).gds)" > $(BLOCK_VIEWS)/merge_gds.log 2>&1; \

@@ -3,6 +3,9 @@
 #   make recovery   recovery (paper Table I strikes) and transient bypass at tt and ss; part of make test
 #   make spread     ff, sf, fs, a 50-sample mismatch Monte Carlo (tt_mm) and the Table II clock
 #                   periods at tt; writes reports/spread.txt (committed)
+# sim/recovery.tcl plans its checks before it runs and fails when a planned check has no verdict
+# or nothing is planned; its line "recovery: <n> cells, corners ..., tests ...: <n> checks
+# planned, <n> passed, <n> failed" states what ran.
 # Each cell is simulated from its Magic R+C extraction when its layout exists, else from the
 # schematic netlist (reported as "schematic only").
 
@@ -12,7 +15,18 @@ SIM_JOBS ?= 2
 recovery: lib
 	@tclsh sim/recovery.tcl -corners tt,ss -tests recovery,bypass -jobs $(SIM_JOBS) -work $(BUILD)/sim/ci
 
+# The spread on a subset runs this same recipe with other values (case spread_sample: one cell,
+# 2 Monte Carlo samples, report under build/tests).  The defaults are the full run and the
+# committed report.  SPREAD_CELLS: comma-separated cells, empty = every DICE-family cell of
+# sim/recovery.tcl.  Monte Carlo sample i uses seed i.
+SPREAD_CELLS    ?=
+SPREAD_CORNERS  ?= ff,sf,fs
+SPREAD_TESTS    ?= recovery,bypass,periods
+SPREAD_PCORNERS ?= tt
+SPREAD_MC       ?= 50
+SPREAD_REPORT   ?= reports/spread.txt
+SPREAD_WORK     ?= $(BUILD)/sim/spread
 spread: lib
-	@mkdir -p reports
-	@tclsh sim/recovery.tcl -corners ff,sf,fs -tests recovery,bypass,periods -pcorners tt -mc 50 \
-	  -jobs $(SIM_JOBS) -work $(BUILD)/sim/spread -report reports/spread.txt
+	@mkdir -p $(dir $(SPREAD_REPORT))
+	@tclsh sim/recovery.tcl -corners $(SPREAD_CORNERS) -tests $(SPREAD_TESTS) -pcorners $(SPREAD_PCORNERS) -mc $(SPREAD_MC) \
+	  $(if $(SPREAD_CELLS),-cells $(SPREAD_CELLS)) -jobs $(SIM_JOBS) -work $(SPREAD_WORK) -report $(SPREAD_REPORT)

@@ -57,6 +57,13 @@ foreach line [split $text \n] {
 
 set cells $want
 if {![llength $cells]} { set cells [lsort [lmap m [dict keys $macros] {expr {[string match ${lib}__* $m] ? $m : [continue]}}]] }
+# a cell asked for by name and found in none of the sources is a misspelt name, not a cell without
+# views: refused before anything is staged
+foreach c $want {
+    if {![file exists [file join $ref mag $c.mag]] && ![dict exists $macros $c] && ![dict exists $subckts $c]} {
+        die "$leff: no MACRO $c (nor $c in $spif or [file join $ref mag]): not a cell of $lib"
+    }
+}
 file mkdir $out
 set out [file normalize $out]
 set nm 0; set nl 0; set ns 0

@@ -455,6 +455,17 @@ foreach c $cells {
     set k 0
     foreach sl [dict get $plan $c qslots] { dict set bis $c q $k [list $qmin $qmax]; incr k }
 }
+# a storage cell measured without a setup or a critical-charge bisection has no result for them:
+# it is named, its table entries read "-", and the run fails (exit 1; -check: MEAS_CHECK FAIL)
+set nobis {}
+foreach c $cells {
+    if {[dict get $spec $c kind] eq "comb"} continue
+    set why {}
+    if {![dict exists $bis $c su] || ![dict size [dict get $bis $c su]]} { lappend why setup }
+    if {![dict exists $bis $c q] || ![dict size [dict get $bis $c q]]} { lappend why "critical charge" }
+    if {[llength $why]} { dict set nobis $c "no [join $why { and no }] bisection data" }
+}
+dict for {c why} $nobis { say "$c: $why" }
 
 # one transient: every cell's setup shift and injected charges set from the trial values
 proc trial {su_val q_val tstop timing} {
@@ -675,6 +686,7 @@ proc dly_ps {c name} {
 # bisection result: smallest passing value, or the bracket that was not crossed
 proc su_ps {c old} {
     global bis bracket ts_lo ts_hi
+    if {![dict exists $bracket $c su $old]} { return - }
     if {![dict get $bracket $c su $old hi]} {
         lappend ::notes "  $c: setup [expr {$old ? "f" : "r"}]: the new value is not stored even when D arrives [format %.0f [expr {$ts_hi*1000}]] ps before the edge"
         return ">[format %.0f [expr {$ts_hi*1000}]]"
@@ -777,7 +789,7 @@ foreach c [dict keys $spec] {
     foreach latch [dict get $s latches] {
         foreach {n pol} $latch {
             # slot of (latch li, node n, state st); node value = st for +, !st for -
-            set q(1) ""; set q(0) ""
+            set q(1) -; set q(0) -
             set k 0
             foreach sl [dict get $plan $c qslots] {
                 lassign $sl sli sn st
@@ -806,7 +818,7 @@ if {[dict size $pairs]} {
         set line [format "  %-26s" $c]; set n 0; set lprev -1
         foreach p [dict get $pairs $c] {
             lassign $p li a b
-            set q(1) ""; set q(0) ""
+            set q(1) -; set q(0) -
             set k 0
             foreach sl [dict get $plan $c qslots] {
                 lassign $sl sli sn st
@@ -825,29 +837,44 @@ foreach c [dict keys $oddq] {
         lappend notes "  $c: slot $k ([join $ns +] struck, state $st): latch left in neither state at the reads from [format %.3g $v] fC (lowest charge tried)"
     }
 }
+dict for {c why} $nobis { lappend notes "  $c: $why (its setup or critical charge reads -)" }
 if {[llength $notes]} { lappend L "" "Notes:" {*}$notes }
 writefile $report "[join $L \n]\n"
 puts [join $L \n]
 say "report written to $report; total runtime [elapsed] s"
 
-# -check: every bisection of the cell found its threshold inside its range (the cell flips at
-# the top charge and not at the bottom one; the value is stored when D is early and not when
-# it is late), every delay was measured, and a critical charge lies in a plausible 1-100 fC
+# -check: the cell was measured and has its bisections (one per setup slot and per
+# critical-charge slot), every one of them found its threshold inside its range (the cell flips at
+# the top charge and not at the bottom one; the value is stored when D is early and not when it
+# is late), every delay was measured, and a critical charge lies in a plausible 1-100 fC.  A run
+# that checks no cell fails.
 if {$check} {
-    set bad {}
-    foreach c $cells {
-        if {![dict exists $bis $c]} continue
+    set bad {}; set checked {}; set nsu 0; set nq 0
+    foreach c $want {
+        if {$c ni $cells} { lappend bad "$c: not measured (no layout yet)"; continue }
+        if {[dict get $spec $c kind] eq "comb"} { lappend bad "$c: combinational, no bisection to check"; continue }
+        # a cell without bisection data is named by its note (read with the notes below)
+        if {[dict exists $nobis $c]} continue
+        lappend checked $c
         foreach k [dict keys [dict get $bis $c q]] {
             if {![dict get $bracket $c q $k hi] || [dict get $bracket $c q $k lo]} { lappend bad "$c qcrit slot $k not bracketed" }
             set qv [lindex [dict get $bis $c q $k] 1]
             if {$qv < 1 || $qv > 100} { lappend bad "$c qcrit slot $k = $qv fC outside 1-100" }
+            incr nq
         }
         foreach o [dict keys [dict get $bis $c su]] {
             if {![dict get $bracket $c su $o hi] || [dict get $bracket $c su $o lo]} { lappend bad "$c setup $o not bracketed" }
+            incr nsu
         }
     }
+    if {![llength $checked]} { lappend bad "no cell checked" }
     foreach n $notes { lappend bad [string trim $n] }
-    if {[llength $bad]} { foreach b $bad { puts "MEAS_CHECK FAIL $b" }; exit 1 }
-    puts "MEAS_CHECK PASS [join $cells] ([elapsed] s)"
+    if {[llength $bad]} {
+        foreach b $bad { puts "MEAS_CHECK FAIL $b" }
+        puts "MEAS_CHECK: [llength $checked] cells checked of [llength $want], [llength $bad] failures"
+        exit 1
+    }
+    puts "MEAS_CHECK PASS: [llength $checked] cells, [expr {$nsu+$nq}] bisections bracketed ([join $checked]: $nsu setup, $nq critical charge; [elapsed] s)"
 }
+if {[dict size $nobis]} { say "FAIL: [join [dict keys $nobis] {, }] measured without bisection data (see the notes)"; exit 1 }
 exit 0

@@ -143,7 +143,8 @@ proc worst_arc {file tpl cell body} {
         set pin [lindex $pg 0]
         foreach tg [groups [lindex $pg 1] timing] {
             set tb [lindex $tg 1]
-            if {![regexp {related_pin\s*:\s*"?([^";\s]+)} $tb -> rel]} continue
+            # a timing group without related_pin is not skipped: its tables could hold the worst arc
+            if {![regexp {related_pin\s*:\s*"?([^";\s]+)} $tb -> rel]} { die "$file: cell $cell pin $pin: a timing group without related_pin" }
             foreach kind {cell_rise cell_fall} dir {rise fall} {
                 foreach g [groups $tb $kind] {
                     set v [table_at $file $cell $tpl $g]

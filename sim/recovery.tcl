@@ -22,7 +22,12 @@
 # replaces a cell by another .sch (netlisted with xschem), .mag (extracted) or .spice.
 # One ngspice process per corner (pipe mode); every recovery strike and bypass case is its own
 # cell instance in one circuit, so one transient run covers them all.
-# Prints PASS/FAIL per cell and case; exit 0 all pass, 1 a check failed, 2 bad input.
+# The checks are planned before anything runs (cells x corners and Monte Carlo samples x tests x
+# cases, printed as "plan: ..." lines); every planned check must come back with one verdict.
+# Prints PASS/FAIL per cell and case, FAIL for a planned check with no verdict, and the line
+# "recovery: <n> cells, corners <c ...>[, Monte Carlo tt_mm <n> samples], tests <t ...>: <n> checks
+# planned, <n> passed, <n> failed" before the closing "<n> passed, <n> failed".  Exit 0 all
+# planned checks passed, 1 a check failed, had no verdict, or nothing was planned, 2 bad input.
 
 set repo [pwd]
 proc die {msg} { puts stderr "recovery: error: $msg"; exit 2 }
@@ -232,6 +237,14 @@ proc recovery_cases {cell} {
     return $r
 }
 
+# The name of a recovery case (as printed on its PASS/FAIL line and planned before the run).
+proc recovery_label {cell case} {
+    lassign $case ri v bits pair
+    set which ""
+    if {[dict get $::spec $cell kind] eq "ff"} { set which [expr {$ri == 0 ? " master" : " slave"}] }
+    return "state $bits$which strike [join $pair +]"
+}
+
 # Returns {deck-text checks}; checks: list of dicts describing what to verify per instance.
 proc recovery_part {cell ports kstart} {
     global spec vdd t_strike t_recover tau_rise tau_fall q_strike band
@@ -249,12 +262,10 @@ proc recovery_part {cell ports kstart} {
         foreach {p pol} [dict get $s data] { append deck [src k${k}_$p [pwl [list [list 0 [lv [expr {1-$v}] $pol]] [list 0.5e-9 [lv $v $pol]]]]] }
         if {[dict get $s kind] eq "latch"} {
             set ew {{0 1} {1.0e-9 0}}
-            set which ""
         } else {
             # ff: master (ring 0) holds while CLK=1, slave (ring 1) while CLK=0; the slave takes
             # !v at 0.2 ns and v at 1.0 ns, the master takes v at 0.5 ns
             set ew [expr {$ri == 0 ? {{0 0} {0.2e-9 1} {0.4e-9 0} {1.0e-9 1}} : {{0 0} {0.2e-9 1} {0.4e-9 0} {1.0e-9 1} {1.4e-9 0}}}]
-            set which [expr {$ri == 0 ? " master" : " slave"}]
         }
         foreach p [dict get $s en] { append deck [src k${k}_$p [pwl $ew]] }
         set meas ""
@@ -278,7 +289,7 @@ proc recovery_part {cell ports kstart} {
         }
         append deck $meas
         lappend checks [dict create k $k cell $cell test recovery ring $ring v $v out [dict get $s out] \
-            label "state $bits$which strike [join $pair +]" pair $pair]
+            label [recovery_label $cell $c] pair $pair]
         incr k
     }
     return [list $deck $checks $k]
@@ -332,9 +343,9 @@ proc bypass_meas {k cell per} {
     }
     return $meas
 }
-proc bypass_part {netl kstart} {
-    global bench_period set_widths
-    set deck ""; set checks {}; set k $kstart
+# The bypass cases {cell new w align want} of the cells among `cells` (TPDICE and the SET-DICE).
+proc bypass_cases {cells} {
+    global set_widths
     set cases {}
     foreach new {1 0} {
         lappend cases [list plumbrow__tpdice_1 $new 0 start pass]
@@ -344,14 +355,22 @@ proc bypass_part {netl kstart} {
         lappend cases [list plumbrow__setdice_1 $new 0 start pass]
         lappend cases [list plumbrow__setdice_1 $new [lindex $set_widths end] start pause]
     }
-    foreach c $cases {
+    return [lmap c $cases { if {[lindex $c 0] ni $cells} continue; set c }]
+}
+proc bypass_label {case} {
+    global bench_period
+    lassign $case cell new w al want
+    return "write $new, [expr {$w > 0 ? "[expr {round($w*1e12)}] ps SET on path A ([expr {$al eq "start" ? "from the data edge" : "over the closing edge"}])" : "no SET"}], period [expr {round($bench_period*1e12)}] ps"
+}
+proc bypass_part {netl kstart} {
+    global bench_period
+    set deck ""; set checks {}; set k $kstart
+    foreach c [bypass_cases [dict keys $netl]] {
         lassign $c cell new w al want
-        if {![dict exists $netl $cell]} continue
         set ports [dict get $netl $cell ports]
         append deck [bypass_instance $k $cell $ports $new $bench_period $w $al]
         append deck [bypass_meas $k $cell $bench_period]
-        set lab "write $new, [expr {$w > 0 ? "[expr {round($w*1e12)}] ps SET on path A ([expr {$al eq "start" ? "from the data edge" : "over the closing edge"}])" : "no SET"}], period [expr {round($bench_period*1e12)}] ps"
-        lappend checks [dict create k $k cell $cell test bypass new $new w $w want $want label $lab]
+        lappend checks [dict create k $k cell $cell test bypass new $new w $w want $want label [bypass_label $c]]
         incr k
     }
     return [list $deck $checks $k]
@@ -394,6 +413,8 @@ proc parse_meas {text} {
     return $r
 }
 proc m {r name} { set n [string tolower $name]; expr {[dict exists $r $n] ? [dict get $r $n] : ""} }
+# a value for a FAIL line: a measurement ngspice did not give is said so (it fails the check)
+proc volts {v} { expr {$v eq "" ? "no value from ngspice" : "[format %.2f $v] V"} }
 
 # ---------------------------------------------------------------- verdicts
 set nfail 0
@@ -409,21 +430,21 @@ proc bypass_eval {res k cell new w} {
     foreach {o pol} $outs {
         if {$w > 0 && $o eq $seta && $cell eq "plumbrow__tpdice_1"} continue
         set val [m $res k${k}_cyc_$o]
-        if {$val eq "" || abs($val-[lv $new $pol]*$vdd) > $band} { set cyc_ok 0; lappend why "$o [format %.2f $val] V at the next edge" }
+        if {$val eq "" || abs($val-[lv $new $pol]*$vdd) > $band} { set cyc_ok 0; lappend why "$o [volts $val] at the next edge" }
     }
     set fin_ok 1
     foreach {o pol} $outs {
         set val [m $res k${k}_fin_$o]
-        if {$val eq "" || abs($val-[lv $new $pol]*$vdd) > $band} { set fin_ok 0; lappend why "$o [format %.2f $val] V after the hold" }
+        if {$val eq "" || abs($val-[lv $new $pol]*$vdd) > $band} { set fin_ok 0; lappend why "$o [volts $val] after the hold" }
     }
     foreach nd [all_nodes $cell] {
         set pol [lindex [dict get $::spec $cell rings] 0]
         set x [lv $new [dict get $pol $nd]]
         set val [m $res k${k}_fin_$nd]
-        if {$val eq "" || abs($val-$x*$vdd) > $band} { set fin_ok 0; lappend why "$nd [format %.2f $val] V after the hold" }
+        if {$val eq "" || abs($val-$x*$vdd) > $band} { set fin_ok 0; lappend why "$nd [volts $val] after the hold" }
     }
     set vals {}
-    foreach nd [lindex [dict get $::paths $cell A] 2] { lappend vals "$nd [format %.2f [m $res k${k}_cl_$nd]] V" }
+    foreach nd [lindex [dict get $::paths $cell A] 2] { lappend vals "$nd [volts [m $res k${k}_cl_$nd]]" }
     return [list [expr {$cyc_ok && $fin_ok}] $why [join $vals {, }]]
 }
 
@@ -437,7 +458,7 @@ proc verdict {res corner sample chk} {
         dict for {nd pol} [dict get $chk ring] {
             set x [lv $v $pol]
             set pre [m $res k${k}_pre_$nd]
-            if {$pre eq "" || abs($pre-$x*$vdd) > $band} { set ok 0; lappend why "state not held before the strike: $nd at [format %.2f $pre] V" }
+            if {$pre eq "" || abs($pre-$x*$vdd) > $band} { set ok 0; lappend why "state not held before the strike: $nd at [volts $pre]" }
             if {$nd in [dict get $chk pair]} {
                 set pk [m $res k${k}_pk_$nd]
                 if {$pk eq ""} { die "ngspice gave no k${k}_pk_$nd (see the ngspice log)" }
@@ -449,13 +470,13 @@ proc verdict {res corner sample chk} {
                 if {$d < $margin} { set margin $d }
             }
             set fin [m $res k${k}_fin_$nd]
-            if {$fin eq "" || abs($fin-$x*$vdd) > $band} { set ok 0; lappend why "$nd ended at [format %.2f $fin] V, wanted $x" }
+            if {$fin eq "" || abs($fin-$x*$vdd) > $band} { set ok 0; lappend why "$nd ended at [volts $fin], wanted $x" }
             set tr [m $res k${k}_tr_$nd]
             if {$tr ne "" && $tr-$t_strike > $trec} { set trec [expr {$tr-$t_strike}] }
         }
         foreach {o pol} [dict get $chk out] {
             set x [lv $v $pol]; set fin [m $res k${k}_fin_$o]
-            if {$fin eq "" || abs($fin-$x*$vdd) > $band} { set ok 0; lappend why "$o ended at [format %.2f $fin] V, wanted $x" }
+            if {$fin eq "" || abs($fin-$x*$vdd) > $band} { set ok 0; lappend why "$o ended at [volts $fin], wanted $x" }
         }
         # the unstruck nodes restore the cell: one that crosses VDD/2 means the strike spread past
         # the struck pair and the cell came back only by winning a race, which is no recovery
@@ -483,8 +504,67 @@ proc verdict {res corner sample chk} {
         say "FAIL $cell [dict get $chk test] $where: [dict get $chk label]: [join $why {; }]$tag"
     }
     lappend results [dict create corner $corner sample $sample cell $cell test [dict get $chk test] \
-        label [dict get $chk label] ok $ok margin $margin trec $trec src $src]
+        label [dict get $chk label] ok $ok margin $margin trec $trec src $src \
+        key "$cell [dict get $chk test] $where: [dict get $chk label]"]
 }
+
+# ---------------------------------------------------------------- plan
+# Every check is planned here, before a netlist is read or ngspice started: one name per cell,
+# test, corner or Monte Carlo sample and case, the text its PASS/FAIL line starts with.  After
+# the runs every planned name must have come back with one verdict and nothing unplanned may
+# have: a check that did not run is a failure, never a pass, and a run that plans no check, or
+# a requested test that plans none, fails (exit 1).
+if {$mc > 0 && "recovery" ni $tests} { die "-mc runs the recovery test: add recovery to -tests" }
+set plan [dict create]      ;# check name -> test
+set plan_periods {}         ;# "period <corner> <cell> SET <w> ps"
+set plan_bad {}             ;# why the plan itself is wrong (each one a failure)
+if {![llength $cells]} { lappend plan_bad "no cell" }
+if {![llength $tests]} { lappend plan_bad "no test" }
+if {"recovery" in $tests} {
+    set nrec 0
+    foreach c $cells {
+        set cases [recovery_cases $c]
+        # Table I: in each of the two states every node at 1 is struck with its successor, so a
+        # ring of n nodes gives n cases; another count is a broken case list
+        set want 0
+        foreach ring [dict get $spec $c rings] { incr want [dict size $ring] }
+        if {[llength $cases] != $want} { lappend plan_bad "$c: [llength $cases] recovery cases, its rings give $want" }
+        incr nrec [llength $cases]
+        foreach x $cases {
+            set l [recovery_label $c $x]
+            foreach corner $corners { dict set plan "$c recovery $corner: $l" recovery }
+            for {set i 1} {$i <= $mc} {incr i} { dict set plan "$c recovery tt_mm sample $i: $l" recovery }
+        }
+    }
+    say "plan: recovery: $nrec cases x corners [expr {[llength $corners] ? [join $corners] : "none"}][expr {$mc ? " and Monte Carlo tt_mm $mc samples (seeds 1..$mc)" : ""}] = [expr {$nrec*([llength $corners]+$mc)}] checks"
+}
+if {"bypass" in $tests} {
+    set byp [bypass_cases $cells]
+    foreach x $byp {
+        foreach corner $corners { dict set plan "[lindex $x 0] bypass $corner: [bypass_label $x]" bypass }
+    }
+    say "plan: bypass: [llength $byp] cases (tpdice_1, setdice_1) x corners [expr {[llength $corners] ? [join $corners] : "none"}] = [expr {[llength $byp]*[llength $corners]}] checks"
+}
+if {"periods" in $tests} {
+    set pc {}
+    foreach cell {plumbrow__tpdice_1 plumbrow__setdice_1} { if {$cell in $cells} { lappend pc $cell } }
+    foreach corner $pcorners {
+        foreach cell $pc {
+            foreach w [concat 0 $set_widths] { lappend plan_periods "period $corner $cell SET [expr {round($w*1e12)}] ps" }
+        }
+    }
+    say "plan: periods: [llength $pc] cells (tpdice_1, setdice_1) x [llength [concat 0 $set_widths]] SET widths x corners [expr {[llength $pcorners] ? [join $pcorners] : "none"}] = [llength $plan_periods] periods"
+}
+foreach t $tests {
+    set n [expr {$t eq "periods" ? [llength $plan_periods] : [llength [dict filter $plan value $t]]}]
+    if {!$n} { lappend plan_bad "test $t plans no check (cells [join $cells], corners [join [expr {$t eq "periods" ? $pcorners : $corners}]])" }
+}
+set run_desc "[llength $cells] cells, corners [expr {[llength $corners] ? [join $corners] : "none"}][expr {$mc ? ", Monte Carlo tt_mm $mc samples" : ""}], tests [expr {[llength $tests] ? [join $tests] : "none"}]"
+say "plan: $run_desc: [dict size $plan] checks planned[expr {[llength $plan_periods] ? ", [llength $plan_periods] periods" : ""}]"
+foreach b $plan_bad { say "FAIL plan: $b" }
+# a wrong plan runs nothing: the summary below still states it and the report is written
+set plan_tests $tests
+if {[llength $plan_bad]} { set cells {}; set tests {}; set mc 0 }
 
 # ---------------------------------------------------------------- main
 set picked [pick_netlists $cells]
@@ -622,6 +702,35 @@ if {"periods" in $tests} {
 }
 
 # ---------------------------------------------------------------- summary
+# Every planned check back with one verdict, nothing unplanned; every planned period measured.
+set got [dict create]
+foreach r $results { dict incr got [dict get $r key] }
+set missing {}
+dict for {name t} $plan {
+    if {![dict exists $got $name]} { lappend missing "$name: planned, no result came back" }
+}
+dict for {name n} $got {
+    if {![dict exists $plan $name]} { lappend missing "$name: a result that was not planned" } elseif {$n > 1} { lappend missing "$name: $n results for one planned check" }
+}
+set pgot [dict create]
+foreach p $periods { dict incr pgot "period [lindex $p 0] [lindex $p 1] SET [lindex $p 2] ps" }
+set pmissing {}
+foreach name $plan_periods { if {![dict exists $pgot $name]} { lappend pmissing "$name: planned, not measured" } }
+dict for {name n} $pgot {
+    if {$name ni $plan_periods} { lappend pmissing "$name: measured, not planned" } elseif {$n > 1} { lappend pmissing "$name: measured $n times" }
+}
+if {[llength $plan_bad]} {
+    say "FAIL plan: nothing was run ([dict size $plan] planned checks and [llength $plan_periods] planned periods not run)"
+} else {
+    foreach m [concat $missing $pmissing] { say "FAIL $m" }
+}
+set npass [expr {[llength $results]-$nfail}]
+# failed: checks that failed or came back wrong or not at all, period misses, plan faults
+set nbad [expr {$nfail+[llength $missing]+[llength $pmissing]+[llength $plan_bad]}]
+set summary "recovery: $run_desc: [dict size $plan] checks planned, $npass passed, $nbad failed"
+if {"periods" in $plan_tests} {
+    append summary "; periods at [join $pcorners]: [llength $plan_periods] planned, [llength [lmap n $plan_periods { if {![dict exists $pgot $n]} continue; set n }]] measured"
+}
 set worst ""; array set wc {}
 foreach r $results {
     if {[dict get $r test] ne "recovery"} continue
@@ -646,7 +755,8 @@ if {$worst ne ""} {
 foreach l $lines { say $l }
 if {[llength $sch]} { say "schematic only (not proven, no layout yet): [join $sch]" }
 say "runtime: [elapsed]"
-say "[expr {[llength $results]-$nfail}] passed, $nfail failed"
+say $summary
+say "$npass passed, $nbad failed"
 
 if {$report ne ""} {
     set paper {plumbrow__tpdice_1 {434 545 552} plumbrow__setdice_1 {515 1010 1310}}
@@ -663,10 +773,13 @@ if {$report ne ""} {
     puts $fh "Netlists:"
     dict for {c d} $netl { puts $fh [format "  %-22s %s" $c [dict get $d src]] }
     puts $fh ""
-    puts $fh "Checks: [expr {[llength $results]-$nfail}] passed, $nfail failed."
+    puts $fh $summary
+    foreach b $plan_bad { puts $fh "  FAIL plan: $b" }
+    puts $fh "Checks: $npass passed, $nbad failed."
     foreach r $results {
         if {![dict get $r ok]} { puts $fh "  FAIL [where $r]" }
     }
+    if {![llength $plan_bad]} { foreach m [concat $missing $pmissing] { puts $fh "  FAIL $m" } }
     foreach l $lines { puts $fh $l }
     if {[llength $periods]} {
         puts $fh ""
@@ -688,4 +801,4 @@ if {$report ne ""} {
     close $fh
     say "report: $report"
 }
-exit [expr {$nfail ? 1 : 0}]
+exit [expr {$nbad ? 1 : 0}]

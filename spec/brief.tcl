@@ -2,45 +2,66 @@
 # probes against the tree, the committed reports and the results of the last `make test`
 # (build/ci), and prints the rows not yet met.  A row leaves the list only when all its probes
 # pass; nothing here is marked done by hand.
+# A row is decided by what this commit's `make test` ran: results (build/ci/results.txt,
+# stages.txt) count only when build/ci/commit is HEAD; a case counts only with what it printed
+# in that run (build/ci/cases/<case>.txt), a log only when written after the run began.  A case's
+# name, a file's presence or a line an older run wrote decides nothing alone.
 #
 #   row ID TEXT PROBE ?PROBE ...?
 # Probes (spec/unmet.tcl):
-#   {cell C}              cells/C holds its views (.sch .mag.tcl .v .lef); C passes every kit
-#                         invariant in reports/plumbrow_hs.txt ((f) too if its schematic declares
-#                         vulnerable nodes); C is in each committed Liberty; C is not among the
-#                         routed block's "library cells not placed" (reports/block.txt)
+#   {cell C ?hardened?}   cells/C holds its views (.sch .mag.tcl .v .lef); C passes every kit
+#                         invariant in reports/plumbrow_hs.txt, which this run's library_clean
+#                         found current ((f) too if its schematic declares vulnerable nodes;
+#                         hardened: the schematic must declare them); each committed Liberty holds
+#                         C as a cell (area, a pin per port of its Verilog model with its direction,
+#                         a delay arc into every output that is not a constant); this run's block
+#                         stage placed C (reports/block.txt "library cells not placed")
 #   {invariant K}         the kit runs invariant K (kit/core.tcl) and reports/plumbrow_hs.txt has its column
-#   {case N ...}          tests/cases/N exists and passed in the last make test
-#   {stage S}             the make test stage S (libcheck, block) passed
-#   {log F RE ?RE ...?}   file F of the last make test (under build/) has a line matching each RE
-#   {nolog F RE}          file F exists and has no line matching RE
+#   {case N ...}          case N passed in this run and printed something
+#   {out N RE ?MIN?}      case N (or stage:S) passed in this run and at least MIN (1) lines it printed match RE
+#   {count N RE MIN}      a line case N (or stage:S) printed in this run matches RE, whose group
+#                         (\d+) is at least MIN ("cells": the number of library cells)
+#   {stage S}             the make test stage S (lib, libcheck, block) passed in this run
+#   {log F RE ?RE ...?}   file F, written in this run, has a line matching each RE
+#   {nolog F RE}          file F, written in this run, has no line matching RE
+#   {resim F L}           log F of this run: a PASS resim line for every cell of Liberty L with a
+#                         delay arc, no FAIL resim line
+#   {regen F L}           log F of this run: PASS regen for L, naming a file written in this run
+#                         that is not L and equals it
 #   {line F RE}           the committed file F has a line matching RE
+#   {numbers F RE MIN}    the first line of the committed file F matching RE holds MIN numbers
 #   {figure F KEY WORD OP GOAL}  the line of F starting with KEY: the number after WORD, OP GOAL
-#   {liberty F}           the committed Liberty F holds every library cell
+#   {liberty F}           the committed Liberty F holds every library cell as a cell (as {cell})
 #   {target T}            the Makefile (or a file it includes) defines target T
-#   {ci_time SECONDS CORES}  the last make test ran on at most CORES cores within SECONDS
+#   {instances F SYM N}   the schematic F places N instances of the symbol SYM
+#   {gates F GATE ...}    F has a table row | GATE | limit | failing cases | passing cases | for each
+#                         GATE, and every case it names passed in this run
+#   {ci_time SECONDS CORES}  this commit's make test passed whole (every stage and test) on at most
+#                         CORES cores within SECONDS
 
 # ---- the cells of the brief
 foreach c {inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 nand2_1 nand2_2 nor2_1 nor2_2
            tiehi_1 tielo_1 decap_4 decap_8 tap_1 fill_1 fill_2 fill_4 fill_8} {
     row cell.$c "row cell plumbrow__$c" [list cell plumbrow__$c]
 }
-foreach {c what} {
-    dice_1     "DICE latch"
-    setdice_1  "SET-tolerant DICE latch"
-    diffdice_1 "fully-differential DICE latch"
-    tpdice_1   "TPDICE latch"
-    tpdiceff_1 "TPDICE flip-flop"
-    maj3_1     "majority voter"
-    dlatch_1   "plain latch"
-    dff_1      "plain flip-flop"
+# the hardened cells must declare their vulnerable pairs (and pass (f) on them)
+foreach {c what hard} {
+    dice_1     "DICE latch"                    hardened
+    setdice_1  "SET-tolerant DICE latch"       hardened
+    diffdice_1 "fully-differential DICE latch" hardened
+    tpdice_1   "TPDICE latch"                  hardened
+    tpdiceff_1 "TPDICE flip-flop"              hardened
+    maj3_1     "majority voter"                {}
+    dlatch_1   "plain latch"                   {}
+    dff_1      "plain flip-flop"               {}
 } {
-    row cell.$c "$what plumbrow__$c" [list cell plumbrow__$c]
+    row cell.$c "$what plumbrow__$c" [list cell plumbrow__$c {*}$hard]
 }
 # next release ("Hardened by Design Techniques for Implementing Multiple-Bit Upset Tolerant Static
 # Memories": the MNDT latch and its interleaved array)
-row cell.mndt_1   "eight-node dual-node-tolerant latch plumbrow__mndt_1" {cell plumbrow__mndt_1}
-row cell.mndt_3x3 "3x3 interleaved array of the eight-node latch plumbrow__mndt_3x3" {cell plumbrow__mndt_3x3}
+row cell.mndt_1   "eight-node dual-node-tolerant latch plumbrow__mndt_1" {cell plumbrow__mndt_1 hardened}
+row cell.mndt_3x3 "3x3 interleaved array of the eight-node latch plumbrow__mndt_3x3: nine latches, not one renamed" \
+    {cell plumbrow__mndt_3x3 hardened} {instances cells/plumbrow__mndt_3x3/plumbrow__mndt_3x3.sch plumbrow__mndt_1 9}
 
 # ---- the kit
 row kit.a "kit (a): whole sites, one row, 0.005 um grid" {invariant a} {case grid_half_site grid_offgrid grid_dbl_site}
@@ -53,7 +74,8 @@ row kit.e "kit (e): netgen LVS against the xschem schematic" \
     {invariant e} {case lvs_clean lvs_missing_device lvs_wrong_width lvs_stray_tie lvs_device_not_allowed}
 row kit.f "kit (f): declared vulnerable storage nodes at least the floor apart" \
     {invariant f} {case harden_above_floor harden_below_floor harden_bad_declaration harden_node_unlabelled}
-row kit.g "kit (g): no straight line crosses a set of mutually vulnerable nodes of one latch" {invariant g}
+row kit.g "kit (g): no straight line crosses a set of mutually vulnerable nodes of one latch" {invariant g} \
+    {case line_through_set line_clear} {out line_through_set {^FAIL plumbrow__\S+ \(g\) }} {out line_clear {^plumbrow: \d+ cells, 0 violations}}
 row kit.k "kit (k): the PDK KLayout deck on the abutment array" {invariant k} {case klayout_li_sliver}
 # the kit's blind spots closed (each with its planted cases and passing counterparts)
 row kit.blame.b "kit (b): a join error blamed on the cell whose own shape breaks the rule, naming the neighbour met" \
@@ -88,12 +110,33 @@ row kit.e.names "kit (e): a W or L difference names the schematic device, its la
     {case lvs_tpdice_xm34_w lvs_inv8_xm15_l lvs_wrong_width lvs_clean}
 row kit.c.labels "kit (c): a label attached as Magic attaches it (overhanging its shape passes, off its shape fails)" \
     {case pinshape_vnb_overhang_nand2 pinshape_vnb_overhang_fill4 pinshape_vnb_off_fill4}
-row kit.library "the kit on the whole library: 0 violations" {case library_clean} {line reports/plumbrow_hs.txt {^violations: 0$}}
+row kit.library "the kit on the whole library: 0 violations" {case library_clean} {line reports/plumbrow_hs.txt {^violations: 0$}} \
+    {count library_clean {^plumbrow: (\d+) cells, 0 violations} cells}
 row kit.badinput "bad input: one-line error naming the file, exit 2 (bad .mag layer, malformed LEF, unknown cell, missing view, unknown kit)" \
     {case bad_mag_layer lef_malformed bad_unknown_cell foreign_hd_missing_view kit_nokit}
 row kit.hd "the kit run on sky130_fd_sc_hd, the views it does not ship counted as checks not run" {target foreign} {line reports/sky130_fd_sc_hd.txt {^ \(a\) }} \
     {line reports/sky130_fd_sc_hd.txt {437 cells, \d+ FAIL lines, 437 of them checks not run}} \
-    {case foreign_hd_classes foreign_hd_blame foreign_hd_hier foreign_hd_hier_leaf foreign_hd_reduced}
+    {case foreign_hd_classes foreign_hd_blame foreign_hd_hier foreign_hd_hier_leaf foreign_hd_reduced foreign_make_kit_silent stage_unknown_cell} \
+    {count foreign_hd_make {^plumbrow: (\d+) cells, \d+ violations \(7 of them checks not run\); report \S*build/tests/foreign_hd_make/reports/library\.txt$} 7}
+
+# ---- the row the cells are drawn on (each promise of the statement with what proves it; a case
+# named here and not yet written leaves its row on the list)
+row row.rails "every cell's met1 and li1 rails at the template's width and position (kit (a) a.rail)" \
+    {case library_clean rail_clean rail_met1_narrowed_end rail_li1_shortened rail_widened_edge} \
+    {count library_clean {^plumbrow: (\d+) cells, 0 violations} cells}
+row row.pins.li1 "signal pins on li1 (the template's pin layers), a pin on another layer fails" \
+    {case pin_layer_met1 pin_layer_clean}
+row row.implants "implant edges (nsdm, psdm) at the template's y, one grid step off fails (kit (d) d.gds)" \
+    {case gds_nsdm_moved gds_psdm_moved gds_clean}
+row row.taps "separate tap cells at the template's spacing: no cell holds its own tap (tapless), a row past tap_max_spacing fails, the block's tap pitch is the template's" \
+    {case tapless_own_tap tap_spacing_past tap_spacing_inside block_tap_pitch}
+row row.site "the row's own SITE (name and size in the tech LEF) and tracks (li1 to met4, the platform's make_tracks) as the template states" \
+    {case grid_dbl_site site_size_mismatch tracks_met3_mismatch tracks_platform_mismatch}
+row sim.sessions "one ngspice session per corner in the storage simulations, counted" {case ngspice_sessions}
+row sim.swing "the reduced-swing write (nMOS pass write of the DICE) and the no-logic transfer (fully-differential DICE bypass) tested, as \"Schemes for Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\" describes them" \
+    {case dice_reduced_swing bypass_diffdice_nologic}
+row meas.tcount "transistor counts of the storage cores beside 12/16/24 of \"Schemes for Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\", Table IV, counted from the schematic" \
+    {case storage_transistor_counts}
 
 # ---- the planted faults of the brief
 row fault.pin_off_track   "planted: a pin off its track, caught by (c)" {case pinaccess_offtrack}
@@ -104,7 +147,8 @@ row fault.tpdice_lvs      "planted: TPDICE cross-coupling rewired, caught by LVS
 row fault.tpdice_recovery "planted: TPDICE cross-coupling rewired, caught by recovery" {case tpdice_rewired_recovery}
 # the five CI damages, on copies, each on at least two cells
 row damage.spacing  "damage: a spacing cut below the rule, inside a cell and across a join" {case damage_spacing_inside damage_spacing_join}
-row damage.contact  "damage: the only contact of a node removed (LVS sees the open node)" {case damage_contact_removed}
+row damage.contact  "damage: the only contact of a node removed (LVS sees the open node), on two cells" \
+    {case damage_contact_removed} {out damage_contact_removed {^FAIL plumbrow__\S+ \(e\) } 2}
 row damage.swap     "damage: two inputs of an asymmetric cell swapped (nand2 A/B, dlatch D/GATE), an inner node cut" \
     {case damage_swap_nand2 damage_swap_dlatch damage_inner_cut}
 row damage.pin      "damage: a LEF pin moved off its shape" {case pinshape_moved}
@@ -116,41 +160,65 @@ row xor.kit "KLayout XOR against every hs and hd cell of the same width: no plum
     {line reports/xor_kit.txt {^xor-kit: \d+ cells, 0 FAIL$}} {nolog reports/xor_kit.txt {^FAIL }}
 
 # ---- simulation proof and characterization
-row sim.recovery "recovery and bypass of the storage cells at tt and ss" {case storage_recovery}
+row sim.recovery "recovery and bypass of the storage cells at tt and ss, every planned check run" {case storage_recovery} \
+    {count storage_recovery {^recovery: (\d+) cells, corners tt ss, tests recovery bypass: \d+ checks planned, \d+ passed, 0 failed$} 5} \
+    {count storage_recovery {^recovery: \d+ cells, corners tt ss, tests recovery bypass: \d+ checks planned, (\d+) passed, 0 failed$} 88} \
+    {case recovery_no_tests recovery_lost_result recovery_dice_tt}
 row sim.spread   "make spread (ff, sf, fs, mismatch, Table II periods): every case passed, worst margin > 0" \
     {target spread} {line reports/spread.txt {^Checks: \d+ passed, 0 failed\.$}} \
+    {line reports/spread.txt {Monte Carlo tt_mm 50 samples}} \
+    {case spread_sample} {out spread_sample {^tt_mm sample 2/2: all recovered}} \
+    {count spread_sample {^recovery: \d+ cells, corners ff sf fs, Monte Carlo tt_mm (\d+) samples, tests recovery: \d+ checks planned, \d+ passed, 0 failed$} 2} \
     {figure reports/spread.txt {worst recovery margin overall:} overall: > 0}
 row meas.storage "every storage cell measured after extraction: area, delay, setup, energy, leakage, critical charge (make measure)" \
-    {target measure} {case storage_measure_sanity} \
-    {line reports/storage_measure.txt {^plumbrow__dice_1 }} {line reports/storage_measure.txt {^plumbrow__setdice_1 }} \
-    {line reports/storage_measure.txt {^plumbrow__diffdice_1 }} {line reports/storage_measure.txt {^plumbrow__tpdice_1 }} \
-    {line reports/storage_measure.txt {^plumbrow__tpdiceff_1 }} {line reports/storage_measure.txt {^plumbrow__maj3_1 }} \
-    {line reports/storage_measure.txt {^plumbrow__dlatch_1 }} {line reports/storage_measure.txt {^plumbrow__dff_1 }} \
-    {line reports/storage_measure.txt {^plumbrow__mndt_1 }}
+    {target measure} {case storage_measure_sanity measure_no_bisection} \
+    {count storage_measure_sanity {^MEAS_CHECK PASS: \d+ cells, (\d+) bisections bracketed} 6} \
+    {numbers reports/storage_measure.txt {^plumbrow__dice_1\M} 13}     {numbers reports/storage_measure.txt {^  plumbrow__dice_1\M} 4} \
+    {numbers reports/storage_measure.txt {^plumbrow__setdice_1\M} 13}  {numbers reports/storage_measure.txt {^  plumbrow__setdice_1\M} 4} \
+    {numbers reports/storage_measure.txt {^plumbrow__diffdice_1\M} 13} {numbers reports/storage_measure.txt {^  plumbrow__diffdice_1\M} 4} \
+    {numbers reports/storage_measure.txt {^plumbrow__tpdice_1\M} 13}   {numbers reports/storage_measure.txt {^  plumbrow__tpdice_1\M} 4} \
+    {numbers reports/storage_measure.txt {^plumbrow__tpdiceff_1\M} 11} {numbers reports/storage_measure.txt {^  plumbrow__tpdiceff_1\M} 4} \
+    {numbers reports/storage_measure.txt {^plumbrow__maj3_1\M} 7} \
+    {numbers reports/storage_measure.txt {^plumbrow__dlatch_1\M} 13}   {numbers reports/storage_measure.txt {^  plumbrow__dlatch_1\M} 4} \
+    {numbers reports/storage_measure.txt {^plumbrow__dff_1\M} 11}      {numbers reports/storage_measure.txt {^  plumbrow__dff_1\M} 4} \
+    {numbers reports/storage_measure.txt {^plumbrow__mndt_1\M} 13}     {numbers reports/storage_measure.txt {^  plumbrow__mndt_1\M} 4}
 row meas.peer "measured beside the row's peer cells, sky130_fd_sc_hs dlxtp_1, dfxtp_1, maj3_1, extracted the same way" \
-    {line reports/storage_measure.txt {^sky130_fd_sc_hs__dlxtp_1 }} {line reports/storage_measure.txt {^sky130_fd_sc_hs__dfxtp_1 }} \
-    {line reports/storage_measure.txt {^sky130_fd_sc_hs__maj3_1 }}
+    {numbers reports/storage_measure.txt {^sky130_fd_sc_hs__dlxtp_1\M} 13} {numbers reports/storage_measure.txt {^sky130_fd_sc_hs__dfxtp_1\M} 11} \
+    {numbers reports/storage_measure.txt {^sky130_fd_sc_hs__maj3_1\M} 7}
+row meas.peer.hd "measured beside sky130_fd_sc_hd dlxtp_1 and maj3_1, extracted the same way" \
+    {numbers reports/storage_measure.txt {^sky130_fd_sc_hd__dlxtp_1\M} 13} {numbers reports/storage_measure.txt {^sky130_fd_sc_hd__maj3_1\M} 7}
 row lib.independent "every Liberty entry type (delay, transition, power, leakage, capacitance, constraints, limits) against an independent simulation" \
     {case lib_independent}
 row gates.edges "every gate with a planted case just past its limit on each side and a passing one inside, listed in tests/README.md" \
-    {line tests/README.md {^\| *gate *\|}}
-row block.spec "a test compares the block's SDC, derates, limits and corner/RC pairs with the spec that states them" {case block_spec}
+    {gates tests/README.md a.site a.grid a.rail b.abut b.tap c.access c.shape c.via c.dir c.use d.size d.obs d.gds \
+         e.lvs e.wl f.floor f.storage f.label k.deck signoff.drc signoff.drt signoff.lvs lib.resim lib.regen xor.kit \
+         recovery.margin}
+row block.spec "a test compares the block's SDC, derates, limits and corner/RC pairs with the spec that states them" \
+    {case block_spec} {count block_spec {^block_spec: (\d+) values compared with the spec, 0 differ} 8}
 row lib.tt "Liberty at tt_025C_1v80 with every cell" {liberty lib/plumbrow__tt_025C_1v80.lib}
 row lib.ss "Liberty at ss_100C_1v60 with every cell" {liberty lib/plumbrow__ss_100C_1v60.lib}
 row lib.ff "Liberty at ff_n40C_1v95 with every cell" {liberty lib/plumbrow__ff_n40C_1v95.lib}
-row lib.function "every cell works after extraction (tt, ss)" {stage libcheck} {log build/char/funcheck.log {^funcheck: 0 failures}}
-row lib.regen.tt "committed tt Liberty equals its regeneration" {log build/char/check_tt.log {^PASS regen: }}
-row lib.regen.ss "committed ss Liberty equals its regeneration" {log build/char/check_ss.log {^PASS regen: }}
-row lib.regen.ff "committed ff Liberty equals its regeneration" {log build/char/check_ff.log {^PASS regen: }}
-row lib.regen.lef "committed LEF views equal the layout's" {stage libcheck} {log build/ci/libcheck.out {lef rc=0}}
-row lib.resim "one arc a cell re-simulated within 10 % (tt, ss)" \
-    {log build/char/check_tt.log {^PASS resim }} {nolog build/char/check_tt.log {^FAIL resim }} \
-    {log build/char/check_ss.log {^PASS resim }} {nolog build/char/check_ss.log {^FAIL resim }}
+row lib.function "every cell works after extraction (tt, ss)" {stage libcheck} \
+    {count stage:libcheck {^funcheck: (\d+) cells, \d+ checks at tt_025C_1v80 and ss_100C_1v60, [1-9]\d* values compared, 0 failures;} cells}
+row lib.regen.tt "committed tt Liberty equals its regeneration" {regen build/char/check_tt.log lib/plumbrow__tt_025C_1v80.lib}
+row lib.regen.ss "committed ss Liberty equals its regeneration" {regen build/char/check_ss.log lib/plumbrow__ss_100C_1v60.lib}
+row lib.regen.ff "committed ff Liberty equals its regeneration" {regen build/char/check_ff.log lib/plumbrow__ff_n40C_1v95.lib}
+row lib.regen.lef "committed LEF views equal the layout's" {stage libcheck} {out stage:libcheck {lef rc=0}}
+row lib.resim "one arc a cell re-simulated within 10 % (tt, ss), every cell with a delay arc" \
+    {resim build/char/check_tt.log lib/plumbrow__tt_025C_1v80.lib} {resim build/char/check_ss.log lib/plumbrow__ss_100C_1v60.lib} \
+    {log build/char/check_tt.log {^resim: \d+ cells: \d+ re-simulated, \d+ without a delay arc \(\d+ without an output pin, \d+ with constant outputs only, 0 with a non-constant output\)$}} \
+    {log build/char/check_ss.log {^resim: \d+ cells: \d+ re-simulated, \d+ without a delay arc \(\d+ without an output pin, \d+ with constant outputs only, 0 with a non-constant output\)$}}
+row lib.sta "OpenSTA reads each Liberty (tt, ss, ff) without a warning and times a path through every cell with a delay arc" \
+    {log build/char/check_tt.log {^PASS sta: reads } {^PASS sta: no warning}} {nolog build/char/check_tt.log {^FAIL sta}} \
+    {log build/char/check_ss.log {^PASS sta: reads } {^PASS sta: no warning}} {nolog build/char/check_ss.log {^FAIL sta}} \
+    {log build/char/check_ff.log {^PASS sta: reads } {^PASS sta: no warning}} {nolog build/char/check_ff.log {^FAIL sta}}
 row block.routed "the routed block with every library cell: 0 router violations, DRC 0, LVS match" \
     {stage block} {case block_clean} \
     {line reports/block.txt {library cells not placed: none$}} \
-    {line reports/block.txt {^detailed route .*: 0 violations$}} \
+    {line reports/block.txt {^detailed route .*final count 0 in .*: 0 violations$}} \
     {line reports/block.txt {^Magic drc\(full\): 0 errors$}} \
+    {line reports/block.txt {^  error boxes by rule \(drc listall why\): 0$}} \
+    {case block_copy_clean block_drt_empty block_drt_reformatted block_magic_count_missing block_slack_missing block_lvs_no_verdict} \
     {line reports/block.txt {^KLayout .*: 0 markers$}} \
     {line reports/block.txt {^LVS .*: match }}
 
@@ -159,13 +227,13 @@ row ci.time "CI on 2 cores <= 60 min" {ci_time 3600 2}
 # against sky130_fd_sc_hs (our row's peer), read by meas/vs_hs.tcl from both Liberty files and LEFs
 # (reports/vs_hs.txt, kept equal to its regeneration by tests/cases/vs_hs_current)
 foreach c {inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 nand2_1 nand2_2 nor2_1 nor2_2} {
-    row fig.area.$c  "$c area <= hs $c" [list figure reports/vs_hs.txt "area plumbrow__$c " ratio <= 1.00]
-    row fig.delay.$c "$c worst-arc delay (slew 0.05 ns, load 5 fF) <= 1.10 x hs $c" [list figure reports/vs_hs.txt "delay plumbrow__$c " ratio <= 1.10]
+    row fig.area.$c  "$c area <= hs $c" {case vs_hs_current} [list figure reports/vs_hs.txt "area plumbrow__$c " ratio <= 1.00]
+    row fig.delay.$c "$c worst-arc delay (slew 0.05 ns, load 5 fF) <= 1.10 x hs $c" {case vs_hs_current} [list figure reports/vs_hs.txt "delay plumbrow__$c " ratio <= 1.10]
 }
-row fig.area.dff_1    "dff_1 area <= hs dfxtp_1 (27.17 um2)"   {figure reports/vs_hs.txt {area plumbrow__dff_1 } ratio <= 1.00}
-row fig.area.dlatch_1 "dlatch_1 area <= hs dlxtp_1 (25.57 um2)" {figure reports/vs_hs.txt {area plumbrow__dlatch_1 } ratio <= 1.00}
-row fig.area.maj3_1   "maj3_1 area <= hs maj3_1 (12.79 um2)"    {figure reports/vs_hs.txt {area plumbrow__maj3_1 } ratio <= 1.00}
-row fig.dcap.dlatch_1 "dlatch_1 D capacitance <= 2 x hs dlxtp_1" {figure reports/vs_hs.txt {dcap plumbrow__dlatch_1 } ratio <= 2.00}
-row fig.dcap.dff_1    "dff_1 D capacitance <= 2 x hs dfxtp_1"    {figure reports/vs_hs.txt {dcap plumbrow__dff_1 } ratio <= 2.00}
+row fig.area.dff_1    "dff_1 area <= hs dfxtp_1 (27.17 um2)"   {case vs_hs_current} {figure reports/vs_hs.txt {area plumbrow__dff_1 } ratio <= 1.00}
+row fig.area.dlatch_1 "dlatch_1 area <= hs dlxtp_1 (25.57 um2)" {case vs_hs_current} {figure reports/vs_hs.txt {area plumbrow__dlatch_1 } ratio <= 1.00}
+row fig.area.maj3_1   "maj3_1 area <= hs maj3_1 (12.79 um2)"    {case vs_hs_current} {figure reports/vs_hs.txt {area plumbrow__maj3_1 } ratio <= 1.00}
+row fig.dcap.dlatch_1 "dlatch_1 D capacitance <= 2 x hs dlxtp_1" {case vs_hs_current} {figure reports/vs_hs.txt {dcap plumbrow__dlatch_1 } ratio <= 2.00}
+row fig.dcap.dff_1    "dff_1 D capacitance <= 2 x hs dfxtp_1"    {case vs_hs_current} {figure reports/vs_hs.txt {dcap plumbrow__dff_1 } ratio <= 2.00}
 row fig.vs_hs "reports/vs_hs.txt equals its regeneration from the committed Liberty; its delays agree with OpenSTA" \
     {case vs_hs_current vs_hs_stale vs_hs_sta vs_hs_sta_off}

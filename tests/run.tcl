@@ -16,6 +16,11 @@
 #   shell <command>           instead of the kit: run a shell command in the repo; it must exit
 #                             nonzero (or zero with `shell_pass`), its output must hold each `expect_text`
 #   expect_text <text>
+#   expect_count <min> <regexp>  a line of the output matches <regexp>, whose one group (\d+) is a
+#                             count of at least <min> (cells, cases, corners: "0 failed" alone is met
+#                             by a run that did nothing)
+#   A shell case states at least one expect_text or expect_count: a command whose output nothing
+#   checks (`true`) is no case.
 #   lock <name>               never runs beside another case holding the same lock (a shared
 #                             build/ folder the two would both write)
 #   slow                      started before the others (a long case started last sets the end)
@@ -43,7 +48,7 @@ proc result {ok name msg} {
 }
 
 proc read_case {f} {
-    set d [dict create cells {} only {} template template/plumbrow_hs.tcl expect {} clean {} expect_error {} shell {} expect_text {} shell_pass 0 lock {} slow 0]
+    set d [dict create cells {} only {} template template/plumbrow_hs.tcl expect {} clean {} expect_error {} shell {} expect_text {} expect_count {} shell_pass 0 lock {} slow 0]
     set fh [open $f]
     while {[gets $fh line] >= 0} {
         set line [string trim $line]
@@ -60,29 +65,51 @@ proc read_case {f} {
             shell { dict set d shell $rest }
             shell_pass { dict set d shell_pass 1; dict set d shell $rest }
             expect_text { dict lappend d expect_text $rest }
+            expect_count {
+                if {![regexp {^(\d+)\s+(.+)$} $rest -> min re] || [catch {regexp -- $re ""}] || ![regexp -- {\(\\d\+\)} $re]} {
+                    close $fh; error "$f: expect_count wants <min> <regexp with one group (\\d+)>: '$rest'"
+                }
+                dict lappend d expect_count [list $min $re]
+            }
             lock { dict set d lock $rest }
             slow { dict set d slow 1 }
             default { close $fh; error "$f: unknown line '$key'" }
         }
     }
     close $fh
+    if {[dict get $d shell] ne "" && ![llength [dict get $d expect_text]] && ![llength [dict get $d expect_count]]} {
+        error "$f: a shell case states no expect_text or expect_count (a command whose output nothing checks)"
+    }
     return $d
 }
 
+# what a case printed (a shell case's output, the kit's stdout and stderr), for make test's record
+proc output_file {name} { return [file join build tests .output $name.txt] }
+
 proc run_case {dir} {
     set name [file tail $dir]
+    file delete -force [output_file $name]
     if {[catch {read_case [file join $dir case]} d]} { result 0 $name ": $d"; return }
     set work [file join build tests $name]
-    file delete -force $work
-    file mkdir $work
+    file delete -force $work [output_file $name]
+    file mkdir $work [file dirname [output_file $name]]
     if {[dict get $d shell] ne ""} {
-        set rc [catch {exec bash -c [dict get $d shell] >& [file join $work out.txt]}]
-        set fh [open [file join $work out.txt]]; set out [read $fh]; close $fh
+        # captured outside the case's folder, which its command may write as it likes
+        set rc [catch {exec bash -c [dict get $d shell] >& [output_file $name]}]
+        set fh [open [output_file $name]]; set out [read $fh]; close $fh
         set ok [expr {[dict get $d shell_pass] ? !$rc : $rc}]
         set why ""
         if {!$ok} { set why " (exit status not as expected)" }
         foreach t [dict get $d expect_text] {
             if {[string first $t $out] < 0} { set ok 0; append why " (missing: $t)" }
+        }
+        foreach c [dict get $d expect_count] {
+            lassign $c min re
+            set n ""
+            foreach line [split $out \n] { if {[regexp -- $re $line -> n]} break }
+            if {$n eq ""} { set ok 0; append why " (no line /$re/)" } elseif {![string is integer -strict $n] || $n < $min} {
+                set ok 0; append why " (count $n, wanted at least $min: /$re/)"
+            }
         }
         result $ok $name $why
         return
@@ -123,6 +150,7 @@ proc run_case {dir} {
     }
     set fh [open [file join $work stdout.txt]]; set out [read $fh]; close $fh
     set fh [open [file join $work stderr.txt]]; set errt [read $fh]; close $fh
+    set fh [open [output_file $name] w]; puts -nonewline $fh $out$errt; close $fh
     set ok 1; set why ""
     if {[dict get $d expect_error] ne ""} {
         if {$rc != 2} { set ok 0; append why " (exit $rc, wanted 2)" }
@@ -160,21 +188,38 @@ if {[lindex $argv 0] eq "-one"} {
 # unit tests
 foreach u [lsort [glob -nocomplain tests/unit_*.tcl]] {
     if {[llength $only_cases]} break
+    # a unit test declares in its first lines how many checks it makes ("# checks: N"); fewer
+    # passed (a test that stopped early or found nothing to check) is a failure
+    set fh [open $u]; set head [read $fh 2000]; close $fh
     set rc [catch {exec tclsh $u 2>@1} out]
-    set ok [expr {!$rc && [regexp {(\d+) passed, 0 failed} $out]}]
-    result $ok [file rootname [file tail $u]] ""
+    set why ""
+    if {![regexp -line {^# checks: (\d+)$} $head -> want]} {
+        set ok 0; set why ": no '# checks: N' line in its first lines"
+    } elseif {![regexp -line {^(\d+) passed, (\d+) failed$} $out -> np nf]} {
+        set ok 0; set why ": no 'N passed, N failed' line (exit $rc)"
+    } else {
+        set ok [expr {!$rc && $nf == 0 && $np >= $want}]
+        if {!$ok} { set why ": $np passed, $nf failed, exit $rc (declares $want checks)" }
+    }
+    result $ok [file rootname [file tail $u]] $why
 }
 
 # the cases: slow ones first, then in name order; a case waits while its lock is held
 set queue {}
-foreach dir [lsort [glob -type d tests/cases/*]] {
+foreach dir [lsort [glob -nocomplain -type d tests/cases/*]] {
     if {[llength $only_cases] && [file tail $dir] ni $only_cases} continue
-    if {![file exists [file join $dir case]]} continue
     set lock ""; set slow 0
+    # a case folder without its `case` file is a failure, never skipped
+    if {![file exists [file join $dir case]]} { result 0 [file tail $dir] ": tests/cases/[file tail $dir]/case not found"; continue }
     if {![catch {read_case [file join $dir case]} d]} { set lock [dict get $d lock]; set slow [dict get $d slow] }
     lappend queue [list $dir $lock [expr {!$slow}]]
 }
 set queue [lsort -integer -index 2 $queue]
+# a case asked for by name that has no folder is a failure
+foreach n $only_cases {
+    if {![file isdirectory tests/cases/$n]} { result 0 $n ": tests/cases/$n not found" }
+}
+if {$ci ne ""} { file delete -force [file join $ci cases]; file mkdir [file join $ci cases] }
 proc ncores {} {
     if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] || ![string is integer -strict $n]} { set n 2 }
     return $n
@@ -208,6 +253,11 @@ proc case_output {ch} {
     # the child prints one PASS/FAIL line for its case; anything else (a crash) is a failure
     if {[regexp -line "^PASS ${name}(\\M.*)?$" $out]} { incr npass; lappend ::outcome $name PASS } elseif {[regexp -line "^FAIL ${name}(\\M.*)?$" $out]} { incr nfail; lappend ::outcome $name FAIL } else {
         incr nfail; lappend ::outcome $name FAIL; set out "FAIL $name: the case ended without a result:\n$out"
+    }
+    # make test keeps what each case printed (the kit's stdout and stderr, or the shell command's
+    # output) in DIR/cases/<name>.txt: the unmet list reads a row's evidence there, from this run only
+    if {$::ci ne ""} {
+        if {[file readable [output_file $name]]} { file copy -force [output_file $name] [file join $::ci cases $name.txt] }
     }
     # per-case time, to see where CI's hour goes
     puts "[string trimright $out]\n  ([expr {[clock seconds]-$t1}] s)"
@@ -272,5 +322,7 @@ if {$ci ne ""} {
     if {[catch {exec tclsh spec/unmet.tcl -ci $ci 2>@1} unmet]} { result 0 "unmet list" ": $unmet" } else { puts $unmet }
 }
 puts "runtime: $t_cases s"
+# a run that tested nothing passed nothing
+if {$npass + $nfail == 0} { puts "FAIL tests/run.tcl: no test ran"; incr nfail }
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

@@ -1,5 +1,6 @@
 # Unit tests of the kit's pure-Tcl geometry and readers:  tclsh tests/unit_geom.tcl
 # Prints 'N passed, N failed'; exit 1 on any failure.
+# checks: 71
 set here [file dirname [file normalize [info script]]]
 set kitdir [file join [file dirname $here] kit]
 namespace eval ::kit { variable kitdir }

@@ -1,6 +1,7 @@
 # Unit tests of (e)'s readers, the SPICE netlist reader and netgen's report reader, on damaged
 # inputs written here:  tclsh tests/unit_lvs.tcl
 # Prints 'N passed, N failed'; exit 1 on any failure.
+# checks: 28
 set here [file dirname [file normalize [info script]]]
 set kitdir [file join [file dirname $here] kit]
 source [file join $here harness.tcl]

@@ -4,13 +4,19 @@
 # within 0.02 ps (OpenSTA keeps tables in single precision; the report prints 0.01 ps).
 #   tclsh tests/cases/vs_hs_sta/sta_cross.tcl WORKDIR ?REPORT?   (default reports/vs_hs.txt)
 set repo [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+if {[llength $argv] < 1 || [llength $argv] > 2} { puts stderr "usage: tclsh tests/cases/vs_hs_sta/sta_cross.tcl WORKDIR ?REPORT?"; exit 2 }
 set work [file normalize [lindex $argv 0]]
 set report [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $repo reports vs_hs.txt]}]
 file mkdir $work
 namespace eval char {}
 proc char::die {msg} { puts stderr "sta_cross: $msg"; exit 2 }
 source [file join $repo char libread.tcl]
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# a file that is not there is bad input: one line naming it, exit 2 (never a Tcl trace)
+proc slurp {f} {
+    if {![file readable $f]} { char::die "$f: file not found" }
+    set fh [open $f]; set t [read $fh]; close $fh; return $t
+}
+if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} { char::die "FLOW_HOME is not set (the sky130_fd_sc_hs Liberty is read from it)" }
 set libs [list [file join $repo lib plumbrow__tt_025C_1v80.lib] \
                [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__tt_025C_1v80.lib]]
 # the report's delay figures: cell -> value
@@ -24,6 +30,8 @@ set ports {}; set insts {}; set outs {}
 foreach f $libs {
     set ::libfile $f
     set text [slurp $f]
+    # read whole first: a non-number or a table not of its indices' shape ends the run naming
+    # file, line, cell and table (OpenSTA would read it and time from what it made of it)
     lib_validate $f $text
     foreach g [groups $text cell] {
         lassign $g c body

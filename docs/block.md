@@ -57,3 +57,26 @@ Each tool's run must print its own sentinel line.  The block passes only when al
 The report also gives area, cell counts and the worst setup/hold slack at tt and ss.  The
 current result is in `reports/block.txt`: 0 router violations, DRC 0/0, LVS match
 (`tests/cases/block_clean` is the passing counterpart).
+
+### Every value read, or the signoff stops
+Signoff reads the detailed router first.  The route log's last "Complete detail routing."
+(DRT-0198) must come after a final "Number of violations = N." (DRT-0199) and before "Total wire
+length = L um." (the figure reported: the router prints one after every iteration).  The router
+report (empty when the route is clean) must list exactly N violations, each as a `violation
+type:` line, a `srcs:` line, an optional comment line and one `bbox` line; any other line, a
+missing log or report, or a count that disagrees exits 2 naming file(:line).  OpenROAD runs next,
+once per corner: each run must give the worst setup and hold slack, the die and the placed
+instances.  Magic must print DRC_COUNT (`drc list count total`, error tiles), its DRC_RULE lines
+(`drc listall why`, boxes per rule) and DRC_DONE; the two counts differ in number
+(block_drc_sliver: 2 and 3), so both are reported, both must be 0 to pass, and one 0 beside one
+non-zero exits 2.  The KLayout report must be whole and every item's rule readable.  netgen's
+lvs.out must hold a "Final result" line: none means the comparison did not run, which is not a
+mismatch.  A value that cannot be read is one line on stderr and exit 2, never a 0, a "?" or a
+line left out.  Planted cases (tests/cases/block_*): block_drt_empty, block_drt_count_missing,
+block_drt_log_truncated, block_drt_log_missing, block_drt_report_missing, block_drt_reformatted,
+block_drt_record_cut, block_wirelength_missing, block_cells_none, block_option_unknown,
+block_slack_missing, block_die_missing, block_inst_missing, block_magic_count_missing,
+block_magic_count_garbled, block_magic_done_missing, block_magic_rules_missing,
+block_lyrdb_no_category, block_lyrdb_cut, block_lvs_no_verdict; passing counterparts block_clean
+and block_copy_clean (a copy of signoff.tcl run as the damaged ones are).  Cases that damage tool
+output work on copies made by `tests/cases/block_copy_clean/copy.sh` in build/tests/<case>.

@@ -63,13 +63,33 @@ Every ngspice run of the project (char/, sim/, meas/) reads a `.spiceinit` writt
   log alone says what moved).
 - every committed LEF equals the layout's.
 
-Planted cases: `tests/cases/lib_delay_halved`, `lib_regen_changed`, `lib_resim_clean`.  The
+`char/check.tcl` names every cell that sta or resim leaves out, with the reason: no output pin
+(decap, fill, tap) or constant outputs only (tiehi_1, tielo_1), and ends each check with a count
+line, `resim: 29 cells: 20 re-simulated, 9 without a delay arc (7 without an output pin, 2 with
+constant outputs only, 0 with a non-constant output)`, and the same for sta with `with a path`.
+An output whose function is not a constant, or that has no function (a storage output), and
+that has no delay arc is a FAIL; so are zero cells re-simulated or path-checked and counts that
+do not add up to the Liberty's cells.  `-only` with an unknown key or none is exit 2.  The
+regeneration check compares bytes; its PASS line names the regenerated file, where it came from
+(`char/char.tcl, this run` or `-regenerated, an earlier regeneration`) and how many cells and
+lines were compared.  `-regenerated` naming the `-liberty` file itself, by path or through a
+link, is exit 2; a byte copy cannot be told apart, so the unmet list accepts only a regeneration
+written during the run.  `char/funcheck.tcl` ends with `funcheck: 29 cells, 58 checks at
+tt_025C_1v80 and ss_100C_1v60, 320 values compared, 0 failures`; a listed cell with no verdict at
+a corner, a verdict that compared nothing, or a run with no check fails.
+
+Planted cases: `tests/cases/lib_delay_halved`, `lib_regen_changed`, `lib_check_nan`,
+`lib_check_dotted`, `lib_check_short_row`, `lib_check_constraint`, `lib_check_capacitance`,
+`lib_untimed_output`, `lib_no_arc_cells`, `lib_resim_first_only`, `lib_only_unknown`,
+`lib_regen_self`, `lib_sta_cross_missing`, `char_funcheck_skipped`, `char_funcheck_none`;
+counterparts `lib_resim_clean`, `lib_sta_clean`, `lib_regen_earlier`, `char_funcheck_clean`,
+`read_lib_clean`.  The
 Verilog reader (`char::verilog_model`) evaluates every function once and stops with the file and
 output named when one is malformed (`tests/cases/char_bad_function`).  `build/lib/.netlist`
 depends on `cells/*/*.v`, so an edited model is restaged.
 
 ## Reading a Liberty file
-Every Liberty file the project reads (char/check.tcl, meas/vs_hs.tcl, the OpenSTA cross-check of vs_hs) is first read whole by `lib_validate` in char/libread.tcl, statement by statement with line numbers: group headers, simple and complex attributes, comments, quoted strings and backslash continuations. Braces must balance, every statement must end with `;` (a simple attribute on its own line unless a backslash continues it), and a brace inside a string or comment is refused, because the extraction that follows matches groups by their braces. A file cut short names the line where the innermost open group began, and any statement left unfinished. Every entry of `values` and `index_1/2/3` must be a number: NaN, inf, an empty entry or a word stops the run rather than being skipped. A table's `values` must have the shape of its own indices, or its template's where it has none, and the template must be defined before the table. Any fault ends the run with exit 2 and one line: `<file>:<line>: cell <c>, <group path>: <what>`. Planted cases: `read_lib_truncated`, `read_lib_garbled`, `read_lib_nan`, `read_lib_shape`; counterpart `read_lib_clean`. Reading the 72 MB sky130_fd_sc_hs Liberty this way takes 5-6.5 s.
+Every Liberty file the project reads (char/check.tcl, meas/vs_hs.tcl, the OpenSTA cross-check of vs_hs, the unmet list, and, before they hand the file to OpenROAD, the block's `block-views` step and block/signoff.tcl through `tclsh char/libread.tcl FILE ...`) is first read whole by `lib_validate` in char/libread.tcl, statement by statement with line numbers: group headers, simple and complex attributes, comments, quoted strings and backslash continuations. Braces must balance, every statement must end with `;` (a simple attribute on its own line unless a backslash continues it), and a brace inside a string or comment is refused, because the extraction that follows matches groups by their braces. A file cut short names the line where the innermost open group began, and any statement left unfinished. Every entry of `values` and `index_1/2/3` must be a number: NaN, inf, an empty entry or a word stops the run rather than being skipped. A table's `values` must have the shape of its own indices, or its template's where it has none, and the template must be defined before the table. The number attributes (area, pin capacitances, max_transition, cell_leakage_power, leakage_power value, `nom_*`, thresholds) must each be one number.  Any fault ends the run with exit 2 and one line: `<file>:<line>: cell <c>, <group path>: <what>`. Planted cases: `read_lib_truncated`, `read_lib_garbled`, `read_lib_nan`, `read_lib_shape`; counterpart `read_lib_clean`. Reading the 72 MB sky130_fd_sc_hs Liberty this way takes 5-6.5 s.
 
 ## Run time
 Measured with `char/char.tcl` decks run standalone, one per free core, tt: arc decks tpdice_1

@@ -256,6 +256,34 @@ the cell comes back.  The planted tests/cases/tpdice_rewired_layout (one ring ga
 rewired) returns from strike n2+n3 in state 101010 only by a race (margin -0.73 V) and fails;
 the library cells keep at least 0.394 V (reports/spread.txt).
 
+sim/recovery.tcl plans its checks before it reads a netlist or starts ngspice: the Table I cases
+of every cell, the bypass cases of tpdice_1 and setdice_1 and the Table II periods, times the
+corners and Monte Carlo samples (a ring of n nodes gives n Table I cases: each node at 1 struck
+with its successor, in both states; another count is a plan fault).  The plan is printed as
+`plan:` lines.  Every planned check must come back with exactly one verdict: a planned check
+with no verdict is a FAIL line naming it, and so is a verdict that was not planned.  A run that
+plans nothing fails (exit 1), and so does a requested test that plans no check (bypass on dice_1
+alone); `-mc` without the recovery test is bad input (exit 2); a measurement ngspice did not give
+fails its check with "no value from ngspice".  The run ends with `recovery: <n> cells, corners
+<c ...>[, Monte Carlo tt_mm <n> samples], tests <t ...>: <n> checks planned, <n> passed, <n>
+failed` and `<n> passed, <n> failed`; the failed count includes checks with no result, periods not
+measured and plan faults.  `make recovery` in make test plans 88 checks ((30 recovery cases of the
+5 cells + 14 bypass cases) x 2 corners) and the case storage_recovery requires all 88 at both
+corners.  Planted: recovery_no_tests (a copy of the script that drops every test),
+recovery_lost_result (a copy that never reads the last verdict of each corner); counterpart
+recovery_dice_tt.
+
+`make spread` takes SPREAD_CELLS, SPREAD_CORNERS, SPREAD_TESTS, SPREAD_PCORNERS, SPREAD_MC,
+SPREAD_REPORT and SPREAD_WORK; their defaults are the full run (every DICE-family cell; ff, sf,
+fs; recovery, bypass, periods; periods at tt; 50 samples with seeds 1..50; reports/spread.txt;
+build/sim/spread).  The case spread_sample runs the same recipe in make test on dice_1, recovery
+only, with 2 Monte Carlo samples into build/tests/spread_sample, so a `spread` target without the
+Monte Carlo fails there.  `make measure-check` fails when the cell it checks (dlatch_1) was not
+measured or has no setup or critical-charge bisection, or when it checks no cell; it ends
+`MEAS_CHECK PASS: 1 cells, 6 bisections bracketed (plumbrow__dlatch_1: 2 setup, 4 critical
+charge; ...)` (planted: measure_no_bisection).  `make measure` exits 1 when a storage cell it
+measured has no bisection data, and its table reads `-` there.
+
 ## 5. Layout notes for the layout lead
 - Label every declared storage node in the layout with its schematic net name (li1
   label is enough): the check finds a node's drains by Magic's extracted node name.  An

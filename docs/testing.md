@@ -18,6 +18,13 @@ how many) and the runner (which cases are running, for how long).
 
 A case is a folder in tests/cases with a file `case` (format in the header of tests/run.tcl):
 a planted fault that must be caught, a passing counterpart that must pass, or a shell command.
+Nothing counts that did not run: a case folder without its `case` file fails; a case asked for
+by name that does not exist fails; a shell case must state what its output holds (`expect_text`,
+`expect_count`), so a command that checks nothing (`true`) is refused; a case that checks a
+summary states the count it expects (`expect_count 29 ^plumbrow: (\d+) cells, 0 violations`), since
+"0 failed" alone is met by a run that did nothing; a unit test declares its number of checks in
+its first lines (`# checks: N`) and fails when fewer passed; a run of no test fails.
+tests/unit_runner.tcl runs a copy of the runner on made-up cases for each of these.
 Test inputs the project writes itself live in tests/cases; files from elsewhere in
 tests/fixtures.  Kit cells a case needs are read from $PDK_ROOT or $FLOW_HOME at run time into
 build/tests, never committed.
@@ -29,11 +36,30 @@ kit invariants with their planted cases, the planted faults and CI damages of th
 KLayout XOR against the kit cells, the simulation proofs, the Liberty corners and their
 regeneration, the routed block, the CI time and the figures against sky130_fd_sc_hs.  Each row
 names how it is decided (probes, listed in the header of spec/brief.tcl): a cell that passes
-every invariant in reports/plumbrow_hs.txt, sits in every committed Liberty and is placed in the
-routed block; a case that passed in the last `make test`; a stage; a line of a report or log; a
-figure read from a report line against its goal.  spec/unmet.tcl evaluates every row and prints
-the ones whose probes do not all pass, with the measured value or the missing thing.  A row
-leaves the list only when its probe passes; nothing is marked done by hand.
+every invariant in reports/plumbrow_hs.txt, sits in every committed Liberty as a cell (an area,
+a pin for each port of its Verilog model, a delay arc into each output that is not a constant)
+and is placed in the routed block; a case that passed, with the lines and counts it must have
+printed; a stage; a log line; a figure read from a report line against its goal.
+spec/unmet.tcl evaluates every row and prints the ones whose probes do not all pass, with the
+measured value or the missing thing.  A row leaves the list only when its probe passes; nothing
+is marked done by hand.
+
+Rows are decided by what this commit's `make test` ran, never by a file's presence, a case's
+name or a line an older run wrote.  The runner keeps what each case printed in
+build/ci/cases/<case>.txt and each stage's output in build/ci/<stage>.out; results count only
+when build/ci/commit is HEAD (a tree with uncommitted changes counts for the list, not for a
+release); a log counts only when written after the run began; the committed library report
+counts only when this run's library_clean found it current, reports/block.txt only when this
+run's block stage passed.  A Liberty regeneration counts only when the file the log names is not
+the committed file, was written in this run and equals it; the re-simulation only when every
+cell of the Liberty with a delay arc has its PASS line; the CI time only for a run in which every
+stage and test passed.  tests/unit_unmet.tcl holds both sides: each probe kind at and just past
+its goal on a made-up tree, and the brief's own rows on copies of the committed files with a
+change that leaves the promise undone (a stub (g) that passes every cell, dice_1's vulnerable
+pairs deleted, an ff Liberty of empty cell groups, a README of a table header only, a damage or
+spec case that runs `true`, one cell re-simulated of twenty, the ff Liberty compared with itself,
+a CI record of 300 s in which every stage failed, report lines of names only, and the flow items
+below), each beside the unchanged copy where the row is met.
 
     make unmet      # the list against the tree and the last make test (build/ci)
     make release    # tags HEAD; refused while the list holds a row or while the last
