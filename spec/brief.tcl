@@ -22,8 +22,8 @@
 #   {count N RE MIN}      a line case N (or stage:S) printed in this run matches RE, whose group
 #                         (\d+) is at least MIN ("cells": the number of library cells)
 #   {stage S}             the make test stage S (lib, libcheck, block) passed in this run
-#   {log F RE ?RE ...?}   file F, written in this run, has a line matching each RE
-#   {nolog F RE}          file F, written in this run, has no line matching RE
+#   {log F RE ?RE ...?}   file F has a line matching each RE (under build/: written in this run)
+#   {nolog F RE}          file F has no line matching RE (under build/: written in this run)
 #   {resim F L}           log F of this run: a PASS resim line for every cell of Liberty L with a
 #                         delay arc, no FAIL resim line
 #   {regen F L}           log F of this run: PASS regen for L, naming a file written in this run

@@ -61,11 +61,14 @@ proc run_why {} {
     if {[regsub {\+dirty$} $run_commit ""] ne $head} { return "make test results are of [string range $run_commit 0 9], HEAD is [string range $head 0 9]" }
     return ""
 }
-# a file of this run: written after make test began (a log an older run wrote does not count)
+# a file of this run: under build/, written after make test began (a log an older run wrote does
+# not count); a committed file (a report a case keeps current) is read as it is
 proc this_run {f} {
-    if {[set w [run_why]] ne ""} { return $w }
     if {![file exists [path $f]]} { return "$f: not found" }
-    if {[file mtime [path $f]] < $::run_t0} { return "$f: written before this make test began" }
+    if {[string match build/* $f]} {
+        if {[set w [run_why]] ne ""} { return $w }
+        if {[file mtime [path $f]] < $::run_t0} { return "$f: written before this make test began" }
+    }
     return ""
 }
 # what a case or stage printed in this run: case -> build/ci/cases/<case>.txt (kept by the
@@ -389,7 +392,8 @@ foreach r $rows {
         set kind [lindex $p 0]
         if {[info commands probe_$kind] eq ""} { die "[dict get $opt brief]: row $id: unknown probe '$kind'" }
         if {[catch {probe_$kind {*}[lrange $p 1 end]} w]} { die "[dict get $opt brief]: row $id: probe {$p}: $w" }
-        if {$w ne ""} { lappend why $w }
+        # one reason once (a case named by two probes of the row)
+        foreach x [split [string map [list "; " \x00] $w] \x00] { if {$x ne "" && $x ni $why} { lappend why $x } }
     }
     if {[llength $why]} { lappend unmet [list $id $text [join $why {; }]] }
 }

@@ -17,6 +17,7 @@ mkdir -p $d/repo/block $d/work/results/plumbrow_hs/plumbrow_block $d/work/logs/$
 cp block/signoff.tcl $d/repo/block/
 ln -s "$PWD/lib" $d/repo/lib
 ln -s "$PWD/platform" $d/repo/platform
+ln -s "$PWD/char" $d/repo/char
 ln -s "$PWD/$b/results/$base" $d/work/results/$base
 cp $b/logs/$base/5_2_route.log $d/work/logs/$base/
 cp $b/reports/$base/5_route_drc.rpt $d/work/reports/$base/

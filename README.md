@@ -44,7 +44,15 @@ requires a sentinel line showing each script ran to its end.
 make foreign                      # stages $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd into build/foreign/
                                   # (.mag linked in place, .lef/.spice cut per cell) and runs (a)-(e)
 make foreign FOREIGN_LIB=<name> FOREIGN_TEMPLATE=template/<name>.tcl FOREIGN_JOBS=4
+make foreign FOREIGN_CELLS="<cells>" FOREIGN=<folder>   # the same recipe on a sample of cells
 ```
+On a sample the target stages the named cells and the template's tap cell and the kit checks the
+named cells only; it first empties its output folder.  A name that is in none of the library's
+sources is refused (exit 2).  A kit exit 1 (findings) ends the target normally; a kit exit 2, or
+a kit.log without the kit's closing summary line, fails it.  tests/cases/foreign_hd_make runs it
+on 7 hd cells in make test and requires `plumbrow: 7 cells, ... (7 of them checks not run)`: hd
+ships no schematic or Verilog model per cell, so c.dir cannot run on any of them (planted:
+foreign_make_kit_silent, a copy of the make file whose kit call prints nothing; stage_unknown_cell).
 Write a row template for the library (see template/sky130_fd_sc_hd.tcl): row height, site name and
 width, tracks from its ORFS platform make_tracks.tcl, tech LEF, tap cell, nwell band, devices of its
 SPICE netlists, and for a large library the abutment reaches abut_reach / abut_reach_touching (per
