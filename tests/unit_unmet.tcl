@@ -1,7 +1,7 @@
 # Unit tests of the unmet list (spec/unmet.tcl):  tclsh tests/unit_unmet.tcl
 # checks: 111
 # Part 1: each probe kind just past its goal (unmet) beside its counterpart at the goal (met), on a
-# made-up tree.  Part 2: the brief's own rows (spec/brief.tcl, read as they are) on copies of the
+# made-up tree.  Part 2: the rows of spec/brief.tcl, read as they are, on copies of the
 # committed files: each change that would leave a promised thing undone (a patch applied to the
 # copy: a stub, a deleted declaration, a no-op target, an emptied file) must leave its row on the
 # list, beside the unchanged copy where the row is met.  The make test record of each copy
@@ -175,7 +175,7 @@ lassign [run] rc out
 check no_brief [expr {$rc == 2 && [string match "*brief not found*" $out]}]
 
 # =============================================================================================
-# Part 2: the brief's rows against the changes that leave their promise undone
+# Part 2: the rows of spec/brief.tcl against the changes that leave their promise undone
 
 # ---- a stub invariant (g) that passes every cell (kit.g): the planted case fails, or, with its
 # case file changed to pass, prints no (g) FAIL

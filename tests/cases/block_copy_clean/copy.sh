@@ -2,9 +2,9 @@
 #   bash tests/cases/block_copy_clean/copy.sh <case>
 # build/tests/<case>/repo: block/signoff.tcl copied, the copy a case may patch (never block/
 #   itself); lib and platform linked to the repo's, where the copy reads the Liberty and setRC.tcl
-# build/tests/<case>/work: the -work folder of the case: results linked to build/block's (only
+# build/tests/<case>/orfs: the -work folder of the case: results linked to build/block's (only
 #   read), the route log and the router report copied, the copies a case may damage.  Signoff
-#   with -work there writes build/tests/<case>/work/signoff*, never build/block/signoff*.
+#   with -work there writes build/tests/<case>/orfs/signoff*, never build/block/signoff*.
 set -e
 c=$1
 test -n "$c" || { echo "copy.sh: no case named" >&2; exit 2; }
@@ -12,12 +12,12 @@ d=build/tests/$c; b=build/block; base=plumbrow_hs/plumbrow_block/base
 for f in results/$base/6_final.gds logs/$base/5_2_route.log reports/$base/5_route_drc.rpt; do
     test -f $b/$f || { echo "copy.sh: $b/$f: missing (make block)" >&2; exit 2; }
 done
-rm -rf $d/repo $d/work
-mkdir -p $d/repo/block $d/work/results/plumbrow_hs/plumbrow_block $d/work/logs/$base $d/work/reports/$base
+rm -rf $d/repo $d/orfs
+mkdir -p $d/repo/block $d/orfs/results/plumbrow_hs/plumbrow_block $d/orfs/logs/$base $d/orfs/reports/$base
 cp block/signoff.tcl $d/repo/block/
 ln -s "$PWD/lib" $d/repo/lib
 ln -s "$PWD/platform" $d/repo/platform
 ln -s "$PWD/char" $d/repo/char
-ln -s "$PWD/$b/results/$base" $d/work/results/$base
-cp $b/logs/$base/5_2_route.log $d/work/logs/$base/
-cp $b/reports/$base/5_route_drc.rpt $d/work/reports/$base/
+ln -s "$PWD/$b/results/$base" $d/orfs/results/$base
+cp $b/logs/$base/5_2_route.log $d/orfs/logs/$base/
+cp $b/reports/$base/5_route_drc.rpt $d/orfs/reports/$base/

@@ -1,4 +1,4 @@
-# Deliberate test bug: removes every "Number of violations = N." line (DRT-0199) from a COPY of the route log (build/tests/block_drt_count_missing/work), never from build/block.
+# Deliberate test bug: removes every "Number of violations = N." line (DRT-0199) from a COPY of the route log (build/tests/block_drt_count_missing/orfs), never from build/block.
 #   tclsh tests/cases/block_drt_count_missing/drop_count.tcl <copied 5_2_route.log>
 lassign $argv f
 set h [open $f]; set t [read $h]; close $h

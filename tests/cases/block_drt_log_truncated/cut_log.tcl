@@ -1,4 +1,4 @@
-# Deliberate test bug: cuts a COPY of the route log (build/tests/block_drt_log_truncated/work) just before the router's last "Complete detail routing." line, as a router that stopped there leaves it; never build/block's log.
+# Deliberate test bug: cuts a COPY of the route log (build/tests/block_drt_log_truncated/orfs) just before the router's last "Complete detail routing." line, as a router that stopped there leaves it; never build/block's log.
 #   tclsh tests/cases/block_drt_log_truncated/cut_log.tcl <copied 5_2_route.log>
 lassign $argv f
 set h [open $f]; set t [read $h]; close $h

@@ -1,4 +1,4 @@
-# Deliberate test bug: sets the detailed router's final violation count in a COPY of the route log (build/tests/<case>/work, made by block_copy_clean/copy.sh), never in build/block.
+# Deliberate test bug: sets the detailed router's final violation count in a COPY of the route log (build/tests/<case>/orfs, made by block_copy_clean/copy.sh), never in build/block.
 #   tclsh tests/cases/block_drt_short/set_count.tcl <copied 5_2_route.log> <count>
 # The last "Number of violations = N." before the last "Complete detail routing." becomes the
 # given count: a log that agrees with a planted router report (block_drt_short, 1 violation) or

@@ -1,4 +1,4 @@
-# Deliberate test bug: removes the "Total wire length = L um." lines after the router's last "Complete detail routing." from a COPY of the route log (build/tests/block_wirelength_missing/work), never from build/block.
+# Deliberate test bug: removes the "Total wire length = L um." lines after the router's last "Complete detail routing." from a COPY of the route log (build/tests/block_wirelength_missing/orfs), never from build/block.
 #   tclsh tests/cases/block_wirelength_missing/drop_wl.tcl <copied 5_2_route.log>
 lassign $argv f
 set h [open $f]; set t [read $h]; close $h

@@ -2,22 +2,12 @@
 # The copy lives outside char/, so its own files (charlib.tcl, libread.tcl, char.tcl) are named
 # by the repo's char folder; the rest of the copy is char/check.tcl as it is.
 #   tclsh tests/cases/lib_resim_first_only/patch.tcl char/check.tcl OUT.tcl
-lassign $argv in out
-if {$in eq "" || $out eq ""} { puts stderr "usage: patch.tcl char/check.tcl OUT.tcl"; exit 2 }
-if {![file readable $in]} { puts stderr "patch.tcl: $in: not found"; exit 2 }
-set fh [open $in]; set t [read $fh]; close $fh
-set chardir [file dirname [file normalize $in]]
-proc patch {from to} {
-    global t in
-    set n 0; set i 0
-    while {[set i [string first $from $t $i]] >= 0} { incr n; incr i }
-    if {$n != 1} { puts stderr "patch.tcl: $in: '$from' found $n times, not once (check.tcl changed: update this patch)"; exit 2 }
-    set t [string map [list $from $to] $t]
-}
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] script_patch.tcl]
+patch_open [lindex $argv 0] [lindex $argv 1]
 patch {set chardir [file dirname [file normalize [info script]]]} [list set chardir $chardir]
 patch {source [file join [file dirname [info script]] charlib.tcl]} [list source [file join $chardir charlib.tcl]]
 patch {source [file join [file dirname [info script]] libread.tcl]} [list source [file join $chardir libread.tcl]]
 # the bug: char.tcl is given the first cell only, and only the first cell is compared
 patch {-cons 0 {*}$arc_cells]} {-cons 0 [lindex $arc_cells 0]]}
 patch "foreach c \$arc_cells \{\n            lassign \[first_arc" "foreach c \[lrange \$arc_cells 0 0\] \{\n            lassign \[first_arc"
-set fh [open $out w]; puts -nonewline $fh $t; close $fh
+patch_save

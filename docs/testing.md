@@ -54,7 +54,7 @@ run's block stage passed.  A Liberty regeneration counts only when the file the 
 the committed file, was written in this run and equals it; the re-simulation only when every
 cell of the Liberty with a delay arc has its PASS line; the CI time only for a run in which every
 stage and test passed.  tests/unit_unmet.tcl holds both sides: each probe kind at and just past
-its goal on a made-up tree, and the brief's own rows on copies of the committed files with a
+its goal on a made-up tree, and the rows of spec/brief.tcl on copies of the committed files with a
 change that leaves the promise undone (a stub (g) that passes every cell, dice_1's vulnerable
 pairs deleted, an ff Liberty of empty cell groups, a README of a table header only, a damage or
 spec case that runs `true`, one cell re-simulated of twenty, the ff Liberty compared with itself,
