@@ -197,7 +197,7 @@ put reports/plumbrow_hs.txt $r
 foreach c {line_through_set line_clear} { put tests/cases/$c/case "only g\ncells plumbrow__inv_1\n" }
 set stub_out "plumbrow: 1 cells, 0 violations (0 of them checks not run); report x\n"
 record {line_through_set FAIL line_clear PASS} {} [list line_through_set $stub_out line_clear $stub_out]
-check "stub g: invariant column present (the stub is in place)" [string match "*" [why kit.g]]
+check "stub g: the kit and the report hold (g) (the stub is in place)" [expr {[string first "kit has no invariant (g)" [why kit.g]] < 0 && [string first "has no column (g)" [why kit.g]] < 0}]
 check "stub g: kit.g listed (planted case failed)" [string match "*line_through_set: failed*" [why kit.g]]
 record {line_through_set PASS line_clear PASS} {} [list line_through_set $stub_out line_clear $stub_out]
 check "stub g, planted case made to pass: kit.g listed (no (g) FAIL printed)" [string match "*line_through_set: no line*" [why kit.g]]
