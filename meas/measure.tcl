@@ -366,7 +366,9 @@ set tt [expr {ceil($tb) + 1.0}]
 set tfull 0.0
 foreach c $cells { plan_timing $c $tt; set tfull [expr {max($tfull, [dict get $plan $c tend])}] }
 
-set deck "* plumbrow storage-cell measurement, tt, one testbench per cell\n.lib $models tt\n.temp $temp\n.option method=gear\n"
+# the tt section of the PDK's combined library, read by .include (flow/spiceinit.tcl spice_models)
+if {[catch {spice_models $deckdir tt} modinc]} { die $modinc }
+set deck "* plumbrow storage-cell measurement, tt, one testbench per cell\n.include \"$modinc\"\n.temp $temp\n.option method=gear\n"
 set i 0
 foreach c $cells {
     set s [dict get $spec $c]

@@ -383,9 +383,15 @@ proc spice_open {name} {
     set here [pwd]; cd $work
     set f [open "|ngspice -p 2>@1" r+]
     cd $here
-    fconfigure $f -buffering line
+    # Read as it comes, whatever session is waited for: ngspice writes progress lines while it
+    # simulates, and a session whose pipe is not read stops when the pipe fills (the second
+    # corner used to wait for the first that way, so the corners ran one after the other).
+    fconfigure $f -buffering line -blocking 0
     set ::spice_log($f) [open [file join $work ngspice_$name.log] w]
     set ::spice_name($f) $name
+    set ::spice_buf($f) ""
+    set ::spice_end($f) 0
+    fileevent $f readable [list spice_read $f]
     return $f
 }
 # Send commands (no wait); spice_recv returns their output up to the echoed end marker.
@@ -393,18 +399,23 @@ proc spice_send {f cmds} {
     foreach c [split $cmds \n] { if {[string trim $c] ne ""} { puts $f $c } }
     puts $f "echo @@END@@"; flush $f
 }
-proc spice_recv {f} {
-    set out ""
-    while {1} {
-        if {[gets $f line] < 0} { die "ngspice ended unexpectedly (see [file join $::work ngspice_$::spice_name($f).log])" }
+proc spice_read {f} {
+    while {[gets $f line] >= 0} {
         puts $::spice_log($f) $line
-        if {[string trim $line] eq "@@END@@"} break
-        append out $line\n
+        if {[string trim $line] eq "@@END@@"} { set ::spice_end($f) 1; continue }
+        append ::spice_buf($f) $line\n
     }
+    if {[eof $f]} { fileevent $f readable {}; set ::spice_end($f) -1 }
+}
+proc spice_recv {f} {
+    while {!$::spice_end($f)} { vwait ::spice_end($f) }
+    if {$::spice_end($f) < 0} { die "ngspice ended unexpectedly (see [file join $::work ngspice_$::spice_name($f).log])" }
+    set out $::spice_buf($f)
+    set ::spice_buf($f) ""; set ::spice_end($f) 0
     return $out
 }
 proc spice {f cmds} { spice_send $f $cmds; return [spice_recv $f] }
-proc spice_close {f} { puts $f quit; flush $f; catch {close $f}; close $::spice_log($f) }
+proc spice_close {f} { fileevent $f readable {}; fconfigure $f -blocking 1; puts $f quit; flush $f; catch {close $f}; close $::spice_log($f) }
 proc parse_meas {text} {
     set r [dict create]
     foreach line [split $text \n] {
@@ -594,11 +605,19 @@ if {"bypass" in $tests} {
 set checks [concat $rec_checks $byp_checks]
 set tstop [expr {max($t_strike+$t_recover, [llength $byp_checks] ? $t_write+$bench_period+$t_hold : 0)+0.1e-9}]
 
+# The models of the corner's section are read by .include (flow/spiceinit.tcl spice_models);
+# only the vectors the .meas lines read are kept (.save).  KLU solves the R+C networks, as in
+# char/char.tcl: the tt circuit of make recovery (44 instances) took 281 s of CPU with Sparse 1.3
+# and 78 s with KLU; its 858 measurements moved by at most 24 uV (a struck node's peak), every
+# verdict, margin and recovery time printed the same.
 proc write_deck {name corner body tstop} {
-    global work models
+    global work
     set f [file join $work $name.spice]
+    set vecs [lsort -unique [regexp -all -inline {\m[vi]\([^()]+\)} [join [regexp -all -inline -line {^\.meas .*$} $body] \n]]]
+    if {![llength $vecs]} { die "$f: a deck that measures nothing" }
+    if {[catch {spice_models $work $corner} models]} { die $models }
     set fh [open $f w]
-    puts $fh "* plumbrow storage-cell proof, corner $corner (sim/recovery.tcl)\n.lib $models $corner\n.option method=gear\n$body\n.tran $::tstep [ps $tstop]\n.end"
+    puts $fh "* plumbrow storage-cell proof, corner $corner (sim/recovery.tcl)\n.include \"$models\"\n.option method=gear klu\n$body\n.save [join $vecs]\n.tran $::tstep [ps $tstop]\n.end"
     close $fh
     return $f
 }

@@ -18,7 +18,6 @@ set work [file join $repo build storage_sim]
 file mkdir $work
 if {![info exists ::env(PDK_ROOT)]} { puts stderr "storage_func: PDK_ROOT not set"; exit 2 }
 source [file join [file dirname [file dirname [file normalize [info script]]]] flow spiceinit.tcl]
-set models "$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # cell -> dict: kind latch|ff|comb, en (enable/clock pins), data (pin -> polarity),
 # out (pin -> polarity), nodes (storage node -> polarity, per latch), pol + : equals D.
@@ -84,8 +83,8 @@ proc run_deck {name deck} {
 }
 
 proc deck_head {cell} {
-    global models vdd
-    return "* $cell\n.lib $models tt\n.option method=gear\n[flat_netlist $cell]\nVPWR VPWR 0 $vdd\nVPB VPB 0 $vdd\nVGND VGND 0 0\nVNB VNB 0 0\n$::driver"
+    global work vdd
+    return "* $cell\n.include \"[spice_models $work tt]\"\n.option method=gear\n[flat_netlist $cell]\nVPWR VPWR 0 $vdd\nVPB VPB 0 $vdd\nVGND VGND 0 0\nVNB VNB 0 0\n$::driver"
 }
 # Every cell input is driven through two inverters of inv_1 size (nMOS 0.74, pMOS 1.00),
 # like the buffers in the data and enable paths of the paper's test bench (Fig. 13), so

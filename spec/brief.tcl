@@ -223,7 +223,7 @@ row block.routed "the routed block with every library cell: 0 router violations,
     {line reports/block.txt {^LVS .*: match }}
 
 # ---- figures
-row ci.time "CI on 2 cores <= 60 min" {ci_time 3600 2}
+row ci.time "CI on 2 cores <= 30 min" {ci_time 1800 2}
 # against sky130_fd_sc_hs (our row's peer), read by meas/vs_hs.tcl from both Liberty files and LEFs
 # (reports/vs_hs.txt, kept equal to its regeneration by tests/cases/vs_hs_current)
 foreach c {inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 nand2_1 nand2_2 nor2_1 nor2_2} {

@@ -179,9 +179,18 @@ proc run_case {dir} {
     result $ok $name $why
 }
 
-# one case in this process (the parent runs every case this way, as a child)
+# CPU seconds of every child this process waited for (/proc: cutime + cstime), or "?"
+proc children_cpu {} {
+    if {[catch {set fh [open /proc/self/stat]; set st [read $fh]; close $fh; exec getconf CLK_TCK} hz]} { return ? }
+    set f [split [string range $st [expr {[string last ")" $st] + 2}] end]]
+    return [expr {round(([lindex $f 13] + [lindex $f 14]) / double($hz))}]
+}
+
+# one case in this process (the parent runs every case this way, as a child); its last line
+# is the CPU its tools took, for the per-case time line
 if {[lindex $argv 0] eq "-one"} {
     run_case [lindex $argv 1]
+    puts "CASE_CPU [children_cpu]"
     exit 0
 }
 
@@ -249,6 +258,8 @@ proc case_output {ch} {
     catch {close $ch}
     lassign $r name lock t1 out
     dict unset running $ch
+    set cpu ?
+    if {[regexp -line {^CASE_CPU (\S+)$} $out -> cpu]} { regsub -line -all {^CASE_CPU \S+\n?} $out "" out }
     if {$lock ne ""} { set held [lsearch -all -inline -not -exact $held $lock] }
     # the child prints one PASS/FAIL line for its case; anything else (a crash) is a failure
     if {[regexp -line "^PASS ${name}(\\M.*)?$" $out]} { incr npass; lappend ::outcome $name PASS } elseif {[regexp -line "^FAIL ${name}(\\M.*)?$" $out]} { incr nfail; lappend ::outcome $name FAIL } else {
@@ -259,14 +270,17 @@ proc case_output {ch} {
     if {$::ci ne ""} {
         if {[file readable [output_file $name]]} { file copy -force [output_file $name] [file join $::ci cases $name.txt] }
     }
-    # per-case time, to see where CI's hour goes
-    puts "[string trimright $out]\n  ([expr {[clock seconds]-$t1}] s)"
+    # per-case time, to see where CI's time goes (and the longest cases in the time table)
+    set wall [expr {[clock seconds]-$t1}]
+    lappend ::case_times [list $name $wall $cpu]
+    puts "[string trimright $out]\n  ($wall s, $cpu s CPU)"
     flush stdout
     set ::said [clock seconds]
     start_ready
 }
 # a line at least once a minute while cases run: which are running, for how long
 set said [clock seconds]
+set case_times {}   ;# {case wall cpu} in the order they ended
 proc heartbeat {} {
     global running queue said outcome
     if {[clock seconds] - $said >= 55 && [dict size $running]} {
@@ -299,12 +313,7 @@ if {$ci ne ""} {
         close $fh
     }
     # CPU of every child this runner waited for (/proc: cutime + cstime, in clock ticks)
-    set cpu ?
-    if {![catch {set fh [open /proc/self/stat]; set st [read $fh]; close $fh; exec getconf CLK_TCK} hz]} {
-        set f [split [string range $st [expr {[string last ")" $st] + 2}] end]]
-        set cpu [expr {round(([lindex $f 13] + [lindex $f 14]) / double($hz))}]
-    }
-    lappend table cases $t_cases $cpu
+    lappend table cases $t_cases [children_cpu]
     set fh [open [file join $ci results.txt] w]
     foreach {name st} $outcome { puts $fh "$st [string map {{stage } stage:} $name]" }
     close $fh
@@ -316,9 +325,16 @@ if {$ci ne ""} {
     }
     set ci_t0 $t0
     catch {set fh [open [file join $ci t0]]; set ci_t0 [string trim [read $fh]]; close $fh}
-    puts "time table (stage, wall s, CPU s), [ncores] cores:"
-    foreach {name wall cpu} $table { puts [format "  %-10s %6s %6s" $name $wall $cpu] }
-    puts [format "  %-10s %6s" total [expr {[clock seconds] - $ci_t0}]]
+    # the time table, also kept in DIR/time_table.txt (reports/ci_time.txt is a copy of one run's)
+    set tt [list "time table (stage, wall s, CPU s), [ncores] cores:"]
+    foreach {name wall cpu} $table { lappend tt [format "  %-10s %6s %6s" $name $wall $cpu] }
+    lappend tt [format "  %-10s %6s" total [expr {[clock seconds] - $ci_t0}]]
+    # the cases that cost most, by CPU (they run several at a time: their walls overlap)
+    set byc [lsort -decreasing -integer -index 2 [lmap c $case_times {expr {[string is integer -strict [lindex $c 2]] ? $c : [continue]}}]]
+    lappend tt "longest cases (case, wall s, CPU s), of [llength $case_times]:"
+    foreach c [lrange $byc 0 9] { lappend tt [format "  %-30s %6s %6s" {*}$c] }
+    set fh [open [file join $ci time_table.txt] w]; puts $fh [join $tt \n]; close $fh
+    puts [join $tt \n]
     if {[catch {exec tclsh spec/unmet.tcl -ci $ci 2>@1} unmet]} { result 0 "unmet list" ": $unmet" } else { puts $unmet }
 }
 puts "runtime: $t_cases s"

@@ -75,7 +75,10 @@ figure moved 0.03 ps away fails: vs_hs_sta_off).
 
 The CI time figure is measured by the run itself: .ci/run sets PLUMBROW_CI_T0, the runner
 writes the end time and the core count (nproc, so `taskset -c 0,1` counts as 2).  It is met
-only on a run of at most 2 cores within 60 minutes.
+only on a run of at most 2 cores within 30 minutes.  The runner prints a time table at the end
+(each stage of make test and the cases, wall and CPU seconds, and the ten cases that cost the
+most CPU) and keeps it in build/ci/time_table.txt; reports/ci_time.txt is the table of one
+measured run, with the run named in its first line.
 
 ## No cell equal to a kit cell
 `make xor-kit` (flow/xor_kit.py, KLayout) XORs diffusion (with tap), poly and met1 of every
