@@ -1,18 +1,19 @@
 # (b) Abutment: every cell next to itself, its mirror and every other cell, in rows that
 # share rails (row 0 R0, row 1 mirrored about X sharing VPWR, row 2 R0 sharing VGND),
 # with the template's tap cell at the template's spacing; Magic drc(full) over the
-# whole array in ONE Magic run.  Also: each cell's nwell covers both cell edges over the
-# template nwell band, so the nwell is continuous across every join.
+# array.  Also: each cell's nwell covers both cell edges over the template nwell band, so the
+# nwell is continuous across every join.
 #
-# The row order is an Eulerian circuit of the complete directed graph (with loops) on
-# the nodes {cell, orientation}: every ordered pair of (cell, orientation) is adjacent
-# exactly once.  The middle row holds the whole circuit untapped; the rows above and below
-# hold it cut into runs no wider than the tap spacing allows, with a tap between runs, so
-# the middle row's latch-up distances come from the taps of its neighbour rows.
+# The row order is a walk over the nodes {cell, orientation} that puts every pair of cell edges
+# against each other exactly once (::inv::b::pair_walk; a join and its mirror image are the same
+# geometry).  The walk is cut into shards of short rows (rows 4s..4s+2): the middle row holds the
+# shard's part of the walk untapped; the rows above and below hold it cut into runs no wider
+# than the tap spacing allows, with a tap between runs, so the middle row's latch-up distances
+# come from the taps of its neighbour rows.  The shards are checked by a few Magic runs at once.
 #
-# A library too large for that circuit (more than abut_max_joins ordered pairs, e.g. the
+# A library too large for that walk (more than abut_max_joins ordered pairs, e.g. the
 # ~870 nodes of sky130_fd_sc_hd: 770k joins) is covered by edge classes instead (see
-# ::inv::b::class_sequence), and the array is cut into shards that Magic checks in parallel.
+# ::inv::b::class_sequence), whose array is cut into shards the same way.
 #
 # Each DRC error of the array is put on the cell whose own shape breaks the rule, naming the
 # neighbour it met (::inv::b::blame, below), not on every cell at the error box.  The tap cell's
@@ -24,21 +25,34 @@ source [file join $kit::kitdir abut_tap.tcl]
 
 namespace eval ::inv::b {}
 
-# Hierholzer on the complete digraph with loops over nodes 0..n-1: returns the node sequence.
-proc ::inv::b::euler {n} {
-    for {set v 0} {$v < $n} {incr v} { set nxt($v) 0 }
-    set stack [list 0]; set circ {}
+# A node walk placing every edge pair once.  Nodes 0..n-1, node 2i = (cell i, N), 2i+1 = (cell i,
+# FN); edge 2i is cell i's left edge, 2i+1 its right edge, so node v has left edge v and right edge
+# v^1, and the join u|v puts edge u^1 against edge v.  A join and its mirror image are one pair
+# (::inv::b::pairs), so of the ordered node pairs u|v and (v^1)|(u^1) one is enough: the walk
+# needs every unordered pair of edges {e, f} (e = f included: a cell beside its own mirror) once,
+# n(n+1)/2 joins, about half of all ordered node pairs.  Hierholzer's algorithm on these pairs:
+# from node v take the unused pair {v^1, f} with the smallest f and go to node f; when v's right
+# edge has none left, v is done.  A walk from v can only get stuck back at v (a cell passed
+# through uses one pair end at each of its two edges, and both edges of a cell are in the same
+# number of pair ends, n+1), so the finished walks splice into one closed walk that places every
+# pair exactly once: no pair repeated, no random draw, the same walk on every run.  Returns the node sequence (first node = last node).
+proc ::inv::b::pair_walk {n} {
+    for {set e 0} {$e < $n} {incr e} { set nxt($e) 0 }
+    set stack [list 0]; set walk {}
     while {[llength $stack]} {
         set v [lindex $stack end]
-        if {$nxt($v) < $n} {
-            lappend stack $nxt($v)
-            incr nxt($v)
+        set x [expr {$v ^ 1}]
+        while {$nxt($x) < $n && [info exists used([expr {min($x, $nxt($x))}],[expr {max($x, $nxt($x))}])]} { incr nxt($x) }
+        if {$nxt($x) < $n} {
+            set f $nxt($x)
+            set used([expr {min($x, $f)}],[expr {max($x, $f)}]) 1
+            lappend stack $f
         } else {
-            lappend circ $v
+            lappend walk $v
             set stack [lrange $stack 0 end-1]
         }
     }
-    return [lreverse $circ]
+    return [lreverse $walk]
 }
 
 # Edge profile of one vertical cell edge: per Magic type, the shapes within the type's reach
@@ -222,7 +236,7 @@ proc ::inv::b::run {cells} {
     foreach c $placeable { lappend nodes [list $c N] [list $c FN] }
     set nn [llength $nodes]
     set maxjoins [expr {[kit::tpl_has abut_max_joins] ? [kit::tpl abut_max_joins] : 20000}]
-    set mode euler
+    set mode walk
     if {$nn * $nn > $maxjoins} {
         if {![kit::tpl_has abut_reach] || ![kit::tpl_has abut_reach_touching]} {
             kit::die "[set ::tpl::_file]: $nn abutment nodes need [expr {$nn*$nn}] joins (> abut_max_joins $maxjoins): set abut_reach and abut_reach_touching for edge classes"
@@ -242,7 +256,7 @@ proc ::inv::b::run {cells} {
         set maxw [expr {[kit::tpl tap_max_spacing] - $W($tap)}]
         lassign [class_sequence $nodes lkey rkey W $maxw] seq selfseq nclass
     } else {
-        set seq [euler $nn]
+        set seq [pair_walk $nn]
     }
     # chunks: widest run of cells between two taps; consecutive chunks share their end node
     set maxw [expr {[kit::tpl tap_max_spacing] - $W($tap)}]
@@ -251,35 +265,54 @@ proc ::inv::b::run {cells} {
         if {$W($c) > $maxw} { kit::fail $c b "cell wider than the tap spacing allows (b.tap)"; return }
     }
     set chunks [chunk $seq $nodes W $maxw]
-    # rows: 0 as is, 1 mirrored about X with the chunks rotated, 2 reversed.  Edge classes: row 0
-    # holds every join, rows 1 and 2 the self/mirror runs (every cell under and over others).
-    if {$mode eq "euler"} {
-        # Row 1 (mirrored, between the two others) holds the whole circuit with no tap inside:
-        # every ordered pair abuts there, wide pairs included.  Rows 0 and 2 hold the same cells
-        # cut into tapped runs, so every point of row 1 is within half the tap spacing
-        # (horizontally) and one diffusion-to-rail distance (vertically) of a tap in the row
-        # above and below: the latch-up distance a checkerboard tap placement gives.
-        set rowchunks [list $chunks [list $seq] [lreverse $chunks]]
-        set nshard 1
+    # Magic processes at a time (and, in class mode, the number of shards)
+    set jobs [expr {[info exists ::env(PLUMBROW_JOBS)] && [string is integer -strict $::env(PLUMBROW_JOBS)] && $::env(PLUMBROW_JOBS) > 0 ? $::env(PLUMBROW_JOBS) : 2}]
+    # shards: independent arrays, shard s in rows 4s..4s+2, each a list of the chunks of its three
+    # rows.  Rows: 0 as is, 1 mirrored about X, 2 reversed.
+    set shards {}
+    if {$mode eq "walk"} {
+        # The walk is cut into segments of at most rowlen um of cells, consecutive segments
+        # sharing their end node (::inv::b::chunk), so no join is lost at a cut; a cut repeats
+        # one node.  Each segment is a shard: row 1 (mirrored, between the two others) holds the
+        # segment with no tap inside, so every pair abuts there, wide pairs included.  Rows 0 and
+        # 2 hold the same cells cut into tapped runs, so every point of row 1 is within half the
+        # tap spacing (horizontally) and one diffusion-to-rail distance (vertically) of a tap in
+        # the row above and below: the latch-up distance a checkerboard tap placement gives.
+        # rowlen, 400 um: the KLayout deck of (k) checks li1 spacing (li.3) on the merged li1
+        # rails, a polygon as long as the row, in a time that grows with its length: rows of
+        # 19-22 mm took 536 s of li.3 (one core).  On the 29-cell library, two cores, the deck on
+        # the shards alone took 30-31 s at rows of 200, 400 and 700 um and 33-35 s at 1500 um,
+        # li.3 4-5 s of it at 200 and 400 um, 7-9 s at 700 and 13 s at 1500.  Shorter rows gain
+        # nothing more and add placements (a cut repeats a node and starts new tapped runs: 9929
+        # placements at 400 um, 10095 at 200 um).
+        set rowlen 400
+        foreach seg [chunk $seq $nodes W $rowlen] {
+            set ch [chunk $seg $nodes W $maxw]
+            lappend shards [list $ch [list $seg] [lreverse $ch]]
+        }
     } else {
+        # Edge classes: row 0 holds every join, rows 1 (the chunks rotated) and 2 the self/mirror
+        # runs (every cell under and over others); the runs are dealt to `jobs` shards.
         set schunks [chunk $selfseq $nodes W $maxw]
         set rowchunks [list $chunks [concat [lrange $schunks 1 end] [lrange $schunks 0 0]] [lreverse $schunks]]
-        # shards: independent arrays (4 rows apart), one Magic process each
-        set nshard [expr {[info exists ::env(PLUMBROW_JOBS)] && [string is integer -strict $::env(PLUMBROW_JOBS)] && $::env(PLUMBROW_JOBS) > 0 ? $::env(PLUMBROW_JOBS) : 2}]
-        set nshard [expr {min($nshard, [llength $schunks])}]
+        set ns [expr {min($jobs, [llength $schunks])}]
+        for {set s 0} {$s < $ns} {incr s} {
+            lappend shards [lmap chs $rowchunks {
+                set k [llength $chs]
+                lrange $chs [expr {$s*$k/$ns}] [expr {($s+1)*$k/$ns - 1}]
+            }]
+        }
     }
+    set nshard [llength $shards]
     foreach c $dbl {
         if {$W($c) > $maxw} { kit::fail $c b "cell wider than the tap spacing allows (b.tap)"; set dbl [lsearch -all -inline -not -exact $dbl $c] }
     }
     set grid [kit::tpl grid]
     set place {}   ;# {row cell orient x0 x1} in um; row = 4*shard + 0/1/2
-    set shardof {}
-    for {set s 0} {$s < $nshard} {incr s} {
+    set s 0
+    foreach rowchunks $shards {
         set r 0
         foreach chs $rowchunks {
-            set k [llength $chs]
-            set a [expr {$s*$k/$nshard}]; set b [expr {($s+1)*$k/$nshard - 1}]
-            set chs [lrange $chs $a $b]
             set x 0.0
             set row [expr {4*$s + $r}]
             foreach ch $chs {
@@ -293,14 +326,13 @@ proc ::inv::b::run {cells} {
             lappend place [list $row $tap N $x [expr {$x + $W($tap)}]]
             incr r
         }
+        incr s
     }
-    set nscript $nshard
     set nband 0
     if {[llength $dbl]} {
         set b [band $dbl $placeable $tap W $chunks $nodes [expr {4*$nshard}] $maxw]
         lappend place {*}$b
         set nband [llength $b]
-        incr nscript
     }
     variable nrows_of [array get nrows]
     # every edge pair the array must hold, against the pairs it holds (::inv::b::pairs)
@@ -320,12 +352,26 @@ proc ::inv::b::run {cells} {
             kit::fail $c b "[llength $ms] edge pair[expr {[llength $ms] > 1 ? "s" : ""}] not placed in the abutment array: [join [lrange $ms 0 5] {; }][expr {[llength $ms] > 6 ? "; and [expr {[llength $ms]-6}] more" : ""}] ($nplaced of $npairs placed) (b.pairs)"
         }
     }
-    # Magic scripts, one per shard (and one for the double-height band)
+    # Magic scripts: the shards and the double-height band (unit nshard, rows 4n+1..4n+4 after
+    # the n shards) are dealt to at most `jobs` scripts, largest unit first to the script with the
+    # fewest placements, so that the scripts run at once and end together and Magic starts no
+    # more often than that.  Units in one script are rows apart in its top cell (the KLayout array
+    # of (k) holds them all the same way).
     set wd [file join $kit::build abut]
     file mkdir $wd
     set fp [open [file join $wd placement.txt] w]
     foreach p $place { puts $fp $p }
     close $fp
+    set unitn [dict create]
+    foreach p $place { set r [lindex $p 0]; dict incr unitn [expr {$r < 4*$nshard ? $r / 4 : $nshard}] }
+    set nscript [expr {min($jobs, [dict size $unitn])}]
+    set load [lrepeat $nscript 0]
+    set scriptof [dict create]
+    foreach {u n} [lsort -stride 2 -index 1 -integer -decreasing [lsort -stride 2 -index 0 -integer $unitn]] {
+        set k [lsearch -exact $load [tcl::mathfunc::min {*}$load]]
+        dict set scriptof $u $k
+        lset load $k [expr {[lindex $load $k] + $n}]
+    }
     set iH [expr {round($H/$grid)}]
     set scripts {}
     set ninst [dict create]   ;# log file -> placements its script makes
@@ -338,8 +384,8 @@ proc ::inv::b::run {cells} {
         puts $fh "load $top -silent"
         foreach p $place {
             lassign $p r c o x0 x1
-            # rows 4s..4s+2: shard s; the band's rows 4n+1..4n+4 after the n shards: script n
-            if {($r < 4*$nshard ? $r / 4 : $nshard) != $s} continue
+            # rows 4s..4s+2: shard s; the band's rows 4n+1..4n+4 after the n shards: unit n
+            if {[dict get $scriptof [expr {$r < 4*$nshard ? $r / 4 : $nshard}]] != $s} continue
             set ix0 [expr {round($x0/$grid)}]; set ix1 [expr {round($x1/$grid)}]
             set rr [expr {$r % 4}]
             set y0 [expr {$r*$iH}]; set y1 [expr {($r+1)*$iH}]
@@ -370,10 +416,11 @@ quit -noprompt}
         close $fh
         lappend scripts $tag
     }
-    if {$mode eq "euler"} {
-        puts "plumbrow: (b) [llength $place] placements in 3 rows, [llength $seq] nodes in the circuit (row 1 untapped)"
+    set runs "$nscript Magic run[expr {$nscript > 1 ? "s at once" : ""}]"
+    if {$mode eq "walk"} {
+        puts "plumbrow: (b) [llength $place] placements: a walk of [llength $seq] nodes placing every edge pair once, cut into $nshard shard[expr {$nshard > 1 ? "s" : ""}] of 3 rows (row 1 untapped, at most $rowlen um of cells)[expr {[llength $dbl] ? " and the double-height band" : ""}]; $runs"
     } else {
-        puts "plumbrow: (b) [llength $place] placements, $nclass edge classes, [llength $seq] nodes covering every (class, edge) join, $nshard Magic runs in parallel"
+        puts "plumbrow: (b) [llength $place] placements, $nclass edge classes, [llength $seq] nodes covering every (class, edge) join, $nshard shard[expr {$nshard > 1 ? "s" : ""}][expr {[llength $dbl] ? " and the double-height band" : ""}]; $runs"
     }
     flush stdout
     set pwd [pwd]; cd $wd
@@ -381,12 +428,8 @@ quit -noprompt}
     if {$nscript == 1} {
         lappend logs [file join $wd abut.log] [kit::run_tool abut.log ABUT_DONE magic -dnull -noconsole -rcfile [kit::tpl magicrc] abut.tcl < /dev/null]
     } else {
-        # all shards start at once; reading each pipe to its end waits for them in turn
-        set chans {}
-        foreach tag $scripts { lappend chans [open |[list magic -dnull -noconsole -rcfile [kit::tpl magicrc] $tag.tcl < /dev/null 2>@1] r] }
-        foreach tag $scripts ch $chans {
-            set text [read $ch]
-            catch {close $ch}
+        set texts [magic_pool $scripts $jobs]
+        foreach tag $scripts text $texts {
             set fh [open $tag.log w]; puts -nonewline $fh $text; close $fh
             if {[string first ABUT_DONE $text] < 0} { cd $pwd; kit::die "magic did not run to its end (no 'ABUT_DONE' in [file join $wd $tag.log])" }
             lappend logs [file join $wd $tag.log] $text
@@ -578,7 +621,7 @@ quit -noprompt}
     foreach c $cells {
         if {$c ni $placeable || $c in $bad || [info exists nwbad($c)] || [info exists tapbad($c)] || [info exists pairs_bad($c)]} continue
         set nwtxt [expr {[dict exists $nwless $c] ? "no nwell and nothing that needs it (the template allows a gap in the row nwell)" : "nwell covers both edges"}]
-        if {$mode eq "euler"} {
+        if {$mode eq "walk"} {
             kit::pass $c b "abuts itself, its mirrors and [expr {[llength $placeable]-1}] other cells DRC clean (array of [llength $place] instances; $said), $nwtxt[expr {$c eq $tap ? $tapok : ""}]"
         } else {
             kit::pass $c b "abuts itself, its mirrors and all $nclass edge classes on both edges DRC clean (array of [llength $place] instances; $said), $nwtxt[expr {$c eq $tap ? $tapok : ""}]"
@@ -589,6 +632,38 @@ quit -noprompt}
         kit::pass $c b "double height: abuts the tap and [expr {[llength $placeable]-1}] other cells on both edges, in both orientations, in its lower and its upper row, DRC clean (band of $nband placements; $said), nwell covers both edges[expr {[dict exists $::inv::b::dbl_apart $c] ? "; not beside [join [dict get $::inv::b::dbl_apart $c] {, }]: together wider than the tap spacing allows" : ""}]"
     }
     set ::inv::b::placed [concat $placeable $dbl]
+}
+
+# Run the Magic scripts <tag>.tcl of the current folder, at most `jobs` at a time; returns the
+# output of each (stdout and stderr), in the order of tags.
+proc ::inv::b::magic_pool {tags jobs} {
+    variable pool
+    array unset pool
+    set pool(done) 0; set pool(running) 0
+    set queue $tags
+    while {$pool(done) < [llength $tags]} {
+        while {$pool(running) < $jobs && [llength $queue]} {
+            set tag [lindex $queue 0]; set queue [lrange $queue 1 end]
+            set ch [open |[list magic -dnull -noconsole -rcfile [kit::tpl magicrc] $tag.tcl < /dev/null 2>@1] r]
+            fconfigure $ch -blocking 0
+            set pool(text,$tag) ""
+            fileevent $ch readable [list ::inv::b::pool_read $ch $tag]
+            incr pool(running)
+        }
+        vwait ::inv::b::pool(done)
+    }
+    return [lmap tag $tags {set pool(text,$tag)}]
+}
+proc ::inv::b::pool_read {ch tag} {
+    variable pool
+    append pool(text,$tag) [read $ch]
+    if {![eof $ch]} return
+    fileevent $ch readable {}
+    fconfigure $ch -blocking 1
+    # (Magic's exit status is not its verdict: the log's ABUT_DONE line is)
+    catch {close $ch}
+    incr pool(running) -1
+    incr pool(done)
 }
 
 # The lines of the Magic runs the kit reads (logs: log file -> text; ninst: log file -> number
@@ -630,7 +705,7 @@ proc ::inv::b::read_logs {logs ninst} {
 # lower (0) or upper (1) row.  A join puts the right-facing edge of one placement against the
 # left-facing edge of the next in the same row (N: R faces right; FN: L does); a join and its
 # mirror image about the y axis are the same geometry, so a pair is unordered.  Required:
-#   euler: every pair of one-row cell edges (tap included), an edge with itself included;
+#   walk: every pair of one-row cell edges (tap included), an edge with itself included;
 #   classes: every (edge class, cell edge) and each cell's own three pairs (RL, RR, LL);
 #   band: each double-height edge, in each of its rows, with each one-row cell edge, and with
 #     each double-height edge in the same row where the two fit between taps.
@@ -662,7 +737,7 @@ proc ::inv::b::pairs {place singles dbl mode classof wv maxw} {
     set req {}; set wide {}
     set sedges {}
     foreach c $singles { lappend sedges [list $c L 0] [list $c R 0] }
-    if {$mode eq "euler"} {
+    if {$mode eq "walk"} {
         set n [llength $sedges]
         for {set i 0} {$i < $n} {incr i} {
             for {set j $i} {$j < $n} {incr j} { lappend req [lsort [list [lindex $sedges $i] [lindex $sedges $j]]] }
@@ -722,7 +797,7 @@ proc ::inv::b::pairs {place singles dbl mode classof wv maxw} {
         lassign $pr a b
         lappend missing [list [list [lindex $a 0] [lindex $b 0]] "[edge_text $a] against [edge_text $b]"]
     }
-    if {$mode ne "euler"} {
+    if {$mode ne "walk"} {
         incr nok $cok
         lappend missing {*}$cmiss
         return [list [expr {[llength $req] + $creq}] $nok $missing $nwide]

@@ -13,20 +13,45 @@ Every cell, fill and tap included, draws each rail of the template on met1 and o
 The limit: a rail widened inside the cell but exact at both cell edges passes (a).
 
 ## (b) Abutment arrays
-- **Small libraries** (plumbrow_hs): one Magic `drc(full)` run on three rail-sharing rows
-  holding an Eulerian circuit of all ordered (cell, orientation) pairs.
+- **Small libraries** (plumbrow_hs): the rows hold a walk over the (cell, orientation) nodes
+  that puts every pair of cell edges against each other exactly once (`::inv::b::pair_walk` in
+  `kit/inv_abut.tcl`).  A join and its mirror image are the same geometry and one pair, so of
+  the ordered node pairs u|v and mirror(v)|mirror(u) the walk places one: on plumbrow_hs 1596
+  joins (56 cell edges, each against each and against itself), a walk of 1597 nodes, where
+  every ordered pair of nodes would take 3136 joins.  The walk is Hierholzer's algorithm on the
+  edge pairs: from a node it takes the unused pair with the lowest edge number, and a walk that
+  has none left is spliced into the one before.  Passing through a cell uses one pair end at each
+  of its two edges, and both edges of a cell are in equally many pair ends, so a walk can only
+  end where it started and no pair is placed twice.  There is no random draw: every run places
+  the same walk.
+- **Short rows in shards.** The walk is cut into segments of at most 400 um of cells,
+  consecutive segments sharing their end node, so no join is lost at a cut (a cut repeats one
+  node).  Each segment is a shard of three rail-sharing rows, rows 4s..4s+2: row 1 (mirrored)
+  holds the segment with no tap inside, so every pair abuts there, wide pairs included; rows 0
+  and 2 hold the same cells cut into runs between taps, so the latch-up distances of row 1 come
+  from the taps of its neighbour rows.  The row length is set by (k): the deck's li1 spacing rule
+  (li.3) works on the merged li1 rails, one polygon as long as the row, and its time grows with
+  that length.  Rows of 19-22 mm (the circuit of every ordered pair in one shard) took 536 s of li.3 on one
+  core; the shards of 400 um rows take about 5 s of it on two cores, 13 s at 1500 um rows, and
+  200 um rows gain nothing more while adding placements.  On plumbrow_hs: 26 shards and the
+  double-height band, 9929 placements (16090 with the circuit of every ordered pair).
+- **Magic runs.** The shards and the band are dealt to at most `PLUMBROW_JOBS` (default 2)
+  Magic scripts, the largest first to the script with the fewest placements, and the scripts run
+  at once; each script is one Magic start-up, its shards rows apart in one top cell.  (k) builds
+  one GDS of all shards and the band (`kit/klayout_array.py`) and runs the deck on it once.
 - **Large libraries**: when (2 x cells)^2 exceeds `abut_max_joins` (template, default 20000),
   every vertical cell edge is classed by its edge profile (per Magic type, the shapes within the
   template's reach `abut_reach` of the edge, plus shapes touching the edge up to
-  `abut_reach_touching`); every class is placed facing every cell edge, in parallel Magic shards.
+  `abut_reach_touching`); every class is placed facing every cell edge, in `PLUMBROW_JOBS`
+  shards checked by Magic at once.
   The argument that this covers every ordered pair, and its numbers on sky130_fd_sc_hd, are in
   `reports/sky130_fd_sc_hd.txt`.  Limits, in either mode: rules that see a whole merged shape
   straddling a join (width, area, context beyond the reach) are covered for edge-touching shapes
   only up to 1.3 um on the hd template, and interactions of three cells (a cell narrower than a
   rule distance between two others) are not covered.
-- **Double-height band** (`::inv::b::band` in `kit/inv_abut.tcl`): every double-height cell is
-  placed beside every one-row cell, in both of its rows and both orientations, with tap columns
-  for the band's nwell.  Two cells wider together than the tap spacing allows are never joined
+- **Double-height band** (`::inv::b::band` in `kit/inv_abut.tcl`, rows 4n+1..4n+4 after the n
+  shards): every double-height cell is placed beside every one-row cell, in both of its rows and
+  both orientations, with tap columns for the band's nwell.  Two cells wider together than the tap spacing allows are never joined
   (they cannot abut in a tapped row); the (b) line says so.
 
 **Blame.** Each DRC error in the abutment array is put on the cell whose own shape breaks the rule, and the FAIL line names that shape, the edge, and every neighbour it met. The kit reads the rule behind each Magic message from the drc section of the tech file (its kind and the Magic types on each side) and takes the distance from the message. A cell keeps its share of every rule inside its own boundary, so that it can abut any cell. For a spacing rule of distance d, the cell whose shape comes within d/2 of the shared edge is at fault; a shape that keeps d/2 is not. For the width or area of a shape merged across a join, only a shape that reaches its own edge can be at fault. For an enclosure rule, an inner shape within d of its own edge is at fault. The rails and nwell drawn across their template band are never at fault; a band that is cut is judged like any other shape. Where the geometry cannot tell (CIF rules such as LU.2, LU.3, nwell.4 and hvi.5, edge rules, messages without a rule, cells that do not abut), the cells holding the rule's layer at the box are taken. Because the array places every cell beside every other, the errors of one rule then go to the fewest cells that are in all of them, and the line says so. No error is dropped: if the cell at fault is not checked in the run, the checked cells at the box fail with a note. The template's tap cell is also checked on its own (`kit/abut_tap.tcl`). For each Magic contact type in `tap_contacts` (psubdiffcont on VGND, nsubdiffcont on VPWR), the cell must hold such a contact that is on the rail net by Magic's connectivity (`getnode` against the net's label) and lies in the half row of that rail. A tap cell that fails is reported on itself, or on every checked cell when it is not among them, and the kit exits 1. Planted cases: `abut_li_at_edge`, `abut_li_past_half` with `abut_li_half_clean`, `tap_no_psubdiffcont`, `tap_ntap_off_vpwr`, `tap_ntap_low` with `tap_clean`, and `tap_bad_contacts`.
@@ -74,7 +99,7 @@ The kit's PASS means the check ran. A check that cannot run is a failure, never 
 
 **Tool output.** Every line the kit reads from a tool is understood or stops the run (exit 2, naming the file and line): KLayout's report (missing, empty or cut short: no closing `</items>` and `</report-database>`), OpenROAD's pin-access result (every line field by field, `PA_DONE` at its end, one PIN line per signal pin), netgen's LVS report (every line a known kind, exactly one final result), (f)'s Magic result lines (counted per cell) and extracted netlist (closed by `.ends`), and the GDS the (k) array is built from. Planted cases, each a patch applied to a copy of `kit/`: `input_lyrdb_missing`, `input_lyrdb_empty`, `input_lyrdb_truncated`, `klayout_gds_unreadable`, `pinaccess_report_garbled`, `pinaccess_report_missing_pin`, `pinaccess_report_truncated`, `lvs_report_missing`, `lvs_report_no_verdict`, `lvs_report_unknown_line`, `harden_ext_missing`, `harden_ext_truncated`, `harden_result_garbled`, `harden_lvs_report_truncated`.
 
-**(b) places every join and reads every line.** (b) counts the edge pairs the array must hold and the pairs it holds. An edge is a cell's left or right edge, and for a double-height cell also its row; a join and its mirror image are one pair. In the one-row array every pair of cell edges (tap included, an edge with itself included) is required. In class mode every (edge class, cell edge) pair and each cell's own three pairs are required. In the band, each double-height edge in each row is required against every one-row edge, and against every double-height edge that fits between taps. The placed pairs are read back from the placement list, both counts are printed, and a missing pair fails both of its cells (b.pairs). Pairs of cells together wider than the tap spacing allows are counted apart. Every line (b) reads from Magic must parse, or the run exits 2 with the log file and line: the instance count Magic holds (equal to the placements made), its error count, each error box, and the number of boxes printed. Every error box is put on a cell's FAIL line, the tap's included when it was not asked for; a box that meets no placement stops the run, so the number of boxes blamed equals the total. Magic's own error count is not the number of boxes it lists (abut_li_at_edge: a count of 60 beside 180 listed boxes, 120 unique), so the kit counts listed boxes and requires the two to be both zero or both nonzero. The drc section of the tech file is read with its line numbers, splitting words as Magic does; an unknown rule keyword, a rule without its distance or message, or a section or file cut short exits 2 with the file and line. Planted cases: `abut_pair_dropped`, `abut_log_garbled`, `abut_log_cut`, `abut_err_unplaced`, `abut_tech_garbled`, `abut_tech_cut`; counterparts `abut_pairs_clean`, `abut_log_clean`, `abut_tech_clean`.
+**(b) places every join and reads every line.** (b) counts the edge pairs the array must hold and the pairs it holds. An edge is a cell's left or right edge, and for a double-height cell also its row; a join and its mirror image are one pair. In the one-row array every pair of cell edges (tap included, an edge with itself included) is required. In class mode every (edge class, cell edge) pair and each cell's own three pairs are required. In the band, each double-height edge in each row is required against every one-row edge, and against every double-height edge that fits between taps. The placed pairs are read back from the placement list, both counts are printed, and a missing pair fails both of its cells (b.pairs). Pairs of cells together wider than the tap spacing allows are counted apart. Every line (b) reads from Magic must parse, or the run exits 2 with the log file and line: the instance count Magic holds (equal to the placements made), its error count, each error box, and the number of boxes printed. Every error box is put on a cell's FAIL line, the tap's included when it was not asked for; a box that meets no placement stops the run, so the number of boxes blamed equals the total. Magic's own error count is not the number of boxes it lists (abut_li_at_edge: a count of 30 beside 90 listed boxes, 60 unique), so the kit counts listed boxes and requires the two to be both zero or both nonzero. The drc section of the tech file is read with its line numbers, splitting words as Magic does; an unknown rule keyword, a rule without its distance or message, or a section or file cut short exits 2 with the file and line. Planted cases: `abut_pair_dropped`, `abut_log_garbled`, `abut_log_cut`, `abut_err_unplaced`, `abut_tech_garbled`, `abut_tech_cut`; counterparts `abut_pairs_clean`, `abut_log_clean`, `abut_tech_clean`.
 
 **A cell without nwell.** It must hold nothing the tech requires inside nwell: the inner types of the tech's `surround … nwell … absence_illegal` rules (p diffusion, pfets, n taps), read from the tech file with their rule names. It cuts the row's nwell, which a template allows only with `nwell_gap_ok`; plumbrow_hs does not allow it (the mirrored rows share their nwell, and a gap leaves nwell.2a notches at the neighbours' well ends, as `nwell_gap_drc` shows with the gap allowed). A cell that is neither one row nor a double-height cell of the template fails (b.height). Planted cases: `nwell_removed`, `nwell_gap_refused`, `nwell_gap_drc`, `abut_height_odd`. No valid nwell-less cell exists on this row, so no such cell has a passing case.
 
@@ -83,9 +108,13 @@ The kit's PASS means the check ran. A check that cannot run is a failure, never 
 **(c) attaches a label as Magic does.** A layout label is attached to the shape of its layer under its centre, or whose edge its centre is on, with the centre rounded down to Magic's 0.005 um unit: this is what Magic 8.3's extractor does (test cells extracted with Magic: a label that only touches its shape is attached neither by the extractor nor by `lef write`). A label may therefore overhang its shape, as the VNB label does when the pwell is drawn one or two grid steps short (`pinshape_vnb_overhang_nand2`, `pinshape_vnb_overhang_fill4` pass). A label that only touches its shape, or overlaps it with its centre off it, names no shape, and the LEF pin on that shape fails (`pinshape_vnb_off_fill4`). A pin only on the top metal passes c.via with a line saying that a wire on that metal reaches it.
 
 ## Run time
-The kit prints its run time per invariant at the end of a run.  On the 29-cell library
-(`make check` at commit 099af4f, with two other kit runs on the machine): 1273.9 s, of which (a)
-6.0 s, (b) 312.6 s, (c) 21.5 s, (d) 4.3 s, (e) 1.5 s, (f) 5.7 s, (k) 922.3 s.  (b) and (k) work on
-the abutment array, which grows with the square of the cell count, and tpdice_1 is wide.  On
-sky130_fd_sc_hd (a)-(e) take 1013 s on 3 Magic shards with other runs on the machine
-(`reports/sky130_fd_sc_hd.txt`).
+The kit prints its run time per invariant at the end of a run.  On the 29-cell library, on two
+cores (`taskset -c 0,1 kit/plumbrow check -template template/plumbrow_hs.tcl -lib build/lib
+<the 29 cells>`, other jobs on the machine's other cores): 168.0 s, of which (a) 4.6 s, (b)
+71.6 s, (c) 9.9 s, (d) 4.5 s, (e) 1.5 s, (f) 3.6 s, (k) 72.3 s.  The same run with the kit of
+commit 2af5d1d (the circuit of every ordered pair, one shard of rows 19-22 mm long) took
+645.1 s, (b) 217.2 s and (k) 404.6 s.  (b) and
+(k) work on the abutment array, which grows with the square of the cell count, and tpdice_1 is
+wide.  About half of (k) is the double-height band: run alone, the deck took 31 s on the band
+(li.3 20 s: its rows are 3.4 mm long) and 31 s on the 26 shards.  On sky130_fd_sc_hd (a)-(e)
+take 1013 s on 3 Magic shards with other runs on the machine (`reports/sky130_fd_sc_hd.txt`).
