@@ -13,9 +13,10 @@ LIB_FF     := lib/plumbrow__ff_n40C_1v95.lib
 pex:
 	tclsh char/pex.tcl -lib $(CHAR_LIB) -out $(CHAR_PEX) $(CHAR_CELLS)
 
-# tt and ss in parallel (each runs its decks CHAR_JOBS at a time, char/char.tcl)
+# tt and ss in parallel, each running its decks CHAR_JOBS at a time (default: half the cores each)
 liberty: pex
 	@echo "liberty: tt and ss of $(words $(CHAR_CELLS)) cells (a few minutes)"
+	export CHAR_JOBS=$${CHAR_JOBS:-$$(( ($$(env -u OMP_NUM_THREADS nproc) + 1) / 2 ))}; \
 	tclsh char/char.tcl -lib $(CHAR_LIB) -pex $(CHAR_PEX) -corner tt_025C_1v80 -work build/char/tt_025C_1v80 -out $(LIB_TT) $(CHAR_CELLS) & p1=$$!; \
 	tclsh char/char.tcl -lib $(CHAR_LIB) -pex $(CHAR_PEX) -corner ss_100C_1v60 -work build/char/ss_100C_1v60 -out $(LIB_SS) $(CHAR_CELLS) & p2=$$!; \
 	wait $$p1 && wait $$p2

@@ -10,7 +10,6 @@ namespace eval char {
         ss_100C_1v60 {ss 100 1.60}
         ff_n40C_1v95 {ff -40 1.95}
     }
-    variable models {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
     # Multi-path storage cells (SET-hardened: the paths are duplicated, not derived inside).
     # In normal use every path carries the same data and enable, so each cell is one Liberty
     # latch/ff whose enable (clock) and data are functions of all paths:
@@ -73,11 +72,14 @@ proc char::corner {name} {
     return [dict get $corners $name]
 }
 
-proc char::models_path {} {
+# The deck line that loads the models of a section of the PDK's combined library: an .include of
+# the section expanded into dir (flow/spiceinit.tcl spice_models: the same files, read in a
+# fraction of the time .lib takes)
+proc char::models_line {dir section} {
     if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
-    set f [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $f]} { die "$f: ngspice model library not found" }
-    return $f
+    file mkdir $dir
+    if {[catch {spice_models $dir $section} f]} { die $f }
+    return ".include \"$f\""
 }
 
 # Ports of the .subckt named cell in a SPICE file (continuation lines joined).
@@ -305,41 +307,92 @@ proc char::run_ngspice {deck log} {
     return [readfile $log]
 }
 
-# Run ngspice decks (deck log deck log ...), at most CHAR_JOBS (default: the core count) at a
-# time, the first ones first; return when all have ended.  Progress goes to stderr (decks done of
-# how many, at each end and at least once a minute) under the name `what`.
-proc char::run_ngspice_all {pairs {what ngspice}} {
+# Job pool of ngspice decks: at most CHAR_JOBS (default: the core count) at a time, each in its
+# folder with flow/spiceinit.tcl's .spiceinit (one thread).  pool_start names the pool, pool_add
+# queues a deck at the back (or at the front: the next step of a chain, so a chain never waits
+# behind the queue), pool_wait returns when the queue is empty and every deck has ended.  A deck
+# may name a command that is called with its log when it ends; it may queue further decks.  An
+# error raised by one stops the pool from starting more decks, and pool_wait ends the run with it
+# (char::die) once the running ones have ended, so no ngspice is left behind.
+# Progress goes to stderr (decks done of how many so far, at each end and at least once a minute)
+# under the pool's name; the CPU seconds each deck took (user + system, sh's `times`) are kept in
+# char::cpu(<deck>) and summed by char::cpu_of.
+namespace eval char { variable cpu; array set cpu {} }
+proc char::pool_start {what} {
+    variable queue {}
     variable running 0
     variable done 0
-    variable total [expr {[llength $pairs] / 2}]
+    variable total 0
     variable what_ $what
     variable t0 [clock seconds]
     variable said [clock seconds]
-    set jobs [expr {[info exists ::env(CHAR_JOBS)] ? $::env(CHAR_JOBS) : [ncores]}]
+    variable perr ""
+    variable jobs [expr {[info exists ::env(CHAR_JOBS)] ? $::env(CHAR_JOBS) : [ncores]}]
     after 30000 [namespace current]::heartbeat
-    foreach {deck log} $pairs {
-        while {$running >= $jobs} { vwait [namespace current]::running }
+}
+proc char::pool_add {deck log {then ""} {where back}} {
+    variable queue; variable total
+    set job [list $deck $log $then]
+    if {$where eq "front"} { set queue [linsert $queue 0 $job] } else { lappend queue $job }
+    incr total
+    pool_fill
+}
+proc char::pool_fill {} {
+    variable queue; variable running; variable jobs; variable perr; variable out
+    while {$running < $jobs && [llength $queue] && $perr eq ""} {
+        set queue [lassign $queue job]
+        lassign $job deck log then
         set dir [file dirname $deck]
         spiceinit_write $dir
         set here [pwd]; cd $dir
-        # sh holds the pipe until ngspice ends: its end of file is the completion event
-        set ch [open |[list sh -c "ngspice [file tail $deck] > [file tail $log] 2>&1 < /dev/null"] r]
+        # sh holds the pipe until ngspice ends (its end of file is the completion event), then
+        # prints the CPU time of its child
+        set ch [open |[list sh -c "ngspice [file tail $deck] > [file tail $log] 2>&1 < /dev/null; times"] r]
         cd $here
+        set out($ch) ""
         incr running
-        fileevent $ch readable [list [namespace current]::ngspice_ended $ch [file rootname [file tail $deck]]]
+        fileevent $ch readable [list [namespace current]::pool_ended $ch $deck $log $then]
     }
-    while {$running > 0} { vwait [namespace current]::running }
-    after cancel [namespace current]::heartbeat
 }
-proc char::ngspice_ended {ch name} {
-    variable running
-    variable done
-    read $ch
+proc char::pool_ended {ch deck log then} {
+    variable running; variable done; variable cpu; variable perr; variable out
+    append out($ch) [read $ch]
     if {![eof $ch]} return
     catch {close $ch}
+    # `times`: the shell's own user/system time, then its children's (0m18.230000s 0m0.120000s)
+    set s ?
+    if {[regexp {^\d+m[\d.]+s \d+m[\d.]+s\s+(\d+)m([\d.]+)s (\d+)m([\d.]+)s} [string trim $out($ch)] -> um us sm ss]} {
+        set s [format %.1f [expr {$um * 60 + $us + $sm * 60 + $ss}]]
+        set cpu($deck) $s
+    }
+    unset out($ch)
     incr done
-    progress "$name done"
+    progress "[file rootname [file tail $deck]] done, $s s CPU"
+    if {$then ne "" && $perr eq ""} {
+        if {[catch {uplevel #0 [list {*}$then $log]} e]} { set perr $e }
+    }
     incr running -1
+    pool_fill
+}
+proc char::pool_wait {} {
+    variable queue; variable running; variable perr
+    while {$running > 0 || ([llength $queue] && $perr eq "")} { vwait [namespace current]::running }
+    after cancel [namespace current]::heartbeat
+    if {$perr ne ""} { die $perr }
+}
+# Run ngspice decks (deck log deck log ...) in a pool named what, the first ones first; return
+# when all have ended.
+proc char::run_ngspice_all {pairs {what ngspice}} {
+    pool_start $what
+    foreach {deck log} $pairs { pool_add $deck $log }
+    pool_wait
+}
+# CPU seconds of the decks given that have ended (char::cpu), as one number
+proc char::cpu_of {decks} {
+    variable cpu
+    set s 0.0
+    foreach d $decks { if {[info exists cpu($d)]} { set s [expr {$s + $cpu($d)}] } }
+    return $s
 }
 proc char::progress {msg} {
     variable done; variable total; variable what_; variable t0; variable said

@@ -2,7 +2,7 @@
 # Liberty checks for CI.
 #   tclsh char/check.tcl -liberty lib/plumbrow__tt_025C_1v80.lib -corner tt_025C_1v80 \
 #         -lib build/lib -pex build/char/pex -work build/char/check_tt ?-only sta,yosys,resim,regen?
-#         ?-regenerated FILE? ?cell ...?
+#         ?-regenerated FILE? ?-resimulated FILE? ?cell ...?
 #   sta    OpenSTA reads the Liberty without a warning and reports a path through every cell
 #          with a timing arc (one generated Verilog with one instance of each cell)
 #   yosys  read_liberty -lib reads it
@@ -10,6 +10,10 @@
 #          table indices agrees within 10% with the bilinear interpolation of cell_rise,
 #          cell_fall, rise_transition and fall_transition
 #   regen  a regeneration (char/char.tcl) is byte-identical to the file
+# -regenerated FILE / -resimulated FILE: compare with the regeneration / re-simulation an earlier
+# run wrote (make libcheck: build/char/check_<corner>/regen.lib, resim.lib) instead of running one
+# (test cases).  Missing, the -liberty file itself, or (resim) not a re-simulation of this corner
+# at this file's point is exit 2.
 # sta and resim name every cell they leave out and why, and end with a count line:
 #   resim: <n> cells: <r> re-simulated, <k> without a delay arc (<p> without an output pin, <q> with constant outputs only, <u> with a non-constant output)
 #   sta: <n> cells: <r> with a path, <k> without a delay arc (<p> without an output pin, <q> with constant outputs only, <u> with a non-constant output)
@@ -25,14 +29,13 @@ set repo [file dirname $chardir]
 set tolerance 0.10
 set known_checks {sta yosys resim regen}
 
-# -regenerated FILE: compare against this earlier regeneration instead of running one (test cases)
-set opt [dict create liberty "" corner "" lib "" pex "" work "" only [join $known_checks ,] regenerated ""]
+set opt [dict create liberty "" corner "" lib "" pex "" work "" only [join $known_checks ,] regenerated "" resimulated ""]
 set cells {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {[string match -* $a]} {
         set k [string range $a 1 end]
-        if {![dict exists $opt $k] || $i + 1 >= [llength $argv]} { puts stderr "usage: check.tcl -liberty F -corner C -lib DIR -pex DIR -work DIR ?-only LIST? ?-regenerated F? ?cell ...?"; exit 2 }
+        if {![dict exists $opt $k] || $i + 1 >= [llength $argv]} { puts stderr "usage: check.tcl -liberty F -corner C -lib DIR -pex DIR -work DIR ?-only LIST? ?-regenerated F? ?-resimulated F? ?cell ...?"; exit 2 }
         dict set opt $k [lindex $argv [incr i]]
     } else { lappend cells $a }
 }
@@ -66,6 +69,16 @@ if {"regen" in $only} {
         }
     } elseif {[same_file [file join $work regen.lib] $libfile]} {
         puts stderr "check.tcl: -liberty [dict get $opt liberty] is the file the regeneration writes ([file join [dict get $opt work] regen.lib])"; exit 2
+    }
+}
+# resim compares the file with a re-simulation: an earlier one must be there, and not be the file
+if {"resim" in $only && [dict get $opt resimulated] ne ""} {
+    set f [dict get $opt resimulated]
+    if {![file isfile $f] || ![file readable $f]} {
+        puts stderr "check.tcl: -resimulated $f: not found (make libcheck writes build/char/check_<corner>/resim.lib)"; exit 2
+    }
+    if {[same_file $f $libfile]} {
+        puts stderr "check.tcl: -resimulated $f is the -liberty file itself: a file compared with itself proves nothing"; exit 2
     }
 }
 set libtext [char::readfile $libfile]
@@ -230,7 +243,9 @@ if {"yosys" in $only} {
 
 # ---- re-simulation at a point between the indices
 if {"resim" in $only} {
-    foreach k {lib pex} { if {[dict get $opt $k] eq ""} { puts stderr "check.tcl: resim needs -$k"; exit 2 } }
+    if {[dict get $opt resimulated] eq ""} {
+        foreach k {lib pex} { if {[dict get $opt $k] eq ""} { puts stderr "check.tcl: resim needs -$k"; exit 2 } }
+    }
     # the point: geometric means of index 2,3 (slew) and 1,2 (load) of the x1 template;
     # the characterizer scales loads by the drive strength, the same as the table
     if {![dict exists $templates delay_x1]} { char::die "$libfile: no lu_table_template delay_x1 with index_1 and index_2 (the re-simulation point is taken from it)" }
@@ -238,20 +253,48 @@ if {"resim" in $only} {
     if {[llength $xs] < 4 || [llength $ys] < 3} { char::die "$libfile: lu_table_template delay_x1 has [llength $xs] x [llength $ys] indices, the re-simulation point needs 4 x 3" }
     set ps [expr {sqrt([lindex $xs 2] * [lindex $xs 3])}]
     set pl [expr {sqrt([lindex $ys 1] * [lindex $ys 2])}]
+    # an earlier re-simulation (-resimulated), before anything is compared: read whole, and what
+    # char.tcl writes for this check (its header with this corner and the partial-run line, the
+    # one-point delay_x1 template at this file's point)
+    if {[dict get $opt resimulated] ne ""} {
+        set rlib [file normalize [dict get $opt resimulated]]
+        set rtext [char::readfile $rlib]
+        lib_validate [dict get $opt resimulated] $rtext
+        set want [list [format %.5f $ps] [format %.5f $pl]]
+        set have {{} {}}
+        foreach g [groups $rtext lu_table_template] {
+            if {[lindex $g 0] eq "delay_x1" && [regexp {index_1\s*\(([^)]*)\)} [lindex $g 1] -> i1] && [regexp {index_2\s*\(([^)]*)\)} [lindex $g 1] -> i2]} {
+                set have [list [nums $i1] [nums $i2]]
+            }
+        }
+        set cn [dict get $opt corner]
+        if {![regexp "^/\\* plumbrow standard cells, corner [string map {. \\.} $cn]: generated by char/char.tcl" $rtext]
+            || ![regexp {\n   Partial run \(-slews \S+ -loads \S+ -cons 0 -leak 0\)} $rtext]
+            || [llength [lindex $have 0]] != 1 || [llength [lindex $have 1]] != 1
+            || [format %.5f [lindex $have 0 0]] ne [lindex $want 0] || [format %.5f [lindex $have 1 0]] ne [lindex $want 1]} {
+            puts stderr "check.tcl: -resimulated [dict get $opt resimulated]: not a re-simulation of $cn at slew [lindex $want 0], load [lindex $want 1] (char/char.tcl -slews/-loads -cons 0 -leak 0, as resim runs it)"; exit 2
+        }
+    }
     name_left_out resim "re-simulated"
     set resimmed {}
     # no cell with an arc: char.tcl is not run (with no cell named it would characterize them all)
-    if {[llength $arc_cells]} {
+    if {[llength $arc_cells] && [dict get $opt resimulated] ne ""} {
+        puts "resim: compared with [shown $rlib] (-resimulated, an earlier re-simulation)"
+    } elseif {[llength $arc_cells]} {
         set rlib [file join $work resim.lib]
         file delete $rlib
+        # one off-index point, no constraints, no leakage: the first arc of each cell is all it reads
         set cmd [list tclsh [file join $chardir char.tcl] -lib [dict get $opt lib] -pex [dict get $opt pex] \
-                     -corner [dict get $opt corner] -work [file join $work resim] -out $rlib -slews $ps -loads $pl -cons 0 {*}$arc_cells]
+                     -corner [dict get $opt corner] -work [file join $work resim] -out $rlib -slews $ps -loads $pl -cons 0 -leak 0 {*}$arc_cells]
         if {[catch {exec {*}$cmd > [file join $work resim.log] 2>@stderr}]} {
             char::die "[file join $work resim.log]: re-simulation failed"
         }
-        set rcells {}
         set rtext [char::readfile $rlib]
         lib_validate $rlib $rtext
+        puts "resim: compared with [shown $rlib] (char/char.tcl, this run)"
+    }
+    if {[llength $arc_cells]} {
+        set rcells {}
         foreach g [groups $rtext cell] { dict set rcells [lindex $g 0] [lindex $g 1] }
         foreach c $arc_cells {
             lassign [first_arc [dict get $lib_cells $c]] out rel tabs

@@ -19,12 +19,15 @@ ORFS_ARGS = DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_
 lib-where:
 	@echo "Liberty: $(LIB_TT) $(LIB_SS) ($(LIB_FF) via make liberty-ff); LEF: cells/<cell>/<cell>.lef, merged build/platform/plumbrow_hs.lef"
 
+# tt and ss run side by side, each with half the cores for its decks (CHAR_JOBS): with all of them
+# each, 4 ngspice shared 2 cores (regeneration 574 s wall, 1139 CPU s against 489 s, 963 CPU s)
 libcheck: pex
 	@echo "libcheck: $(words $(CHAR_CELLS)) cells: function (tt, ss), then sta/yosys/resim/regen for tt and ss"
 	@[ -n "$(strip $(CHAR_CELLS))" ] || { echo "FAIL libcheck: no cells (char/cells.tcl $(CHAR_LIB) named none): nothing to check"; exit 1; }
 	@t0=$$(date +%s); \
 	tclsh char/funcheck.tcl -lib $(CHAR_LIB) -pex $(CHAR_PEX) -work build/char/func $(CHAR_CELLS) > build/char/funcheck.log; rf=$$?; \
 	grep -E '^(FAIL|funcheck:)' build/char/funcheck.log; \
+	export CHAR_JOBS=$${CHAR_JOBS:-$$(( ($$(env -u OMP_NUM_THREADS nproc) + 1) / 2 ))}; \
 	tclsh char/check.tcl -liberty $(LIB_TT) -corner tt_025C_1v80 -lib $(CHAR_LIB) -pex $(CHAR_PEX) -work build/char/check_tt $(CHAR_CELLS) > build/char/check_tt.log & p1=$$!; \
 	tclsh char/check.tcl -liberty $(LIB_SS) -corner ss_100C_1v60 -lib $(CHAR_LIB) -pex $(CHAR_PEX) -work build/char/check_ss $(CHAR_CELLS) > build/char/check_ss.log & p2=$$!; \
 	wait $$p1; r1=$$?; wait $$p2; r2=$$?; \

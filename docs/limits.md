@@ -47,17 +47,17 @@ are when another page has them.
 ## Flow
 - Concurrent `make lib` runs share the `build/lib` stamps and can leave a stale netlist: run one
   at a time.
-- **CI time** (`.ci/run` runs `make test`; CI has an hour).  On two cores libcheck is the longest
-  part (characterization.md, run time).  If CI passes its hour:
-  - the fine constraint sweep (10 transients per storage cell) could bisect instead (4), on the
-    same grid, with the same result where the cell is monotonic inside the 0.1 ns coarse step;
-    bisecting both sweeps (about 10 transients, one ngspice session per cell driven through a
-    pipe as meas/measure.tcl does) would save about a third of libcheck.  Either must regenerate
-    the committed Liberty byte-identical before it lands;
-  - the kit's (b) and (k) could run the Euler rows in parallel Magic/KLayout shards, as the hd
-    run does;
-  - `make recovery` simulates tpdice_1 and tpdiceff_1 from their R+C netlists (tpdice_1 alone:
-    about 200 s a corner, measured on a loaded 8-core machine).
+- **CI time** (`.ci/run` runs `make test`; the goal is 30 minutes on 2 cores, row ci.time of the
+  unmet list; reports/ci_time.txt is the time table of a measured run).  On two cores the
+  regeneration of the tt and ss Liberty in libcheck is the longest part (characterization.md, run
+  time), then the whole-library kit run (library_clean) and `make recovery`.  Left as they are:
+  - the constraint tests assume pass/fail monotonic in the offset (bisection, cons.tcl); a failing
+    offset above a passing one would go unseen;
+  - (k) spends about half its time on the double-height band (the deck alone on it: 31 s, li.3
+    20 s of it, two cores): the band is one piece with rows 3.4 mm long, not cut into short rows
+    as the walk of (b) is;
+  - the block signoff cases (block_*) each run Magic, KLayout and netgen again on a copy (about
+    17 CPU s each): a patch to the copy's script is what they test, so they cannot share one run.
 - **make measure takes about 100 min** (5963 s on two busy cores): tpdiceff_1's 24 pair slots
   double the shared transient (301 ns); a second instance of the cell in the same transient would
   keep it at about 157 ns.

@@ -269,7 +269,14 @@ fails its check with "no value from ngspice".  The run ends with `recovery: <n> 
 failed` and `<n> passed, <n> failed`; the failed count includes checks with no result, periods not
 measured and plan faults.  `make recovery` in make test plans 88 checks ((30 recovery cases of the
 5 cells + 14 bypass cases) x 2 corners) and the case storage_recovery requires all 88 at both
-corners.  Planted: recovery_no_tests (a copy of the script that drops every test),
+corners.  Each corner is one ngspice session (the corners side by side, each read as it writes),
+the models read by .include of the corner's section (flow/spiceinit.tcl), KLU solving the R+C
+networks, and only the measured vectors saved: `make recovery` took 91 s wall and 174 CPU s on 2
+cores (commit 52f78e1), against 780 s in make test before, where Sparse 1.3 took 281 CPU s for
+the tt circuit alone and the second corner waited on a full pipe; every verdict, margin and
+recovery time printed the same (KLU moved the 858 tt measurements by at most 24 uV).
+reports/spread.txt was made before this change and was not made again.
+Planted: recovery_no_tests (a copy of the script that drops every test),
 recovery_lost_result (a copy that never reads the last verdict of each corner); counterpart
 recovery_dice_tt.
 
