@@ -140,12 +140,15 @@ jobs (a deck's CPU moves by up to 15% from run to run with the machine's load):
 That is 480 s of CPU and 130 s of wall time for tt; ss takes 558 s (arcs 364, leakage 30,
 constraints 164) and 147 s.  The same decks take 15-30% more CPU when more of them run than there
 are cores: tt and ss regenerated side by side on two cores took 1139 s of CPU and 574 s of wall
-time with CHAR_JOBS=2 each (as `make libcheck` runs them: CHAR_JOBS is the core count), 963 s and
-489 s with CHAR_JOBS=1 each, byte-identical.
+time with CHAR_JOBS=2 each (all the cores each, as `make libcheck` ran them then), 963 s and
+489 s with CHAR_JOBS=1 each, byte-identical; `make libcheck` and `make liberty` now give each
+corner half the cores (CHAR_JOBS, unless it is set).
 
-`make libcheck` on two cores (`taskset -c 2,3 make -s libcheck`, the same machine): 634 s -
+`make libcheck` on two cores (`taskset -c 2,3 make -s libcheck`, the same machine, the tree of
+commit 8db864f before its halving of CHAR_JOBS): 634 s -
 funcheck 39 s (two decks, 70 s of CPU), sta and yosys about a second, the re-simulation 20 s a
 corner (17 s of CPU: 8 arc decks at one point, no leakage deck), the regeneration 574 s for tt and
 ss together (1139 s of CPU, both cores busy to the end).  On four cores (`taskset -c 2-5`): 331 s
-(funcheck 30 s, re-simulation 7.5 s, regeneration 293 s).  libcheck is still the longest part of
-`make test` on two cores; ways to cut it are in limits.md.
+(funcheck 30 s, re-simulation 7.5 s, regeneration 293 s).  In `.ci/run` of commit 8db864f on two
+cores (reports/ci_time.txt) libcheck took 595 s and 1179 s of CPU; it is still the longest part
+of `make test` on two cores (limits.md).
