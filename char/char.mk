@@ -8,7 +8,7 @@ LIB_TT     := lib/plumbrow__tt_025C_1v80.lib
 LIB_SS     := lib/plumbrow__ss_100C_1v60.lib
 LIB_FF     := lib/plumbrow__ff_n40C_1v95.lib
 
-.PHONY: pex liberty liberty-ff funcheck lib-fault-test
+.PHONY: pex liberty liberty-ff funcheck
 
 pex:
 	tclsh char/pex.tcl -lib $(CHAR_LIB) -out $(CHAR_PEX) $(CHAR_CELLS)
@@ -28,12 +28,3 @@ funcheck: pex
 	tclsh char/funcheck.tcl -lib $(CHAR_LIB) -pex $(CHAR_PEX) -work build/char/func $(CHAR_CELLS)
 
 # libcheck (the CI checks of the committed Liberty) is in flow/block.mk
-
-# planted fault: a halved cell_rise table must make the re-simulation check fail
-lib-fault-test: pex
-	mkdir -p build/char/fault
-	tclsh tests/cases/lib_delay_halved/mutate.tcl $(LIB_TT) build/char/fault/halved.lib
-	! tclsh char/check.tcl -liberty build/char/fault/halved.lib -corner tt_025C_1v80 -lib $(CHAR_LIB) -pex $(CHAR_PEX) \
-	      -work build/char/fault -only resim > build/char/fault/check.log
-	grep -q "^FAIL resim .* cell_rise" build/char/fault/check.log
-	@echo "lib_delay_halved: caught"

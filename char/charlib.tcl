@@ -296,17 +296,6 @@ proc char::instance {iname pexports cell map pexfile} {
     return "$iname $nodes $cell"
 }
 
-# Run ngspice on a deck (cwd = its folder, with flow/spiceinit.tcl's .spiceinit); returns stdout+stderr text.
-proc char::run_ngspice {deck log} {
-    set dir [file dirname $deck]
-    spiceinit_write $dir
-    set here [pwd]
-    cd $dir
-    catch {exec ngspice [file tail $deck] < /dev/null >& [file tail $log]}
-    cd $here
-    return [readfile $log]
-}
-
 # Job pool of ngspice decks: at most CHAR_JOBS (default: the core count) at a time, each in its
 # folder with flow/spiceinit.tcl's .spiceinit (one thread).  pool_start names the pool, pool_add
 # queues a deck at the back (or at the front: the next step of a chain, so a chain never waits

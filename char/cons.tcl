@@ -22,7 +22,6 @@ namespace eval cons {
     variable tend 5.2e-9         ;# the widest pulse (offsets_mpw 1.7 ns) closes at 4.2 ns: 1 ns to settle
                                  ;# (tpdiceff_1's slave at ss needs more than the 0.3 ns that 4.5 ns left)
     variable step 0.01           ;# ns: the grid of the offsets
-    variable ref_off 1.0         ;# ns: data this early is the unconstrained reference
     variable offsets_sh {-0.6 1.0}
     variable offsets_mpw {0.1 1.7}
 }

@@ -1,4 +1,4 @@
-# plumbrow__tpdice_1 layout, drawn by hand with the gen/handgen.tcl and gen/cellgen.tcl primitives (no generator);
+# plumbrow__tpdice_1 layout, every device and wire placed by this script with the gen/handgen.tcl and gen/cellgen.tcl primitives (no generator);
 # the block's pieces (write part, output inverter, ring drops) are shared with tpdiceff_1 in gen/handgen.tcl.
 # Three identical blocks, one per path (A: t=n0 c=n3, B: t=n2 c=n5, C: t=n4 c=n1); slot = 0.24 um,
 # slot g at x = 0.26 + 0.24 g.  Block, relative slots:

@@ -1,4 +1,4 @@
-# plumbrow__tpdiceff_1 layout: double-height TPDICE flip-flop, drawn by hand with gen/handgen.tcl / gen/cellgen.tcl
+# plumbrow__tpdiceff_1 layout: double-height TPDICE flip-flop, every device and wire placed by this script with gen/handgen.tcl / gen/cellgen.tcl
 # primitives in the style of plumbrow__tpdice_1 (the pieces both draw, its whole write part included, live in gen/handgen.tcl).
 # Lower row: the master, one block per path (clock inverter CLK->CN, write buffer, master TGs
 # and ring nodes t/c); upper row (drawn in row coordinates, cg::row 1 mirrors y about 3.33):

@@ -64,6 +64,13 @@ running decks have ended.
 Every ngspice run of the project (char/, sim/, meas/) reads a `.spiceinit` written by
 `flow/spiceinit.tcl`: the PDK's `spinit` (sky130 BSIM behaviour, `ngbehavior=hsa`) and
 `set num_threads=1`.
+- **Models by .include.** A deck loads the corner's models from `models_<section>.spice` in its
+  folder, which `spice_models` in `flow/spiceinit.tcl` writes from the section of
+  `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`: the section's lines, each `.include`
+  made absolute.  `.lib` on that library took about 4.5 s of CPU per ngspice start, the same files
+  by `.include` 0.25 s, with the same measurements (a dff_1 arc deck, make recovery, make
+  measure-check).  A library without the section, or a section naming a file that is not there,
+  stops the run with the library named (cases spice_models_bad, spice_models_clean).
 - **One OpenMP thread.** ngspice starts 2 OpenMP threads unless `num_threads` is set
   (OMP_NUM_THREADS does not reach it), and libgomp spins its idle worker whenever the process may
   use two cores.  With several decks on a two-core machine the spinning workers take the CPU: 4

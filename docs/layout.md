@@ -41,7 +41,7 @@ a cycle, paid with a gap slot per inverter output (15 of them); the six-node rin
 its own; and a 0.74/1.00 column has no room for two poly pads, so the six TG pairs take columns
 of their own.  With the generator as it is, the column orders measured either need more than
 the 112 half-pitch slots that fit between two taps before any routing (at least 113 with the
-inverters in columns of their own), or, where narrower, find no track assignment.  tpdice_1 is therefore drawn by hand on cellgen (storage.md
+inverters in columns of their own), or, where narrower, find no track assignment.  tpdice_1 is therefore placed by its own script (cells/plumbrow__tpdice_1/plumbrow__tpdice_1.mag.tcl) on cellgen (storage.md
 section 6): the six ring nodes run on met2 across the cell, which removes the ordering cycles.
 
 **handgen.** The pieces tpdice_1 and tpdiceff_1 share live in gen/handgen.tcl: the write part of

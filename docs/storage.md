@@ -1,6 +1,6 @@
 # Storage cells: circuits, vulnerable node pairs, hardening floor
 
-Sources (in `../shared/refs/`):
+Sources (the papers the project keeps with its references):
 - [SET] D. R. Blum, J. G. Delgado-Frias, "Schemes for eliminating transient-width clock
   overhead from SET-tolerant memory-based systems", IEEE TNS 53(3), 2006: the
   SET-tolerant DICE (Fig. 3), the fully-differential DICE (Fig. 5, Table I recovery
@@ -215,8 +215,8 @@ What the check measures: for every declared pair, the shortest edge-to-edge Eucl
 distance between any drain diffusion (ndiff, pdiff and their contacts) of one node and
 any of the other, across both diffusion types.  Physically only same-type drains share
 charge for a same-value pair, so counting n-to-p distances too is conservative (stricter
-than needed); the layout lead may ask to restrict it to same-type pairs if the area cost
-is real - that would be a change of the rule, to be decided, not a tolerance.
+than needed).  Restricting it to same-type pairs where the area cost is real would be a change
+of the rule, written into the template and this page, not a tolerance.
 
 What the floor costs (`make floor-cost`, reports/floor_cost.txt): for dice_1 and setdice_1
 the report compares the library cell with the narrowest column order found without the floor
@@ -241,7 +241,7 @@ buffers of the paper's Fig. 13) so writes have to win against a real gate.
   flip-flops the holding latch is tested (master with CLK high, slave with CLK low).
 - SET (multi-path latches): one data path held wrong during a whole write; one enable
   pulsed alone with opposite data.
-Netlisting one schematic by hand (`make lib` netlists every schematic in one xschem run,
+Netlisting one schematic alone (`make lib` netlists every schematic in one xschem run,
 flow/netlist.tcl):
 
     xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
