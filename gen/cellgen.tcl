@@ -39,7 +39,7 @@ proc cg::begin {name} {
     variable H
     set H $::tpl::row_height
     variable flip 0
-    reset_ports
+    reset_ports $name
     # start from nothing: a stale .mag of the same name must not leak paint into the new one
     file delete -force $name.mag
     load $name -silent
@@ -90,6 +90,10 @@ proc cg::rails {{nwell 1} {body 1} {rows 1}} {
 }
 
 # A port label: net on layer over rect; use signal/power/ground, dir input/output/inout.
+# The port index is the net's place in the schematic's port list (cg::begin reads it), so that
+# the extracted layout's .subckt lists its ports in the schematic netlist's order: whatever
+# calls the cell by position (a deck, a block netlist) is wired the same on either netlist.
+# A net the schematic does not list comes after them, in drawing order ((e) then fails it).
 variable cg::portn 0
 proc cg::pin {net layer x1 y1 x2 y2 {use signal} {dir input}} {
     variable portn
@@ -98,13 +102,32 @@ proc cg::pin {net layer x1 y1 x2 y2 {use signal} {dir input}} {
     label $net c $layer
     select area label
     # one port index per net
-    if {![info exists ::cg::portidx($net)]} { set ::cg::portidx($net) [incr portn] }
+    if {![info exists ::cg::portidx($net)]} {
+        set i [lsearch -exact $::cg::schports $net]
+        set ::cg::portidx($net) [expr {$i >= 0 ? $i + 1 : [llength $::cg::schports] + [incr portn]}]
+    }
     port make $::cg::portidx($net)
     port use $use
     port class [dict get {input input output output inout bidirectional} $dir]
     select clear
 }
-proc cg::reset_ports {} { variable portn 0; array unset ::cg::portidx }
+proc cg::reset_ports {{name ""}} {
+    variable portn 0; array unset ::cg::portidx
+    set ::cg::schports [sch_ports $name]
+}
+# Port names of a cell's schematic in the order of its pin symbols, the order in which xschem
+# writes them on the .subckt line (cwd is build/lib/<cell>); empty for a cell without one (a
+# variant drawn under another name, meas/floor_cost.tcl).
+proc cg::sch_ports {name} {
+    set f ../../../cells/$name/$name.sch
+    if {$name eq "" || ![file exists $f]} { return {} }
+    set fh [open $f]; set text [read $fh]; close $fh
+    set r {}
+    foreach line [split $text \n] {
+        if {[regexp {^C \{devices/(ipin|opin|iopin)\.sym\}.*\ylab=([^\s\}]+)} $line -> - lab]} { lappend r $lab }
+    }
+    return $r
+}
 
 # Diffusion strip (type ndiff/pdiff) from x0 to x1 with device width w, placed in its half row.
 proc cg::diff {type x0 x1 w} {

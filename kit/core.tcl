@@ -10,7 +10,8 @@ namespace eval kit {
         b  inv_abut.tcl    "abutment DRC (self, mirrors, every pair), blame by own shape, taps and their contacts, nwell continuity"
         c  inv_pins.tcl    "LEF pins inside labelled layout shapes, DIRECTION/USE as the schematic, pin access on a track"
         d  inv_lefgeom.tcl "LEF and GDS equal the layout"
-        e  inv_lvs.tcl     "netgen LVS, layout against the schematic netlist"
+        e  inv_lvs.tcl     "netgen LVS, layout against the schematic netlist, port order as the template states"
+        p  inv_ports.tcl   "one port list in every view: schematic, layout labels, LEF, Liberty, Verilog agree on names, directions, uses"
         f  inv_harden.tcl  "storage declared, node labels on their LVS nets, vulnerable pairs at least the floor apart"
         k  inv_klayout.tcl "KLayout sky130A_mr.drc (feol, beol, offgrid) on the abutment array, markers blamed on the cell that holds them"
     }
@@ -32,7 +33,7 @@ namespace eval kit {
         tap_implant_margin nwell_gap_ok abut_reach abut_reach_touching abut_max_joins
         devices_allowed devices_optional harden_min_distance hardened_cells
         magicrc netgen_setup xschemrc klayout_drc tech_lef make_tracks
-        compare_lef compare_prefix compare_map
+        compare_lef compare_prefix compare_map port_order liberty
     }
 }
 

@@ -17,6 +17,15 @@
 # Device-less cells with no ties (fill): netgen does not compare empty cells ("Not checked"),
 # so for them the port sets of layout and schematic are compared here, and nothing else
 # is claimed.
+#
+# Port order (e.order).  netgen and the kit's port checks match ports by name, so a .subckt line
+# with two ports swapped passes them; whatever calls the cell by position (a characterization
+# deck, a block's SPICE netlist, a CDL) is then wired wrong.  So the order is compared here: the
+# extracted layout's .subckt lists the schematic netlist's ports in the same order, and the
+# schematic's order is the template's port_order (every input in the schematic's order, the
+# named supply and body pins the cell has, every output).  A port's kind comes from the
+# schematic (.sch pin symbols), else the Verilog model, else the LEF DIRECTION (a foreign library
+# that ships neither); a port the template's order has no place for fails.
 
 namespace eval ::inv::e {}
 
@@ -184,6 +193,90 @@ proc ::inv::e::bad_devices {sch} {
 }
 
 proc ::inv::e::names {l} { expr {[llength $l] ? [join $l ", "] : "none"} }
+
+# Kinds (input/output/inout) of a cell's ports and the view they come from: {kinds source}, or
+# {"" ""} when no view states them.
+proc ::inv::e::port_kinds {cell} {
+    if {![llength [info procs ::kit::pindir::sch_ports]]} { source [file join $::kit::kitdir pin_dir.tcl] }
+    set sch [kit::view $cell sch]; set v [kit::view $cell v]
+    set kinds [dict create]
+    if {$sch ne ""} {
+        dict for {p kl} [::kit::pindir::sch_ports $sch] {
+            dict set kinds $p [dict get {ipin input opin output iopin inout} [lindex $kl 0]]
+        }
+        return [list $kinds [file tail $sch]]
+    }
+    if {$v ne ""} {
+        dict for {p kl} [::kit::pindir::v_ports $v $cell] { dict set kinds $p [lindex $kl 0] }
+        return [list $kinds [file tail $v]]
+    }
+    if {[kit::view $cell lef] ne ""} {
+        if {![llength [info procs ::lef::cell_macro]]} { source [file join $::kit::kitdir lefread.tcl] }
+        set m [::lef::cell_macro $cell]
+        if {$m ne ""} {
+            dict for {p pd} [dict get $m pins] {
+                set d [string tolower [dict get $pd direction]]
+                if {$d in {input output inout}} { dict set kinds $p $d }
+            }
+            return [list $kinds "[file tail [kit::view $cell lef]] DIRECTION"]
+        }
+    }
+    return {{} {}}
+}
+
+# The port order of the template for a cell whose schematic netlist lists ports (in that order)
+# of the given kinds: {order ""} or {"" reason}.
+proc ::inv::e::stated_order {ports kinds src} {
+    set rule [kit::tpl port_order]
+    set named [lmap it $rule { expr {$it in {input output inout} ? [continue] : $it} }]
+    set want {}; set placed {}
+    foreach it $rule {
+        if {$it in {input output inout}} {
+            foreach p $ports {
+                if {$p in $named || ![dict exists $kinds $p] || [dict get $kinds $p] ne $it} continue
+                lappend want $p; lappend placed $p
+            }
+        } elseif {$it in $ports} {
+            lappend want $it; lappend placed $it
+        }
+    }
+    set rest {}
+    foreach p $ports {
+        if {$p in $placed} continue
+        if {![dict exists $kinds $p]} {
+            lappend rest "$p (no kind in $src)"
+        } else {
+            lappend rest "$p ([dict get $kinds $p] in $src)"
+        }
+    }
+    if {[llength $rest]} { return [list "" "the template's port_order ($rule) has no place for [join $rest {, }]"] }
+    return [list $want ""]
+}
+
+# e.order for one cell: a list of failure texts (empty when the orders agree).
+proc ::inv::e::order_check {cell sch lay} {
+    set sp [dict get $sch ports]; set lp [dict get $lay ports]
+    set why {}
+    if {$lp ne $sp} {
+        for {set i 0} {$i < [llength $sp]} {incr i} { if {[lindex $lp $i] ne [lindex $sp $i]} break }
+        lappend why "port order: the extracted layout's .subckt lists [join $lp { }], the schematic netlist's [join $sp { }] (position [expr {$i+1}]: [lindex $lp $i] in layout, [lindex $sp $i] in schematic)"
+    }
+    if {[kit::tpl_has port_order]} {
+        lassign [port_kinds $cell] kinds src
+        if {$src eq ""} {
+            lappend why "port order: no view states the port kinds ($cell.sch, $cell.v and $cell.lef missing): the schematic's order not compared with the template's port_order"
+        } else {
+            lassign [stated_order $sp $kinds $src] want bad
+            if {$bad ne ""} {
+                lappend why "port order: $bad"
+            } elseif {$want ne $sp} {
+                for {set i 0} {$i < [llength $sp]} {incr i} { if {[lindex $want $i] ne [lindex $sp $i]} break }
+                lappend why "port order: the schematic netlist's .subckt lists [join $sp { }], the template's port_order ([kit::tpl port_order], kinds from $src) gives [join $want { }] (position [expr {$i+1}]: [lindex $sp $i], want [lindex $want $i])"
+            }
+        }
+    }
+    return $why
+}
 
 # 0-ohm ties of a netlist as a sorted list of "a-b" (node names sorted in each pair).
 proc ::inv::e::ties {net} {
@@ -474,6 +567,8 @@ if {[catch {
             kit::fail $cell e "ports differ: layout only [names $only_l], schematic only [names $only_s] (a port needs a label in the layout)"
             continue
         }
+        # the same ports: their order (e.order), reported beside the comparison's own verdict
+        foreach why [order_check $cell $schem($cell) $layout($cell)] { kit::fail $cell e $why }
         # netgen drops 0-ohm elements when that "makes a better match", so ties are compared here
         set lt [ties $layout($cell)]; set st [ties $schem($cell)]
         if {$lt ne $st} {

@@ -34,6 +34,11 @@ set body_pins {VNB VGND VPB VPWR}  ;# body pin -> rail it is tied to through the
 # LEF USE of the supply and body pins (the schematic draws them as iopin: LEF DIRECTION INOUT);
 # every other pin is USE SIGNAL, or USE CLOCK where its name matches one of clock_pins.
 set pin_use    {VGND GROUND VNB GROUND VPWR POWER VPB POWER}
+# Port order of a cell's subcircuit (schematic netlist and extracted layout alike): every input
+# port in the schematic's order, then the supply and body pins the cell has, in this order,
+# then every output in the schematic's order.  Anything that calls a cell by position (a
+# characterization deck, a block's SPICE netlist, a CDL) relies on it; (e) checks it.
+set port_order {input VGND VNB VPB VPWR output}
 set clock_pins {CLK* GATE*}
 
 # Wells and implants (y of the edges inside one row; x spans the whole cell).
@@ -70,6 +75,10 @@ set harden_min_distance 2.0
 # Cells that are hardened: each must declare its vulnerable pairs in its schematic.  Any other
 # cell whose schematic holds a storage loop must declare itself unhardened (docs/storage.md).
 set hardened_cells {plumbrow__dice_1 plumbrow__setdice_1 plumbrow__diffdice_1 plumbrow__tpdice_1 plumbrow__tpdiceff_1}
+
+# The library's Liberty files, read by (p) for the cells' pins (a path relative to this file's
+# folder, or one with $PDK_ROOT/$FLOW_HOME; -liberty on the kit's command line takes their place).
+set liberty {../lib/plumbrow__tt_025C_1v80.lib ../lib/plumbrow__ss_100C_1v60.lib ../lib/plumbrow__ff_n40C_1v95.lib}
 
 # Tool set-up (environment variables are expanded by the kit).
 set magicrc   {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}

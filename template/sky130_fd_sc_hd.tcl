@@ -32,6 +32,10 @@ set pin_use    {VGND GROUND VNB GROUND VPWR POWER VPB POWER KAPWR POWER VPWRIN P
 # the hd LEF writes USE CLOCK on these; SLEEP_B of lpflow_inputisolatch_1 is its latch enable
 # (Liberty: clock : true)
 set clock_pins {CLK CLK_N GATE GATE_N SLEEP_B}
+# port order of the library's SPICE subcircuits as read in its spice/sky130_fd_sc_hd.spice
+# (inputs, the power pins, outputs; VPWRIN before VPWR in the lpflow level shifters)
+set port_order {input KAPWR LOWLVPWR VGND VNB VPB VPWRIN VPWR output}
+set liberty {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib}
 
 # nwell of the hd cells: y 1.305 to 2.91 (0.19 above the VPWR rail), full cell width + 0.19.
 set nwell_y   {1.305 2.91}

@@ -12,6 +12,8 @@
 #   expect <cell> <key> <text>  a "FAIL <cell> (<key>) ...<text>..." line is required, and exit 1
 #   clean <cell> <key>        no "FAIL <cell> (<key>)" line may be printed (a neighbour that must
 #                             not be blamed for another cell's fault)
+#   alone                     the expect lines' cells and keys are the only FAIL lines of the run: a
+#                             fault that this check alone must catch (the other invariants run and pass)
 #   expect_error <text>       exit 2 with <text> on stderr (bad input)
 #   shell <command>           instead of the kit: run a shell command in the repo; it must exit
 #                             nonzero (or zero with `shell_pass`), its output must hold each `expect_text`
@@ -48,7 +50,7 @@ proc result {ok name msg} {
 }
 
 proc read_case {f} {
-    set d [dict create cells {} only {} template template/plumbrow_hs.tcl expect {} clean {} expect_error {} shell {} expect_text {} expect_count {} shell_pass 0 lock {} slow 0]
+    set d [dict create cells {} only {} template template/plumbrow_hs.tcl expect {} clean {} expect_error {} shell {} expect_text {} expect_count {} shell_pass 0 lock {} slow 0 alone 0]
     set fh [open $f]
     while {[gets $fh line] >= 0} {
         set line [string trim $line]
@@ -73,10 +75,13 @@ proc read_case {f} {
             }
             lock { dict set d lock $rest }
             slow { dict set d slow 1 }
+            alone { dict set d alone 1 }
             default { close $fh; error "$f: unknown line '$key'" }
         }
     }
     close $fh
+    if {[dict get $d alone] && ![llength [dict get $d expect]]} { error "$f: 'alone' without an expect line" }
+    if {[dict get $d alone] && [dict get $d only] ne ""} { error "$f: 'alone' runs the whole kit: no 'only' line beside it" }
     if {[dict get $d shell] ne "" && ![llength [dict get $d expect_text]] && ![llength [dict get $d expect_count]]} {
         error "$f: a shell case states no expect_text or expect_count (a command whose output nothing checks)"
     }
@@ -120,7 +125,7 @@ proc run_case {dir} {
     namespace eval ::tplcase [list source $tpl]
     set cells [dict get $d cells]
     set stage $cells
-    if {[string match *b* [dict get $d only]] || [string match *k* [dict get $d only]]} {
+    if {[dict get $d only] eq "" || [string match *b* [dict get $d only]] || [string match *k* [dict get $d only]]} {
         lappend stage $::tplcase::tap_cell
     }
     foreach c [lsort -unique $stage] {
@@ -166,6 +171,13 @@ proc run_case {dir} {
                 if {[string match "FAIL $cell ($key) *" $line] && [string first $text $line] >= 0} { set found 1; break }
             }
             if {!$found} { set ok 0; append why " (no FAIL $cell ($key) ...$text...)" }
+        }
+        if {[dict get $d alone]} {
+            set keys [lmap e [dict get $d expect] {lrange $e 0 1}]
+            foreach line [split $out \n] {
+                if {![regexp {^FAIL (\S+) \(([^)]+)\)} $line -> c k]} continue
+                if {[list $c $k] ni $keys} { set ok 0; append why " (not alone: $line)"; break }
+            }
         }
     } else {
         if {$rc != 0} { set ok 0; append why " (passing counterpart exited $rc: [string trim [lindex [split $out \n] end-1]] [string trim $errt])" }
