@@ -9,7 +9,7 @@
 # Another library: FOREIGN_LIB=<libs.ref name> FOREIGN_TEMPLATE=<its row template>.
 FOREIGN_LIB        ?= sky130_fd_sc_hd
 FOREIGN_TEMPLATE   ?= template/$(FOREIGN_LIB).tcl
-FOREIGN_ONLY       ?= a,b,c,d,e
+FOREIGN_ONLY       ?= a,b,c,d,e,p
 FOREIGN_JOBS       ?= 2
 FOREIGN            := $(BUILD)/foreign/$(FOREIGN_LIB)
 FOREIGN_CELLS      ?=

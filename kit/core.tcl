@@ -20,6 +20,7 @@ namespace eval kit {
     variable out ""
     variable build ""
     variable timing {}
+    variable liberty_opt {}  ;# -liberty FILE,...: the Liberty files (p) reads instead of the template's
     # the kit's files a template names: each must be there before any tool starts (a tool started
     # on a missing setup file fails later with a message that does not name it)
     variable tpl_files {magicrc netgen_setup xschemrc klayout_drc tech_lef make_tracks compare_lef}
@@ -33,7 +34,7 @@ namespace eval kit {
         tap_implant_margin nwell_gap_ok abut_reach abut_reach_touching abut_max_joins
         devices_allowed devices_optional harden_min_distance hardened_cells
         magicrc netgen_setup xschemrc klayout_drc tech_lef make_tracks
-        compare_lef compare_prefix compare_map port_order liberty
+        compare_lef compare_prefix compare_map port_order liberty verilog antenna_tolerance
     }
 }
 
@@ -73,6 +74,34 @@ proc kit::tpl_has {name} {
     return [expr {[set ::tpl::$name] ne ""}]
 }
 
+# The Liberty files (p) reads: those of -liberty as given (relative to the working folder), else the
+# template's entry liberty, a relative path there taken from the template file's folder ($PDK_ROOT
+# and $FLOW_HOME expanded as kit::tpl does); empty when neither names one.  A file named that is
+# not there is bad input: the run stops naming it and where it was named.
+proc kit::liberty_files {} {
+    variable liberty_opt
+    set out {}
+    if {[llength $liberty_opt]} {
+        foreach f $liberty_opt {
+            if {![file readable $f]} { die "$f: Liberty file not found (-liberty)" }
+            lappend out $f
+        }
+        return $out
+    }
+    foreach f [tpl liberty] {
+        set g $f
+        if {[file pathtype $f] eq "relative"} {
+            # named as a path from the working folder when it lies below it (messages name it)
+            set from [expr {[info exists ::kit::liberty_from] && $::kit::liberty_from ne "" ? $::kit::liberty_from : [set ::tpl::_file]}]
+            set g [file normalize [file join [file dirname $from] $f]]
+            if {[string first [pwd]/ $g] == 0} { set g [string range $g [string length [pwd]/] end] }
+        }
+        if {![file readable $g]} { die "$g: Liberty file not found (entry liberty of template [set ::tpl::_file]: $f)" }
+        lappend out $g
+    }
+    return $out
+}
+
 # Path of a view of a cell, or "" if absent.
 proc kit::view {cell ext} {
     variable lib
@@ -110,7 +139,7 @@ proc kit::template_error {template err opts} {
 }
 
 proc kit::usage {} {
-    puts stderr "usage: plumbrow check -template T.tcl -lib DIR ?-out DIR? ?-build DIR? ?-only a,b,..? ?cell ...?"
+    puts stderr "usage: plumbrow check -template T.tcl -lib DIR ?-out DIR? ?-build DIR? ?-only a,b,..? ?-liberty F.lib,..? ?cell ...?"
     exit 2
 }
 
@@ -128,6 +157,11 @@ proc kit::main {argv} {
             -out      { set out [lindex $argv 1]; set argv [lrange $argv 2 end] }
             -build    { set build [lindex $argv 1]; set argv [lrange $argv 2 end] }
             -only     { set only [split [lindex $argv 1] ,]; set argv [lrange $argv 2 end] }
+            -liberty  {
+                variable liberty_opt [split [lindex $argv 1] ,]
+                if {[llength $argv] < 2 || ![llength $liberty_opt] || "" in $liberty_opt} { die "-liberty wants FILE\[,FILE...\], not '[lindex $argv 1]'" }
+                set argv [lrange $argv 2 end]
+            }
             default {
                 if {[string match -* $a]} usage
                 lappend cells $a; set argv [lrange $argv 1 end]
@@ -138,6 +172,9 @@ proc kit::main {argv} {
     if {![file readable $template]} { die "$template: template not found" }
     namespace eval ::tpl {}
     set ::tpl::_file $template
+    # a relative path of the entry liberty is taken from the folder of the file that sets it (a
+    # case's template may source the row template, whose paths are relative to its own folder)
+    trace add variable ::tpl::liberty write [list apply {{args} { set ::kit::liberty_from [info script] }}]
     if {[catch {namespace eval ::tpl [list source $template]} err opts]} { die [template_error $template $err $opts] }
     variable tpl_files; variable tpl_entries
     foreach k $tpl_entries {
@@ -184,7 +221,8 @@ proc kit::main {argv} {
     foreach {key file desc} $invariants {
         if {[llength $only] && $key ni $only} continue
         set f [file join $kitdir $file]
-        if {![file exists $f]} continue
+        # an invariant whose file is missing cannot run: never a silent skip
+        if {![file exists $f]} { die "$f: the file of invariant ($key) is missing from the kit" }
         namespace eval ::inv::$key {}
         source $f
         set t1 [clock milliseconds]

@@ -11,8 +11,11 @@
 # e.g. the PDK's sky130_fd_sc_hd) makes Magic copy that GDS verbatim instead of writing its
 # paint; for such a cell the GDS is compared with that copy (every layer and label) and,
 # separately, with the .mag's paint on the drawn layers (the derived ones are not in it).
+# d.antenna (kit/lef_antenna.tcl): the pins' ANTENNAGATEAREA / ANTENNADIFFAREA equal the gate and
+# diffusion areas of their nets in Magic's extraction of the .mag, and every input reaching a gate
+# and every output reaching diffusion carries its figure.
 namespace eval ::inv::d {
-    foreach readerfile {geom.tcl lefread.tcl magread.tcl} { source [file join $::kit::kitdir $readerfile] }
+    foreach readerfile {geom.tcl lefread.tcl magread.tcl lef_antenna.tcl} { source [file join $::kit::kitdir $readerfile] }
     # compared whenever either side has shapes on them
     variable routing_layers {li1 met1 met2 met3 met4 met5}
 }
@@ -20,6 +23,7 @@ namespace eval ::inv::d {
 proc ::inv::d::run {cells} {
     foreach cell $cells { check_cell $cell }
     check_gds $cells
+    check_antenna $cells
 }
 
 proc ::inv::d::check_cell {cell} {
@@ -27,7 +31,7 @@ proc ::inv::d::check_cell {cell} {
     set magf [kit::view $cell mag]; set leff [kit::view $cell lef]
     if {$magf eq "" || $leff eq ""} {
         set miss [lmap {e f} [list .mag $magf .lef $leff] {expr {$f eq "" ? "$cell$e" : [continue]}}]
-        kit::skip $cell d "[join $miss { and }] missing: the LEF is not compared with the layout (d.size, d.geom)"
+        kit::skip $cell d "[join $miss { and }] missing: the LEF is not compared with the layout (d.size, d.geom, d.antenna)"
         return
     }
     set c [mag::read $magf]

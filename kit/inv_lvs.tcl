@@ -211,7 +211,9 @@ proc ::inv::e::port_kinds {cell} {
         return [list $kinds [file tail $v]]
     }
     if {[kit::view $cell lef] ne ""} {
-        if {![llength [info procs ::lef::cell_macro]]} { source [file join $::kit::kitdir lefread.tcl] }
+        if {![llength [info procs ::lef::cell_macro]]} {
+            foreach f {geom.tcl lefread.tcl} { source [file join $::kit::kitdir $f] }
+        }
         set m [::lef::cell_macro $cell]
         if {$m ne ""} {
             dict for {p pd} [dict get $m pins] {
@@ -340,7 +342,7 @@ proc ::inv::e::report {out} {
     if {![file exists $out]} { kit::die "$out: netgen wrote no report (the comparison did not run)" }
     if {[catch {open $out} fh]} { kit::die "$out: cannot read netgen's report: $fh" }
     set text [read $fh]; close $fh
-    set r [dict create final "" finalline 0 text $text props {} nomatch 0 properr 0 mismatch 0 devrows {} pinrows {} noinst "" nopin 0]
+    set r [dict create final "" finalline 0 text $text props {} nomatch 0 properr 0 mismatch 0 devrows {} pinrows {} noinst "" nopin 0 unmatched {}]
     set n 0; set innet 0; set prop ""
     foreach line [split $text \n] {
         incr n
@@ -379,6 +381,9 @@ proc ::inv::e::report {out} {
                 }
                 if {[regexp {^(\S+)\s*\|(\S+) \*\*Mismatch\*\*} $line -> a b]} { dict lappend r pinrows "$a/$b" }
                 if {[dict get $r noinst] eq "" && [regexp {^Instance: (\S+).*\|\(no matching instance\)} $line -> frag]} { dict set r noinst $frag }
+                # every device without a partner, circuit 1 (layout) and circuit 2 (schematic)
+                if {[regexp {^Instance: (\S+)\s*\|\(no matching instance\)} $line -> frag]} { dict lappend r unmatched [list layout $frag] }
+                if {[regexp {^\(no matching instance\)\s*\|Instance: (\S+)} $line -> frag]} { dict lappend r unmatched [list schematic $frag] }
                 if {[string first "(no matching pin)" $line] >= 0} { dict set r nopin 1 }
             }
         }
@@ -418,14 +423,56 @@ proc ::inv::e::verdict {out} {
     return ""
 }
 
-# W and L of an element: {W L} as numbers ("" for one it does not carry).
+# The devices of a failed comparison that netgen matched to nothing (its "no matching instance"
+# fragments), each with its model, terminals and W/L as its own netlist writes them; "" if none.
+proc ::inv::e::unmatched {r lay sch} {
+    set texts {}
+    foreach u [lsort -unique [dict get $r unmatched]] {
+        lassign $u side ng
+        set net [expr {$side eq "layout" ? $lay : $sch}]
+        set el ""
+        foreach e [dict get $net elems] { if {[ngname $e] eq $ng} { set el $e; break } }
+        if {$el eq ""} { lappend texts "$side device $ng"; continue }
+        lassign $el name model nodes
+        lassign [wl $el] w l
+        set t "$side device $name ($model, terminals [join $nodes { }]"
+        if {$w ne ""} { append t ", W [fmt $w] L [fmt $l]" }
+        lappend texts "$t)"
+    }
+    if {![llength $texts]} { return "" }
+    return "no partner for [join $texts {, }]"
+}
+
+# W and L of an element: {W L} as numbers ("" for one it does not carry).  W is the element's
+# whole width: W times its multiplier m, which the PDK's netgen setup reads as m devices in
+# parallel (merged by adding W); nf splits W into fingers and the setup ignores it (W is the
+# total width of all fingers), so nf leaves W as it is.
 proc ::inv::e::wl {el} {
-    set w ""; set l ""
+    set w ""; set l ""; set m 1
     foreach p [lindex $el 3] {
         if {[regexp -nocase {^w=(.*)$} $p -> v]} { set w [number $v] }
         if {[regexp -nocase {^l=(.*)$} $p -> v]} { set l [number $v] }
+        if {[regexp -nocase {^m=(.*)$} $p -> v]} { set m [number $v] }
     }
+    if {$w ne "" && $m ne ""} { set w [expr {$w * $m}] }
     return [list $w $l]
+}
+# Devices an element stands for as drawn: its multiplier m times its finger count nf (Magic
+# extracts every finger of a layout as a device of its own).
+proc ::inv::e::drawn {el} {
+    set n 1
+    foreach p [lindex $el 3] {
+        if {[regexp -nocase {^(m|nf)=(.*)$} $p -> k v]} {
+            set v [number $v]
+            if {$v ne "" && $v == round($v) && $v >= 1} { set n [expr {$n * int(round($v))}] }
+        }
+    }
+    return $n
+}
+proc ::inv::e::ndrawn {net} {
+    set n 0
+    foreach el [dict get $net elems] { incr n [drawn $el] }
+    return $n
 }
 
 # netgen's name of an element: model:name, less the X of a subcircuit instance
@@ -611,8 +658,13 @@ if {[catch {
             set found [dict get $named $cell]
             set why "property errors: [join [lrange $found 0 4] {; }][expr {[llength $found] > 5 ? "; and [expr {[llength $found] - 5}] more" : ""}]"
         }
+        # the devices netgen found no partner for, named as the netlists name them
+        if {$why ne "" && ![dict exists $named $cell]} {
+            set un [unmatched [report [file join $build $cell.out]] $layout($cell) $schem($cell)]
+            if {$un ne ""} { append why "; $un" }
+        }
         # netgen merges parallel devices before counting; the count as drawn is clearer
-        set nl [llength [dict get $layout($cell) elems]]; set nsch [llength [dict get $schem($cell) elems]]
+        set nl [ndrawn $layout($cell)]; set nsch [ndrawn $schem($cell)]
         if {$nl != $nsch && ![string match "netlists do not match: $nl devices in layout, $nsch in*" $why]} {
             if {$why eq ""} { set why "netgen found no difference" }
             set why "netlists do not match: $nl devices in layout, $nsch in schematic; $why"
@@ -624,6 +676,60 @@ if {[catch {
             kit::fail $cell e "$why (see $out$also)"
         }
     }
+}
+
+# The schematic with every element of m x nf > 1 written as that many parallel devices of W/nf
+# each, named <name>__<k> (name_props names them "<name> (m=.., nf=.., device k of n)"); "" when
+# no element has m or nf above 1, or when the netlist is hierarchical (flattened names are no
+# SPICE names).
+proc ::inv::e::expand {sch} {
+    set any 0
+    foreach el [dict get $sch elems] {
+        if {[drawn $el] > 1} { set any 1 }
+        if {[string first / [lindex $el 0]] >= 0} { return "" }
+    }
+    if {!$any} { return "" }
+    set elems {}
+    foreach el [dict get $sch elems] {
+        set n [drawn $el]
+        if {$n == 1} { lappend elems $el; continue }
+        lassign $el name model nodes params line
+        set nf 1
+        foreach p $params { if {[regexp -nocase {^nf=(.*)$} $p -> v]} { set nf [expr {int(round([number $v]))}] } }
+        set ps {}
+        foreach p $params {
+            if {[regexp -nocase {^(m|nf)=} $p]} continue
+            if {[regexp -nocase {^(w)=(.*)$} $p -> k v]} { set p "$k=[fmt [expr {[number $v] / $nf}]]" }
+            lappend ps $p
+        }
+        for {set k 1} {$k <= $n} {incr k} { lappend elems [list ${name}__$k $model $nodes $ps $line] }
+    }
+    return [dict create ports [dict get $sch ports] elems $elems]
+}
+proc ::inv::e::write_spice {file cell net} {
+    set fh [open $file w]
+    puts $fh ".subckt $cell [join [dict get $net ports]]"
+    foreach el [dict get $net elems] {
+        lassign $el name model nodes params
+        if {$model in {R C L D M}} {
+            puts $fh "$name [join $nodes] [join $params]"
+        } else {
+            puts $fh "$name [join $nodes] $model [join $params]"
+        }
+    }
+    puts $fh ".ends"
+    close $fh
+}
+# "XM1__2" of an expanded element, as a message names it
+proc ::inv::e::partname {name orig} {
+    if {![regexp {^(.*)__(\d+)$} $name -> base k]} { return $name }
+    foreach el [dict get $orig elems] {
+        if {[lindex $el 0] ne $base} continue
+        set mn {}
+        foreach p [lindex $el 3] { if {[regexp -nocase {^(m|nf)=(.*)$} $p -> pk v] && [number $v] != 1} { lappend mn "[string tolower $pk]=$v" } }
+        return "$base ([join $mn {, }], device $k of [drawn $el])"
+    }
+    return $name
 }
 
 # The comparisons that failed, again, to name the devices whose W or L differ.  netgen's own
@@ -657,11 +763,24 @@ foreach c {-circuit1 -circuit2} {
 }}]
     close $fh
     set ns [open [file join $build topology.tcl] w]
+    set schfile [dict create]; set orig [dict create]
     dict for {cell v} $todo {
         lassign $v lay sch
+        # an element of m devices or nf fingers is compared as the devices Magic extracts from a
+        # layout: m x nf parallel devices of W/nf each (with merging off, netgen would take it
+        # for one device and fail to match the layout's fingers)
+        dict set orig $cell $sch
+        set x [expand $sch]
+        set sf [kit::view $cell spice]
+        if {$x ne ""} {
+            set sch $x; dict set todo $cell [list $lay $sch]
+            set sf [file join $build $cell.expanded.spice]
+            write_spice $sf $cell $sch
+        }
+        dict set schfile $cell $sf
         set out [file join $build $cell.topology.out]; set mf [file join $build $cell.match]
         file delete $out $mf
-        set cmd [list lvs [list [file join $build $cell.layout.spice] $cell] [list [kit::view $cell spice] $cell] [file join $build topology_setup.tcl] $out]
+        set cmd [list lvs [list [file join $build $cell.layout.spice] $cell] [list $sf $cell] [file join $build topology_setup.tcl] $out]
         set names [lmap el [dict get $sch elems] {ngname $el}]
         puts $ns [string map [list @CMD@ $cmd @MF@ [list $mf] @NAMES@ [list $names] @CELL@ $cell] {
 if {[catch {@CMD@} err]} { puts "LVS_ERR @CELL@ $err" } else {
@@ -691,7 +810,11 @@ if {[catch {@CMD@} err]} { puts "LVS_ERR @CELL@ $err" } else {
         foreach p [dict get [report [file join $build $cell.out]] props] {
             dict set cutoff [string toupper [lindex $p 2]] [lindex $p 6]
         }
-        set found [lmap f [name_props $sch $lay $match $cutoff] {lindex $f 1}]
+        set found {}
+        foreach f [name_props $sch $lay $match $cutoff] {
+            regexp {^(\S+) (.*)$} [lindex $f 1] -> nm rest
+            lappend found "[partname $nm [dict get $orig $cell]] $rest"
+        }
         if {[llength $found]} { dict set named $cell $found }
     }
     return $named

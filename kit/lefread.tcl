@@ -3,10 +3,14 @@
 #   lef::read file  -> dict macro-name -> macro dict (cached per file)
 # A macro dict holds:
 #   name class origin {x y} size {w h} site symmetry file line
-#   pins   dict pin -> {direction use ports line direction_line use_line tristate}
+#   pins   dict pin -> {direction use ports line direction_line use_line tristate antenna}
 #          ports: list of port, a port is a list of {layer rect line}; line: the PIN statement's
 #          line, direction_line/use_line: those statements' lines ("" when absent); tristate 1 for
-#          DIRECTION OUTPUT TRISTATE (direction then reads OUTPUT)
+#          DIRECTION OUTPUT TRISTATE (direction then reads OUTPUT); antenna: the pin's ANTENNA*
+#          statements in file order, each {keyword value text layer model line}: value a double
+#          (um2 for the area figures, a ratio for ANTENNAMAX*CAR), text the number as written (its
+#          decimals say how it was rounded), layer "" without LAYER, model the ANTENNAMODEL in
+#          force (OXIDE1 until one is given)
 #   obs    list of {layer rect line}
 #   vias   list of {name x y line}             (VIA statements inside PORT/OBS; not expanded)
 # Coordinates are integers in geom::unit per um (exact).  Bad input -> ::kit::die "<file>:<line>: <what>".
@@ -296,10 +300,13 @@ proc ::lef::skip_block_plain {what at} {
 proc ::lef::parse_pin {pn at mvar} {
     upvar 1 $mvar m
     variable pos; variable lines
-    set p [dict create direction "" use "" ports {} line [lindex $lines $at] direction_line "" use_line "" tristate 0]
+    set p [dict create direction "" use "" ports {} line [lindex $lines $at] direction_line "" use_line "" tristate 0 antenna {}]
+    set model OXIDE1
     # Skipped pin statements: SHAPE, TAPERRULE, MUSTJOIN, NETEXPR, SUPPLYSENSITIVITY,
-    # GROUNDSENSITIVITY, PROPERTY and the ANTENNA* figures.  They describe the pin for a router
-    # or an antenna check; none holds a port's geometry, DIRECTION or USE, which is all the kit reads.
+    # GROUNDSENSITIVITY and PROPERTY.  They describe the pin for a router; none holds a port's
+    # geometry, DIRECTION, USE or antenna figure, which is all the kit reads.  The ANTENNA*
+    # statements are read in full (kit/lef_antenna.tcl compares the gate and diffusion areas with
+    # the layout): a router's antenna check and repair take the figures from here.
     set simple {SHAPE TAPERRULE MUSTJOIN NETEXPR SUPPLYSENSITIVITY GROUNDSENSITIVITY PROPERTY}
     set stops [concat {DIRECTION USE PORT PIN OBS MACRO ANTENNA*} $simple]
     while {1} {
@@ -325,7 +332,10 @@ proc ::lef::parse_pin {pn at mvar} {
             PORT {
                 dict lappend p ports [parse_geometry "PORT of PIN $pn" $sat m]
             }
-            ANTENNA* { skip_statement $t $stops }
+            ANTENNA* {
+                set a [antenna_statement $t $pn $sat $stops model]
+                if {$a ne ""} { dict lappend p antenna $a }
+            }
             END {
                 set n [next END]
                 if {$n ne $pn} { err "END $n does not close PIN $pn (missing END $pn?)" $sat }
@@ -336,6 +346,53 @@ proc ::lef::parse_pin {pn at mvar} {
             }
         }
     }
+}
+
+# One ANTENNA* statement of a pin (LEF 5.8 macro pin antenna grammar), the keyword read; returns
+# {keyword value text layer model line}, or "" for ANTENNAMODEL (which sets the model in force for
+# the figures after it, in the caller's modelvar).
+#   ANTENNAGATEAREA | ANTENNADIFFAREA | ANTENNAPARTIALMETALAREA | ANTENNAPARTIALMETALSIDEAREA |
+#   ANTENNAPARTIALCUTAREA  value [LAYER name] ;
+#   ANTENNAMAXAREACAR | ANTENNAMAXSIDEAREACAR | ANTENNAMAXCUTCAR  value LAYER name ;
+#   ANTENNAMODEL OXIDE1|OXIDE2|OXIDE3|OXIDE4 ;
+#   ANTENNASIZE | ANTENNAMETALAREA | ANTENNAMETALLENGTH  value [LAYER name] ;   (LEF 5.3 forms)
+# Anything else (an unknown ANTENNA keyword, a value that is no number or is negative, a LAYER
+# without its name, a missing ';') is bad input: a figure the kit cannot read would otherwise be
+# a figure the router reads and nothing checks.
+proc ::lef::antenna_statement {kw pn sat stops modelvar} {
+    upvar 1 $modelvar model
+    variable lines
+    set what "$kw in PIN $pn"
+    if {$kw eq "ANTENNAMODEL"} {
+        set m [next $what]
+        if {$m ni {OXIDE1 OXIDE2 OXIDE3 OXIDE4}} { err "bad ANTENNAMODEL '$m' in PIN $pn (OXIDE1..OXIDE4)" $sat }
+        if {[next $what] ne ";"} { err "missing ';' after $what" $sat }
+        set model $m
+        return ""
+    }
+    set valued {ANTENNAGATEAREA ANTENNADIFFAREA ANTENNAPARTIALMETALAREA ANTENNAPARTIALMETALSIDEAREA
+                ANTENNAPARTIALCUTAREA ANTENNAMAXAREACAR ANTENNAMAXSIDEAREACAR ANTENNAMAXCUTCAR
+                ANTENNASIZE ANTENNAMETALAREA ANTENNAMETALLENGTH}
+    if {$kw ni $valued} { err "unknown statement '$kw' in PIN $pn" $sat }
+    set text [next $what]
+    if {$text eq ";" || $text eq "END" || [regexp {^[A-Z]+$} $text]} { err "$what without its value" $sat }
+    if {![string is double -strict $text] || ![regexp {^[0-9.eE+-]+$} $text]} { err "bad number '$text' in $what" $sat }
+    if {$text < 0} { err "negative value '$text' in $what" $sat }
+    set layer ""
+    set t [next $what]
+    if {$t eq "LAYER"} {
+        set layer [next $what]
+        if {$layer in {; END LAYER} || [string match ANTENNA* $layer]} { err "LAYER without a name in $what" $sat }
+        set t [next $what]
+    }
+    if {$t ne ";"} {
+        foreach k [concat END $stops] {
+            if {[string match $k $t]} { err "missing ';' after $what (the next statement $t begins before it)" $sat }
+        }
+        err "unexpected '$t' in $what (value \[LAYER name\] ;)" $sat
+    }
+    if {$layer eq "" && [string match ANTENNAMAX* $kw]} { err "$what needs LAYER name" $sat }
+    return [list $kw [expr {double($text)}] $text $layer $model [lindex $lines $sat]]
 }
 
 # LAYER / RECT / POLYGON / VIA ... up to END.  Returns list of {layer rect line}.

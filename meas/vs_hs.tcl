@@ -24,7 +24,7 @@ proc die {msg} { puts stderr "vs_hs: error: $msg"; exit 2 }
 # ---- the Liberty reader shared with char/check.tcl
 namespace eval char {}
 proc char::die {msg} { ::die $msg }
-source [file join $repo char libread.tcl]
+source [file join $repo kit libread.tcl]
 # ---- LEF: the kit's reader (exact SIZE in geom units)
 namespace eval kit {}
 proc kit::die {msg} { ::die $msg }

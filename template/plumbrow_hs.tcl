@@ -67,6 +67,18 @@ set tap_contacts {psubdiffcont VGND nsubdiffcont VPWR}
 set devices_allowed  {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
 set devices_optional {sky130_fd_pr__nfet_01v8_lvt}
 
+# (d.antenna) How far a LEF pin's ANTENNAGATEAREA / ANTENNADIFFAREA may lie from the layout's own
+# figure for its net (Magic's extraction of the .mag: the sum of L x W of the transistor gates on
+# the net, its n/p diffusion area): |LEF - layout| <= rel x layout + abs (um2), plus half a unit in
+# the last decimal the figure is written with.  Magic's `lef write` adds up the same shapes' areas
+# exactly (multiples of 0.000025 um2 on the 0.005 um grid, which 6 decimals hold) and prints them
+# through float32: its only error is float32 rounding, at most about 2e-7 of the figure (which the
+# 6-decimal print removes below about 2 um2).  Measured: all 81 figures of the 29 cells equal the
+# extraction exactly.  rel 1e-6
+# leaves that rounding a margin of 5 and nothing more: a figure further off was not computed from
+# this layout (a halved gate area is off by 0.5).
+set antenna_tolerance {rel 1e-6 abs 0}
+
 # Hardening check (f): minimum drain-diffusion separation of declared vulnerable node pairs.
 # 2.0 um: charge sharing between same-type drains in 130 nm bulk CMOS reaches about 2 um
 # (Amusan et al., "Charge collection and charge sharing in a 130 nm CMOS technology",
@@ -79,6 +91,8 @@ set hardened_cells {plumbrow__dice_1 plumbrow__setdice_1 plumbrow__diffdice_1 pl
 # The library's Liberty files, read by (p) for the cells' pins (a path relative to this file's
 # folder, or one with $PDK_ROOT/$FLOW_HOME; -liberty on the kit's command line takes their place).
 set liberty {../lib/plumbrow__tt_025C_1v80.lib ../lib/plumbrow__ss_100C_1v60.lib ../lib/plumbrow__ff_n40C_1v95.lib}
+# The library's Verilog file, read per module by (p); empty: each cell's own <cell>.v is its model.
+set verilog {}
 
 # Tool set-up (environment variables are expanded by the kit).
 set magicrc   {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}

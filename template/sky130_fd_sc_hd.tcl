@@ -36,6 +36,9 @@ set clock_pins {CLK CLK_N GATE GATE_N SLEEP_B}
 # (inputs, the power pins, outputs; VPWRIN before VPWR in the lpflow level shifters)
 set port_order {input KAPWR LOWLVPWR VGND VNB VPB VPWRIN VPWR output}
 set liberty {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib}
+# hd ships no Verilog per cell: its one Verilog file, read per module by (p) (every variant of a
+# module in it, USE_POWER_PINS or not, read as one port list)
+set verilog {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v}
 
 # nwell of the hd cells: y 1.305 to 2.91 (0.19 above the VPWR rail), full cell width + 0.19.
 set nwell_y   {1.305 2.91}
@@ -54,6 +57,12 @@ set tap_contacts {psubdiffcont VGND nsubdiffcont VPWR}
 set devices_allowed  {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
 set devices_optional {sky130_fd_pr__special_nfet_01v8 sky130_fd_pr__special_pfet_01v8_hvt
                       sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_generic_po sky130_fd_pr__diode_pw2nd_05v5}
+
+# (d.antenna) LEF antenna figures against Magic's extraction of the .mag, as in
+# template/plumbrow_hs.tcl.  Measured on all 437 hd cells: the 1760 figures whose net holds what
+# they measure equal the extraction exactly (the hd LEF writes them to 6 decimals, which hold every
+# area on the 0.005 um grid), so the same float32 margin applies.
+set antenna_tolerance {rel 1e-6 abs 0}
 
 set harden_min_distance 2.0
 set hardened_cells {}

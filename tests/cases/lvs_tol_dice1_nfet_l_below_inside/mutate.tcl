@@ -1,0 +1,4 @@
+# Deliberate test change, not a fault (a valid variant within the setup's tolerance): this script makes the copy for the passing counterpart lvs_tol_dice1_nfet_l_below_inside.
+# XM2 of plumbrow__dice_1: L just inside the tolerance, below.
+set cell plumbrow__dice_1; set dev XM2; set prop L; set side below; set where inside
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lvs_tolerance.tcl]

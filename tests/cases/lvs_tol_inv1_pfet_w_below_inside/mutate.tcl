@@ -1,0 +1,4 @@
+# Deliberate test change, not a fault (a valid variant within the setup's tolerance): this script makes the copy for the passing counterpart lvs_tol_inv1_pfet_w_below_inside.
+# XM2 of plumbrow__inv_1: W just inside the tolerance, below.
+set cell plumbrow__inv_1; set dev XM2; set prop W; set side below; set where inside
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lvs_tolerance.tcl]

@@ -1,0 +1,4 @@
+# Deliberate test bug: this script makes the faulty copy for the planted case lvs_tol_inv1_pfet_w_below_past (tests/cases/lvs_tol_inv1_pfet_w_below_past/case says what must catch it).
+# XM2 of plumbrow__inv_1: W just past the tolerance, below.
+set cell plumbrow__inv_1; set dev XM2; set prop W; set side below; set where past
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lvs_tolerance.tcl]

@@ -82,6 +82,68 @@ The kit compares each cell's GDS with the layout it checked. One Magic run write
 Limits: labels are matched by string, layer and position, not by text size or orientation; the
 .mag reader flattens subcell labels one level deep.
 
+## (d) Antenna figures (d.antenna)
+Every LEF pin whose port kind is input (from the schematic, else the Verilog model, else the LEF DIRECTION, which c.dir then reports unchecked) and whose net reaches a transistor gate carries ANTENNAGATEAREA; every output whose net reaches diffusion carries ANTENNADIFFAREA. Every such figure, on any pin, equals the layout's own area for that net, and a figure the net cannot support (a gate area where there is no gate, a diffusion area where there is no diffusion) fails. The router's antenna check and repair read these figures and never look at the layout. The kit takes the layout's areas from Magic's extractor, not from `lef write`'s own antenna code: one Magic run flattens each .mag with its own labels and extracts it (`kit/lef_antenna.tcl`). The gate area of a net is the sum of L x W of the transistors whose gate it is; its diffusion area is the net's area in the resistance classes whose types are the tech's antenna diffusion (the extract style's `tiedown` types), plus the area of a diode on the net. The kit reads those classes from the tech file, and they must match the .ext's own `resistclasses` line in count and value, or the run stops. The tolerance is the template's `antenna_tolerance` (plumbrow_hs and hd: rel 1e-6, abs 0) plus half a unit in the figure's last written decimal: Magic adds up the same shapes exactly on the 0.005 um grid, 6 decimals hold every such area, and its only error is float32 rounding, at most about 2e-7 of the figure. All 81 figures of the 29 cells (49 gate, 32 diffusion), and the 1760 figures of sky130_fd_sc_hd whose nets hold what they measure, equal the extraction exactly. A missing ANTENNADIFFAREA on an input, or ANTENNAGATEAREA on an output, is not required, because leaving them out errs on the safe side; when given, they are compared. ANTENNAPARTIAL* and ANTENNAMAX*CAR figures, and figures under an ANTENNAMODEL other than OXIDE1, are read but not compared: Magic writes none of them, and the row's kit library writes only ANTENNAPARTIALMETALSIDEAREA, on 39 of its 3230 pins ($FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef, read). A device whose antenna area the kit cannot read counts as a check not run. A statement that does not parse, an extraction line the kit does not understand, or a Magic run without its sentinel stops the run (exit 2). The check adds about 0.5 s to (d) on the 29 cells and about 3 s on the 437 hd cells. On sky130_fd_sc_hd it finds diode_2's gate area on a net with no gate, and no diffusion figure on the X output of probe_p_8 and probec_p_8 (1.782 um2 of diffusion). Planted cases: `antenna_gate_halved`, `antenna_diff_missing` (both `alone`: only (d) fails, the whole kit running), `antenna_gate_missing`, `antenna_gate_past` (4e-7 past the tolerance, above and below), `antenna_diff_invented`, `antenna_lef_garbled`, `antenna_extract_unfinished`, `antenna_hd_findings`; passing counterparts `antenna_gate_inside` (3e-7 inside), `antenna_clean`.
+
+## (e) LVS
+Magic extracts each layout (`ext2spice lvs`, a port shorted to another written as a 0-ohm
+resistor) and netgen compares it with the schematic netlist under the PDK's setup
+(`sky130A_setup.tcl`, named by the template's `netgen_setup`).
+- **Tolerance.** The setup compares W and L of nfet_01v8 and pfet_01v8 with a tolerance of
+  1 %, as netgen computes it: 2|a-b|/(a+b), which its report prints as `delta`.  On inv_1's
+  nfet (W 0.74) that passes W 0.7327..0.7474 and fails 0.7326 and 0.7475.  The planted cases
+  `lvs_tol_<cell>_<nfet|pfet>_<w|l>_<above|below>_<past|inside>` (inv_1 and dice_1, 32 cases)
+  move one device to the nearest value on a 0.0001 um grid just past the limit, and just inside
+  it, on each side; the limit is read from the setup file at run time
+  (`tests/lvs_tolerance.tcl`), so the cases follow the setup.  Each past case runs the whole kit
+  and only (e) may fail (`alone` in the case file); each inside case must pass the whole kit.
+- **Multipliers and fingers.** The setup reads `m` as m devices in parallel and merges parallel
+  devices by adding W, and it ignores `nf` (W is the width of all fingers together).  So one
+  schematic device W=0.74 m=2 or W=1.48 nf=2 equals inv_2's two parallel 0.74 fingers
+  (`lvs_m2_equal`, `lvs_nf2_equal` pass the whole kit), while W=1.48 m=2 (twice the width) and
+  W=0.74 nf=2 (W read as one finger's width: half) fail (`lvs_m2_double`, `lvs_nf2_half`).  To name
+  such a device, (e) compares it as the m x nf devices of W/nf a layout holds:
+  `XM1 (m=2, device 1 of 2) (layout X0): W 0.74 in layout, 1.48 in schematic (100.00 % wider)`.
+  The kit's own device count, which it compares as drawn, counts an element as m x nf devices.
+- **Devices without a partner.** When the netlists do not match, the FAIL names every device
+  netgen matched to nothing, with its model, terminals, W and L as its netlist writes them: a
+  series nfet deleted from nand2_1's schematic gives `no partner for layout device X0
+  (sky130_fd_pr__nfet_01v8, terminals a_111_54# B VGND VNB, W 0.74 L 0.15)` (`lvs_series_removed`).
+- **Shorts.** A met1 bar joining inv_1's A and Y extracts as a 0-ohm resistor between the two
+  ports, and (e) fails `port ties differ: layout shorts A-Y, schematic ties none`
+  (`lvs_short_met1`; only (e) runs there, since the copy's LEF and GDS keep the cell as it was).
+- **Port order (e.order).** netgen and the kit's other port checks match ports by name, so a
+  .subckt line with two ports swapped passes them, and whatever calls the cell by position (a
+  characterization deck, a block's SPICE netlist, a CDL) is wired wrong.  The template states
+  the order (`port_order`; plumbrow_hs: `input VGND VNB VPB VPWR output`, every input in the
+  schematic's order, the supply and body pins the cell has in that order, every output).  (e)
+  fails when the extracted layout's .subckt order differs from the schematic netlist's, and when
+  the schematic netlist's differs from the template's order; a port the order has no place for
+  fails too.  A port's kind comes from the schematic's pin symbols, else the Verilog model, else
+  the LEF DIRECTION (a foreign library that ships neither).  The layout numbers its ports in the
+  schematic's order (`cg::pin`, gen/cellgen.tcl), so the extracted netlist, the LEF pins and the
+  schematic netlist list the ports alike.  Planted: nand2_1 with A and B swapped, inv_1 with A
+  and Y swapped, dice_1 with VNB and VPB swapped on the schematic netlist's .subckt line (each
+  fails (e) alone); a layout numbering B before A (`lvs_port_order_layout`, the layout's term
+  alone) and both netlists output-first (`lvs_port_order_stated`, the template's term alone).
+- **Limit.** A device in a group of parallel devices is judged by the group, since the setup
+  adds their W before it compares: one of inv_8's eight parallel 0.74 um nfets written 1.1 %
+  wider in the schematic (0.7482) moves the group by 0.14 %, and (e) passes it (tried on a copy).
+
+## (p) One port list in every view
+Per cell, (p) (`kit/inv_ports.tcl`) reads the ports of every view and compares them: the schematic's pin symbols (ipin.sym input, opin.sym output, iopin.sym inout); the layout's port labels (the `port N dirs <use> <class>` line after an rlabel/flabel: class bidirectional reads as inout, tristate as output); the LEF's PIN DIRECTION and USE; each Liberty file's `pin` and `pg_pin` groups; the Verilog model's ports, both branches of `ifdef USE_POWER_PINS` read. The Liberty files are the template's `liberty` (a relative path is taken from the folder of the file that sets it) or those given with `-liberty FILE[,FILE...]`. The Verilog model is `<cell>.v`; when the template's `verilog` names a file, that library Verilog is read per module instead (sky130_fd_sc_hd ships one file). The rules:
+- Every port of any view is a port of every view.
+- A direction is the same in every view that gives one.
+- A use is the same in the layout, the LEF, the Liberty and the template. In Liberty, pg_type primary_power, backup_power and nwell mean power; primary_ground, backup_ground and pwell mean ground; a pin group means signal. In the template, `pin_use` gives the supply and body pins and any other pin is a signal pin. USE CLOCK and Magic's clock/digital count as signal; c.use tells CLOCK from SIGNAL.
+- A LEF PIN without DIRECTION or USE, or a Magic port of class or use `default`, takes part as "not stated", which disagrees with any stated value.
+- In each Liberty file, a function sits only on output (or inout) pins, and every output pin of a cell with a delay arc has one; an integrated clock gate's gated clock, whose function Liberty gives by `clock_gating_integrated_cell` and `clock_gate_out_pin`, is the exception.
+
+A FAIL names the cell, the port and each view with its file:line and its own words, grouped by value, for example `port Y direction: output in the schematic (plumbrow__inv_1.sch:12 opin), ...; input in Liberty (output_input.lib:3128 pin, direction input)`. (p) does not compare port order, which is (e)'s e.order; a use in the schematic or the Verilog model, which have none; a pg_pin's direction, which Liberty does not give; which supply pin is a well and which a primary supply (both count as power or ground); bus and bundle groups, which the reader does not read and which count as a check not run. A missing view (no `.sch`, `.mag`, `.lef` or Verilog model, or no Liberty named) is a check not run, counted; so is a Liberty cell without any pg_pin, whose supplies are then not compared there. A Liberty file without the cell, or a library Verilog without its module, is a FAIL naming the file. Every Liberty file is read whole by the project's reader (`kit/libread.tcl`, shared with char/ and meas/) before any cell is judged; a file it cannot read stops the run naming file and line. On the 29-cell library (p) takes under a second; on sky130_fd_sc_hd about 9 s for 437 cells (the 13 MB tt Liberty read in about 2 s, the 4 MB Verilog once in under 1 s).
+
+On sky130_fd_sc_hd, (p) finds 1760 direction disagreements, all on supply and body pins (VGND 437, VPWR 436, VPB 436, VNB 428, KAPWR 16, LOWLVPWR 4, VPWRIN 3): the layout's class bidirectional and the LEF's INOUT against the Verilog model's `input`. (p) reports them rather than treat a Verilog supply direction as not stated. It also finds 9 cells absent from the tt Liberty (fill_1/2/4/8, tap_1/2, tapvgnd_1, tapvgnd2_1, tapvpwrvgnd_1) and 4 body ports only in the Verilog (VNB of tapvgnd_1 and tapvgnd2_1; VPB and VNB of tapvpwrvgnd_1), and no disagreement of a signal pin's name, direction or use.
+
+Planted cases: `ports_verilog_renamed` and `ports_lib_output_input` (only (p) fails, the whole kit running); `ports_lef_use` ((p) and c.use); `ports_mag_extra_label` ((p), c.shape, d.gds and (e): an extra layout port cannot be (p)'s alone); `ports_sch_missing` ((p), c.dir and e.order); `ports_lib_cell_absent`, `ports_v_missing`, `ports_lib_garbled`, `ports_lib_truncated`, `ports_liberty_not_found`. Passing counterparts: `ports_clean`, `ports_liberty_sourced` (a template that sources the row template keeps its Liberty); `ports_hd_sample` shows the hd findings on three cells.
+
 ## (f) Storage declarations, pair distance, node labels
 Every cell that the template lists in `hardened_cells` declares its vulnerable storage-node pairs in its schematic (`T {plumbrow_vulnerable_pairs=…}`, docs/storage.md). Every other cell whose schematic netlist holds a storage loop declares either its pairs or `T {plumbrow_storage=unhardened}`. A cell without a declaration therefore cannot pass unmeasured. To find a storage loop, the kit groups the netlist's nets into channel-connected components through transistor source/drain; rails and body pins are excluded, and any other element also joins its nets, which is the cautious side. A component gates another when one of its nets gates a transistor in the other, and a cycle of that graph is a storage loop. A component gating itself counts too, unless it does so through a diode-connected transistor. A component that only one rail drives and that holds no pin cannot hold two values and carries no loop, which is why the tie cells' cross-coupled pair is not storage. The loop is named by its feedback nets (dlatch_1: M MB). For each declared pair, the drain diffusions of both nodes must be at least `harden_min_distance` apart. Rule f.label checks that those distances measure the right nets: the same Magic run extracts the layout, and netgen compares layout and schematic netlists as they are and again with the declared nodes added as ports on both sides. Since netgen matches ports by name, a node label on a net other than the one LVS matches to that schematic node is a pin mismatch, and the FAIL names the node and the schematic net its label sits on. On a symmetric circuit, labels that no valid matching accepts make the port copies fail to match, and the FAIL names the declared nodes together. Labels that the circuit's own symmetry maps onto each other pass, since such a layout is a correct match under those names. If the layout does not match its schematic netlist at all (property differences aside), or the netlist is missing, the labels cannot be checked and the cell fails. Planted cases: `harden_*`.
 
