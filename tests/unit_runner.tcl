@@ -1,5 +1,5 @@
 # Unit tests of the test runner (tests/run.tcl) on a made-up tree:  tclsh tests/unit_runner.tcl
-# checks: 16
+# checks: 20
 # A copy of the runner runs made-up unit tests and cases: what did not run, or ran and checked
 # nothing, must fail; each beside a counterpart that passes.
 # Prints 'N passed, N failed'; exit 1 on any failure.
@@ -84,6 +84,23 @@ lassign [run -ci [file join $root ci]] rc out
 set kept [file join $root ci cases c_ok.txt]
 check "the case's output is kept in the record" [expr {[file exists $kept] && [string match "*checked 5 cells*" [exec cat $kept]]}]
 check "the record names the result" [expr {[file exists [file join $root ci results.txt]] && [string match "*PASS c_ok*" [exec cat [file join $root ci results.txt]]]}]
+
+# ---- alone: the expected check is the only one that fails, the whole kit running
+fresh
+put template/t.tcl "set tap_cell tap\n"
+put kit/plumbrow "puts {FAIL c1 (e) port order: x}\nputs {FAIL c1 (d) other}\nexit 1\n"
+put tests/cases/k_alone/case "template template/t.tcl\ncells c1\nalone\nexpect c1 e port order\n"
+lassign [run] rc out
+check "alone: another check's FAIL line fails the case" [has $out {^FAIL k_alone \(not alone: FAIL c1 \(d\) other\)}]
+put kit/plumbrow "puts {FAIL c1 (e) port order: x}\nexit 1\n"
+lassign [run] rc out
+check "alone: the expected check alone passes" [expr {[has $out {^PASS k_alone$}] && $rc == 0}]
+put tests/cases/k_alone/case "template template/t.tcl\ncells c1\nonly e\nalone\nexpect c1 e port order\n"
+lassign [run] rc out
+check "alone beside only is refused" [has $out {^FAIL k_alone: .*'alone' runs the whole kit}]
+put tests/cases/k_alone/case "template template/t.tcl\ncells c1\nalone\n"
+lassign [run] rc out
+check "alone without an expect line is refused" [has $out {^FAIL k_alone: .*'alone' without an expect line}]
 
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

@@ -78,7 +78,7 @@ LU.2/LU.3 errors that a broken tap causes fail the cells at the box as well as t
 - **c.dir / c.use** (`kit/pin_dir.tcl`): every LEF pin's DIRECTION matches the kind of its port in the schematic (ipin.sym INPUT, opin.sym OUTPUT, iopin.sym INOUT; never OUTPUT TRISTATE, which a schematic port cannot say). Every LEF pin is a port and every port a LEF pin. A cell without a schematic takes its port kinds from its Verilog model; with neither, c.dir is not checked, which counts as a violation. USE follows the template: `pin_use` gives the supply and body pins; every other pin is USE SIGNAL, or USE CLOCK when its name matches a `clock_pins` glob. A missing DIRECTION or USE fails, because the router would have to guess. Messages name the LEF file and line, the pin and both values. A supply or body pin that the LEF calls a signal is left out of the OpenROAD pin-access run, which would otherwise stop on it (DRT-0073). A pin OpenROAD still finds no access point for at all is failed by name, and the run is repeated without it. Planted cases: `tests/cases/pindir_*`.
 
 ## (d) The GDS is the layout (d.gds)
-The kit compares each cell's GDS with the layout it checked. One Magic run writes a GDS from every .mag. Where the template sets `gds_implant_bands`, `kit/gds_implants.py` (the same step `make lib` runs) replaces Magic's implants with the template's bands. KLayout (`kit/gds_xor.py`) then XORs every layer/datatype in either file, flattened and merged, and compares every label both ways by string, layer and position. A difference fails with the layer's sky130 name and number, the XOR area and its bounding box. For example, a contact deleted from the GDS alone gives `GDS differs from the layout on licon1 (66/44): 0.0289 um2 within … (d.gds)`, and a shape moved by one 0.005 um grid step fails as well. A .mag that names a vendor GDS (property GDS_FILE, as in the PDK's sky130_fd_sc_hd) makes Magic copy that GDS verbatim instead of writing its paint. For such a cell the GDS is compared both with that copy (every layer and label) and with the .mag's own paint, which Magic writes with the vendor pointer removed. The paint comparison covers the drawn layers (nwell, diff, tap, poly, contacts, vias, metals), and each pin label of the GDS must lie inside a .mag label with the same text and layer. The pass line names the layers the paint cannot hold (implants, pin shapes, boundary, area ids), which are therefore not compared with the layout. A missing .gds is a check not run (counted). An unreadable GDS, a GDS without the cell, or a vendor GDS Magic cannot open is one line naming the file and exit 2. Planted cases: `gds_licon_deleted`, `gds_mcon_moved`, `gds_label_moved`, `gds_hd_edited`; passing counterparts `gds_clean`, `gds_split_clean`, `gds_hd_clean`. On the 29-cell library (d) takes about 6 s, about 3 s of it KLayout's start-up; on sky130_fd_sc_hd the GDS part adds about 13 s for 437 cells.
+The kit compares each cell's GDS with the layout it checked. One Magic run writes a GDS from every .mag. Where the template sets `gds_implant_bands`, `kit/gds_implants.py` (the same step `make lib` runs) replaces Magic's implants with the template's bands. KLayout (`kit/gds_xor.py`) then XORs every layer/datatype in either file, flattened and merged, and compares every label both ways by string, layer and position. A difference fails with the layer's sky130 name and number, the XOR area and its bounding box. For example, a contact deleted from the GDS alone gives `GDS differs from the layout on licon1 (66/44): 0.0289 um2 within … (d.gds)`, and a shape moved by one 0.005 um grid step fails as well. A .mag that names a vendor GDS (property GDS_FILE, as in the PDK's sky130_fd_sc_hd) makes Magic copy that GDS verbatim instead of writing its paint. For such a cell the GDS is compared both with that copy (every layer and label) and with the .mag's own paint, which Magic writes with the vendor pointer removed. The paint comparison covers the drawn layers (nwell, diff, tap, poly, contacts, vias, metals), and each pin label of the GDS must lie inside a .mag label with the same text and layer. The pass line names the layers the paint cannot hold (implants, pin shapes, boundary, area ids), which are therefore not compared with the layout. A missing .gds is a check not run (counted). An unreadable GDS, a GDS without the cell, or a vendor GDS Magic cannot open is one line naming the file and exit 2. Planted cases: `gds_licon_deleted`, `gds_mcon_moved`, `gds_label_moved`, `gds_hd_edited`; passing counterparts `gds_clean`, `gds_split_clean`, `gds_hd_clean`. On the 29-cell library (d) takes about 3-6 s, about 2-3 s of it KLayout's start-up; on sky130_fd_sc_hd the GDS part adds about 13 s for 437 cells.
 Limits: labels are matched by string, layer and position, not by text size or orientation; the
 .mag reader flattens subcell labels one level deep.
 
@@ -171,9 +171,10 @@ The kit's PASS means the check ran. A check that cannot run is a failure, never 
 
 ## Run time
 The kit prints its run time per invariant at the end of a run.  On the 29-cell library, on two
-cores (`taskset -c 0,1 kit/plumbrow check -template template/plumbrow_hs.tcl -lib build/lib
-<the 29 cells>`, other jobs on the machine's other cores): 168.0 s, of which (a) 4.6 s, (b)
-71.6 s, (c) 9.9 s, (d) 4.5 s, (e) 1.5 s, (f) 3.6 s, (k) 72.3 s.  The same run with the kit of
+cores (`taskset -c 0,1 make -s check` at commit bd4f220, other jobs on the machine's other cores):
+118.8 s, of which (a) 3.0 s, (b) 52.9 s, (c) 9.3 s, (d) 3.1 s (the antenna extraction included),
+(e) 1.1 s, (p) 0.2 s, (f) 2.7 s, (k) 46.4 s.  An earlier run of the kit of commit d7044de, with other
+jobs on the machine, took 168.0 s ((b) 71.6 s, (k) 72.3 s).  The same run with the kit of
 commit 2af5d1d (the circuit of every ordered pair, one shard of rows 19-22 mm long) took
 645.1 s, (b) 217.2 s and (k) 404.6 s.  (b) and
 (k) work on the abutment array, which grows with the square of the cell count, and tpdice_1 is
