@@ -266,7 +266,8 @@ proc ::inv::e::order_check {cell sch lay} {
     if {[kit::tpl_has port_order]} {
         lassign [port_kinds $cell] kinds src
         if {$src eq ""} {
-            lappend why "port order: no view states the port kinds ($cell.sch, $cell.v and $cell.lef missing): the schematic's order not compared with the template's port_order"
+            # a check that cannot run: counted as a violation, reported as not checked
+            kit::skip $cell e "$cell.sch, $cell.v and $cell.lef missing: no view states the port kinds, so the schematic netlist's port order is not compared with the template's port_order (e.order)"
         } else {
             lassign [stated_order $sp $kinds $src] want bad
             if {$bad ne ""} {

@@ -111,7 +111,7 @@ row kit.e.names "kit (e): a W or L difference names the schematic device, its la
 row kit.e.tol "kit (e): one device's W or L just past the netgen setup's tolerance fails (e) alone and just inside passes the whole kit (nfet and pfet, W and L, above and below, a row cell and a storage cell)" \
     {case lvs_tol_inv1_nfet_w_above_past lvs_tol_inv1_nfet_w_above_inside lvs_tol_inv1_nfet_w_below_past lvs_tol_inv1_nfet_w_below_inside lvs_tol_inv1_nfet_l_above_past lvs_tol_inv1_nfet_l_above_inside lvs_tol_inv1_nfet_l_below_past lvs_tol_inv1_nfet_l_below_inside lvs_tol_inv1_pfet_w_above_past lvs_tol_inv1_pfet_w_above_inside lvs_tol_inv1_pfet_w_below_past lvs_tol_inv1_pfet_w_below_inside lvs_tol_inv1_pfet_l_above_past lvs_tol_inv1_pfet_l_above_inside lvs_tol_inv1_pfet_l_below_past lvs_tol_inv1_pfet_l_below_inside lvs_tol_dice1_nfet_w_above_past lvs_tol_dice1_nfet_w_above_inside lvs_tol_dice1_nfet_w_below_past lvs_tol_dice1_nfet_w_below_inside lvs_tol_dice1_nfet_l_above_past lvs_tol_dice1_nfet_l_above_inside lvs_tol_dice1_nfet_l_below_past lvs_tol_dice1_nfet_l_below_inside lvs_tol_dice1_pfet_w_above_past lvs_tol_dice1_pfet_w_above_inside lvs_tol_dice1_pfet_w_below_past lvs_tol_dice1_pfet_w_below_inside lvs_tol_dice1_pfet_l_above_past lvs_tol_dice1_pfet_l_above_inside lvs_tol_dice1_pfet_l_below_past lvs_tol_dice1_pfet_l_below_inside}
 row kit.e.order "kit (e): the extracted layout's .subckt port order is the schematic netlist's, and that is the template's port_order; two ports swapped fail (e) alone" \
-    {case lvs_port_swap_nand2 lvs_port_swap_inv1 lvs_port_swap_body lvs_port_order_layout lvs_port_order_stated lvs_clean}
+    {case lvs_port_swap_nand2 lvs_port_swap_inv1 lvs_port_swap_body lvs_port_order_layout lvs_port_order_stated lvs_port_kinds_missing lvs_clean}
 row kit.e.regress "kit (e): a met1 short, a multiplier or finger count against parallel devices (equal and unequal), a series device removed: each fails naming the difference" \
     {case lvs_short_met1 lvs_m2_equal lvs_m2_double lvs_nf2_equal lvs_nf2_half lvs_series_removed}
 row kit.p "kit (p): one port list in every view (schematic, layout labels, LEF, Liberty, Verilog): a port missing or extra in one view, a direction or a use that differs, a Liberty function on an input or a timed cell's output without one fails naming the port and the views" \
@@ -127,7 +127,7 @@ row kit.badinput "bad input: one-line error naming the file, exit 2 (bad .mag la
 row kit.hd "the kit run on sky130_fd_sc_hd, the views it does not ship counted as checks not run" {target foreign} {line reports/sky130_fd_sc_hd.txt {^ \(a\) }} \
     {line reports/sky130_fd_sc_hd.txt {437 cells, \d+ FAIL lines, 437 of them checks not run}} \
     {case foreign_hd_classes foreign_hd_blame foreign_hd_hier foreign_hd_hier_leaf foreign_hd_reduced foreign_make_kit_silent stage_unknown_cell} \
-    {count foreign_hd_make {^plumbrow: (\d+) cells, \d+ violations \(7 of them checks not run\); report \S*build/tests/foreign_hd_make/reports/library\.txt$} 7}
+    {count foreign_hd_make {^plumbrow: (\d+) cells, \d+ violations \(14 of them checks not run\); report \S*build/tests/foreign_hd_make/reports/library\.txt$} 7}
 
 # ---- the row the cells are drawn on (each promise of the statement with what proves it; a case
 # named here and not yet written leaves its row on the list)

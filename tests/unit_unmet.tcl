@@ -271,7 +271,7 @@ foreach f [glob -directory [file join $repo tests cases foreign_hd_make] *] { cp
 set hdcases {foreign_hd_classes foreign_hd_blame foreign_hd_hier foreign_hd_hier_leaf foreign_hd_reduced foreign_make_kit_silent stage_unknown_cell}
 set res {}; set outs {}
 foreach c $hdcases { lappend res $c PASS; lappend outs $c "ran\n"; put tests/cases/$c/case "shell_pass true\nexpect_text ran\n" }
-set sample "plumbrow: 7 cells, 11 violations (7 of them checks not run); report /x/build/tests/foreign_hd_make/reports/library.txt\n"
+set sample "plumbrow: 7 cells, 18 violations (14 of them checks not run); report /x/build/tests/foreign_hd_make/reports/library.txt\n"
 record [concat $res {foreign_hd_make PASS}] {} [concat $outs [list foreign_hd_make $sample]]
 check "counterpart: make foreign on the sample meets kit.hd" [expr {"kit.hd" ni [listed]}]
 set mk [file join $root flow foreign.mk]

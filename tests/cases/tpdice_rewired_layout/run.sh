@@ -22,6 +22,9 @@ for v in real rewired; do
   mkdir -p $w/$v/$c
   cp build/lib/$c/$c.spice $w/$c/$c.mag $w/$v/$c/
 done
+# the schematics beside them: (e) reads the port kinds from them (e.order); the rewire leaves the ports as they are
+cp build/lib/$c/$c.sch $w/real/$c/
+cp tests/cases/tpdice_rewired/lib/$c/$c.sch $w/rewired/$c/
 # the rewired schematic netlist, as the schematic half stages it
 xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl "set lvs_netlist 1; set top_subckt 1" \
   -o $PWD/$w/rewired/$c -N $c.spice tests/cases/tpdice_rewired/lib/$c/$c.sch >/dev/null 2>&1

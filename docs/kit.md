@@ -120,7 +120,8 @@ resistor) and netgen compares it with the schematic netlist under the PDK's setu
   fails when the extracted layout's .subckt order differs from the schematic netlist's, and when
   the schematic netlist's differs from the template's order; a port the order has no place for
   fails too.  A port's kind comes from the schematic's pin symbols, else the Verilog model, else
-  the LEF DIRECTION (a foreign library that ships neither).  The layout numbers its ports in the
+  the LEF DIRECTION (a foreign library that ships neither); with none of these views the template's
+  term is a check not run, counted (`lvs_port_kinds_missing`).  The layout numbers its ports in the
   schematic's order (`cg::pin`, gen/cellgen.tcl), so the extracted netlist, the LEF pins and the
   schematic netlist list the ports alike.  Planted: nand2_1 with A and B swapped, inv_1 with A
   and Y swapped, dice_1 with VNB and VPB swapped on the schematic netlist's .subckt line (each
