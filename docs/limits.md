@@ -58,6 +58,10 @@ are when another page has them.
     as the walk of (b) is;
   - the block signoff cases (block_*) each run Magic, KLayout and netgen again on a copy (about
     17 CPU s each): a patch to the copy's script is what they test, so they cannot share one run.
+  - the (e) tolerance, port-order and m/nf cases and the `alone` cases of (p) and d.antenna run the
+    whole kit on one cell each (about 8-10 CPU s, half of it (k)'s deck on the one-cell array):
+    at 3a8a4b0 the cases stage took 717 s of the run's 1399 s on two cores (reports/ci_time.txt),
+    against 414 s of 933 s at 715b1f1 before them.
 - **make measure takes about 100 min** (5963 s on two busy cores): tpdiceff_1's 24 pair slots
   double the shared transient (301 ns); a second instance of the cell in the same transient would
   keep it at about 157 ns.
