@@ -11,10 +11,9 @@
 # naming the file (and line), never a 0, a "?" or a line left out of the report.
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
-# -gds FILE: sign off this GDS instead of the routed one; -mutate_ref FILE: a Tcl file defining
-# proc mutate_ref {text} applied to the LVS reference netlist; -drt_report FILE: read the detailed
-# router's violations from FILE instead of the run's 5_route_drc.rpt (all three for the planted faults)
-set opt [dict create work "" lib "" report "" gds "" mutate_ref "" drt_report ""]
+# The planted faults work on a copy of the -work folder (tests/cases/block_copy_clean/copy.sh: a
+# damaged GDS or router report in the copy) or a patched copy of this script, never on a switch here.
+set opt [dict create work "" lib "" report ""]
 set cells {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
@@ -36,11 +35,10 @@ set work [file normalize [dict get $opt work]]
 set res [file join $work results plumbrow_hs plumbrow_block base]
 set top plumbrow_block
 foreach f {6_final.gds 6_final.odb 6_final.sdc} { if {![file readable [file join $res $f]]} { die "[file join $res $f]: missing (run make block first)" } }
-set so [file join $work signoff[expr {[dict get $opt gds] ne "" || [dict get $opt mutate_ref] ne "" || [dict get $opt drt_report] ne "" ? "_fault" : ""}]]
+set so [file join $work signoff]
 file delete -force $so
 file mkdir $so
-set gds [expr {[dict get $opt gds] ne "" ? [file normalize [dict get $opt gds]] : [file join $res 6_final.gds]}]
-if {![file readable $gds]} { die "$gds: GDS not found" }
+set gds [file join $res 6_final.gds]
 
 # ---- the detailed router: its own final count, and the violations its report lists (ORFS goes
 # on to write the GDS after its last iteration even when some remain: a short to a cell's
@@ -48,7 +46,7 @@ if {![file readable $gds]} { die "$gds: GDS not found" }
 # or reformatted report alone must not read as 0: the route log's final count is required and
 # the report must list exactly that many violations.  Read first: these are files, no tool runs.
 set drt_log [file join $work logs plumbrow_hs plumbrow_block base 5_2_route.log]
-set drt_rpt [expr {[dict get $opt drt_report] ne "" ? [file normalize [dict get $opt drt_report]] : [file join $work reports plumbrow_hs plumbrow_block base 5_route_drc.rpt]}]
+set drt_rpt [file join $work reports plumbrow_hs plumbrow_block base 5_route_drc.rpt]
 set dl [readf $drt_log]
 # every detailed_route run ends with "Complete detail routing." (DRT-0198), after the last
 # iteration's "Number of violations = N." (DRT-0199) and before "Total wire length = L um.";
@@ -213,7 +211,6 @@ foreach {- item} [regexp -all -inline {<item>(.*?)</item>} $x] {
 # ---- netgen LVS
 set ref [file join $so $top.ref.spice]
 set reftext "[readf $masters]\n[readf [file join $so $top.cdl]]"
-if {[dict get $opt mutate_ref] ne ""} { source [dict get $opt mutate_ref]; set reftext [mutate_ref $reftext] }
 writef $ref $reftext
 set lvsout [file join $so lvs.out]
 run [file join $so netgen.log] "" netgen -batch lvs "[file join $so $top.layout.spice] $top" "$ref $top" \

@@ -11,9 +11,10 @@
 #          cell_fall, rise_transition and fall_transition
 #   regen  a regeneration (char/char.tcl) is byte-identical to the file
 # -regenerated FILE / -resimulated FILE: compare with the regeneration / re-simulation an earlier
-# run wrote (make libcheck: build/char/check_<corner>/regen.lib, resim.lib) instead of running one
-# (test cases).  Missing, the -liberty file itself, or (resim) not a re-simulation of this corner
-# at this file's point is exit 2.
+# run wrote (make libcheck: build/char/check_<corner>/regen.lib, resim.lib) instead of running one:
+# to judge a Liberty file (a hand-over, an edited copy) against a corner already characterized
+# without the characterizer's minutes; the lib_* cases use it for that reason.  Missing, the
+# -liberty file itself, or (resim) not a re-simulation of this corner at this file's point is exit 2.
 # sta and resim name every cell they leave out and why, and end with a count line:
 #   resim: <n> cells: <r> re-simulated, <k> without a delay arc (<p> without an output pin, <q> with constant outputs only, <u> with a non-constant output)
 #   sta: <n> cells: <r> with a path, <k> without a delay arc (<p> without an output pin, <q> with constant outputs only, <u> with a non-constant output)

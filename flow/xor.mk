@@ -5,7 +5,8 @@
 # xor-kit      every library cell; report build/xor/report.txt, copied to the committed
 #              reports/xor_kit.txt (no time, no path in it: a rerun leaves git status clean); the
 #              runtime goes to the terminal.  Status 0 clean, 1 a FAIL, 2 bad input (below).
-# Variables (the test cases set them so that they write under build/tests only):
+# Variables (to check other GDS files, or to write elsewhere than build/xor and reports/: the
+# test cases use them so that they write under build/tests only):
 #   XOR_GDS     explicit GDS files instead of the library (each <dir>/<cell>.gds beside <cell>.lef);
 #               with XOR_GDS the report is not copied to reports/ unless XOR_REPORT says where
 #   XOR_OUT     run folder (report.txt, klayout.log)

@@ -2,7 +2,7 @@
 # far enough apart.
 #
 # 1. Declarations.  A hardened storage cell declares in its schematic the pairs of storage nodes
-#    whose simultaneous upset flips it (one text line, written by hand, see docs/storage.md):
+#    whose simultaneous upset flips it (one text line of the schematic, see docs/storage.md):
 #      T {plumbrow_vulnerable_pairs=X0 X2, X1 X3} x y 0 0 0.3 0.3 {}
 #    A storage cell that is not hardened (a single-node upset flips it) says so instead:
 #      T {plumbrow_storage=unhardened} x y 0 0 0.3 0.3 {}

@@ -17,13 +17,13 @@ if {[info commands ::mag::read] ne ""} return
 namespace eval ::mag {
     variable cache [dict create]
     variable techs [dict create]
-    variable techdir ""           ;# override for tests; else the folder of the template's magicrc
 }
 
+# The tech file of a .mag's tech: beside the template's magicrc (the kit), else under $PDK_ROOT
+# (a reader outside the kit).
 proc ::mag::techfile {tech} {
-    variable techdir
-    set dir $techdir
-    if {$dir eq "" && [llength [info commands ::kit::tpl_has]] && [::kit::tpl_has magicrc]} {
+    set dir ""
+    if {[llength [info commands ::kit::tpl_has]] && [::kit::tpl_has magicrc]} {
         set dir [file dirname [::kit::tpl magicrc]]
     }
     if {$dir eq "" && [info exists ::env(PDK_ROOT)]} { set dir [file join $::env(PDK_ROOT) $tech libs.tech magic] }

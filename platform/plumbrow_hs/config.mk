@@ -32,7 +32,10 @@ export PLACE_SITE = unit
 export ADDITIONAL_SITES = unitdbl
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
-export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+# the row's PDN, global-route layer adjustments, tracks and fill rules are the sky130hs platform's
+# own, read in place (the geometry is that row's; nothing of them is ours to change)
+export PDN_TCL ?= $(FLOW_HOME)/platforms/sky130hs/pdn.tcl
+export MAKE_TRACKS = $(FLOW_HOME)/platforms/sky130hs/make_tracks.tcl
 export TAP_CELL_NAME = plumbrow__tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export MACRO_PLACE_HALO ?= 40 40
@@ -42,11 +45,11 @@ export CTS_BUF_LIST ?= plumbrow__buf_2 plumbrow__buf_4 plumbrow__buf_8
 export MIN_ROUTING_LAYER = met1
 export MIN_CLK_ROUTING_LAYER = met3
 export MAX_ROUTING_LAYER = met5
-export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+export FASTROUTE_TCL ?= $(FLOW_HOME)/platforms/sky130hs/fastroute.tcl
 # the stock sky130hs.lyt puts routing on wrong GDS layers with KLayout 0.30 (old suffix tags):
 # this one is the sky130hd.lyt (suffix-string tags)
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/plumbrow_hs.lyt
-export FILL_CONFIG = $(PLATFORM_DIR)/fill.json
+export FILL_CONFIG = $(FLOW_HOME)/platforms/sky130hs/fill.json
 export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
 export PWR_NETS_VOLTAGES ?= VDD 1.8
 export GND_NETS_VOLTAGES ?= VSS 0.0

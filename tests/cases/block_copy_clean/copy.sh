@@ -2,9 +2,10 @@
 #   bash tests/cases/block_copy_clean/copy.sh <case>
 # build/tests/<case>/repo: block/signoff.tcl copied, the copy a case may patch (never block/
 #   itself); lib and platform linked to the repo's, where the copy reads the Liberty and setRC.tcl
-# build/tests/<case>/orfs: the -work folder of the case: results linked to build/block's (only
-#   read), the route log and the router report copied, the copies a case may damage.  Signoff
-#   with -work there writes build/tests/<case>/orfs/signoff*, never build/block/signoff*.
+# build/tests/<case>/orfs: the -work folder of the case: each result file linked to build/block's
+#   (a case that damages one, the GDS, removes its link and writes its own file there), the route
+#   log and the router report copied, the copies a case may damage.  Signoff with -work there
+#   writes build/tests/<case>/orfs/signoff, never build/block/signoff.
 set -e
 c=$1
 test -n "$c" || { echo "copy.sh: no case named" >&2; exit 2; }
@@ -13,11 +14,11 @@ for f in results/$base/6_final.gds logs/$base/5_2_route.log reports/$base/5_rout
     test -f $b/$f || { echo "copy.sh: $b/$f: missing (make block)" >&2; exit 2; }
 done
 rm -rf $d/repo $d/orfs
-mkdir -p $d/repo/block $d/orfs/results/plumbrow_hs/plumbrow_block $d/orfs/logs/$base $d/orfs/reports/$base
+mkdir -p $d/repo/block $d/orfs/results/$base $d/orfs/logs/$base $d/orfs/reports/$base
 cp block/signoff.tcl $d/repo/block/
 ln -s "$PWD/lib" $d/repo/lib
 ln -s "$PWD/platform" $d/repo/platform
 ln -s "$PWD/char" $d/repo/char
-ln -s "$PWD/$b/results/$base" $d/orfs/results/$base
+for f in $b/results/$base/*; do ln -s "$PWD/$f" $d/orfs/results/$base/; done
 cp $b/logs/$base/5_2_route.log $d/orfs/logs/$base/
 cp $b/reports/$base/5_route_drc.rpt $d/orfs/reports/$base/

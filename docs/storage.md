@@ -291,7 +291,7 @@ measured or has no setup or critical-charge bisection, or when it checks no cell
 charge; ...)` (planted: measure_no_bisection).  `make measure` exits 1 when a storage cell it
 measured has no bisection data, and its table reads `-` there.
 
-## 5. Layout notes for the layout lead
+## 5. Layout rules the checks rely on
 - Label every declared storage node in the layout with its schematic net name (li1
   label is enough): the check finds a node's drains by Magic's extracted node name.  An
   unlabelled node is a FAIL ("on no drain diffusion").
@@ -301,8 +301,8 @@ measured has no bisection data, and its table reads `-` there.
   three complement nodes mutually.
 
 ## 6. tpdice_1 layout
-`cells/plumbrow__tpdice_1/plumbrow__tpdice_1.mag.tcl` draws the cell by hand with the
-`gen/cellgen.tcl` and `gen/handgen.tcl` primitives; gen/stdgen.tcl cannot route it within the
+`cells/plumbrow__tpdice_1/plumbrow__tpdice_1.mag.tcl` places every device and wire of the cell explicitly
+with the `gen/cellgen.tcl` and `gen/handgen.tcl` primitives; gen/stdgen.tcl cannot route it within the
 tap spacing (layout.md).  54 T, 26.88 um (56 sites, limit 57).
 - Three identical blocks, one per path (A: n0/n3, B: n2/n5, C: n4/n1), 36 slots of 0.24 um
   each: the true node, the complement node, their ring devices, TGs, the path's three write

@@ -41,8 +41,8 @@ a pin for each port of its Verilog model, a delay arc into each output that is n
 and is placed in the routed block; a case that passed, with the lines and counts it must have
 printed; a stage; a log line; a figure read from a report line against its goal.
 spec/unmet.tcl evaluates every row and prints the ones whose probes do not all pass, with the
-measured value or the missing thing.  A row leaves the list only when its probe passes; nothing
-is marked done by hand.
+measured value or the missing thing.  A row leaves the list only when its probe passes; no row
+is marked done without one.
 
 Rows are decided by what this commit's `make test` ran, never by a file's presence, a case's
 name or a line an older run wrote.  The runner keeps what each case printed in
