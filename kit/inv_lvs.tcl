@@ -197,18 +197,14 @@ proc ::inv::e::names {l} { expr {[llength $l] ? [join $l ", "] : "none"} }
 # Kinds (input/output/inout) of a cell's ports and the view they come from: {kinds source}, or
 # {"" ""} when no view states them.
 proc ::inv::e::port_kinds {cell} {
-    if {![llength [info procs ::kit::pindir::sch_ports]]} { source [file join $::kit::kitdir pin_dir.tcl] }
-    set sch [kit::view $cell sch]; set v [kit::view $cell v]
+    if {![llength [info procs ::kit::pindir::cell_ports]]} { source [file join $::kit::kitdir portread.tcl] }
+    lassign [::kit::pindir::cell_ports $cell] ports src
     set kinds [dict create]
-    if {$sch ne ""} {
-        dict for {p kl} [::kit::pindir::sch_ports $sch] {
-            dict set kinds $p [dict get {ipin input opin output iopin inout} [lindex $kl 0]]
+    if {$src ne ""} {
+        dict for {p kl} $ports {
+            dict set kinds $p [dict get {ipin input opin output iopin inout input input output output inout inout} [lindex $kl 0]]
         }
-        return [list $kinds [file tail $sch]]
-    }
-    if {$v ne ""} {
-        dict for {p kl} [::kit::pindir::v_ports $v $cell] { dict set kinds $p [lindex $kl 0] }
-        return [list $kinds [file tail $v]]
+        return [list $kinds $src]
     }
     if {[kit::view $cell lef] ne ""} {
         if {![llength [info procs ::lef::cell_macro]]} {

@@ -415,12 +415,7 @@ proc ::inv::d::ant::check_cell {cell extf upum rel abs} {
         return
     }
     # the port kinds: schematic, else Verilog model, else the LEF's own DIRECTION
-    set ports ""; set src ""
-    if {[set sch [kit::view $cell sch]] ne ""} {
-        set ports [::kit::pindir::sch_ports $sch]; set src [file tail $sch]
-    } elseif {[set v [kit::view $cell v]] ne ""} {
-        set ports [::kit::pindir::v_ports $v $cell]; set src [file tail $v]
-    }
+    lassign [::kit::pindir::cell_ports $cell] ports src
     set extnodes [concat [dict keys [dict get $e nodes]] [dict get $e ports] [join [dict get $e equiv]]]
     set nbad 0; set ncmp [dict create ANTENNAGATEAREA 0 ANTENNADIFFAREA 0]; set notcmp {}; set worst 0.0
     dict for {pn p} [dict get $m pins] {

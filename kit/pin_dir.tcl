@@ -44,14 +44,7 @@ proc ::kit::pindir::check_cell {cell} {
     set lefpath [dict get $m file]
     set lf [file tail $lefpath]
     # the ports and what to call them in a message
-    set ports ""
-    set sch [kit::view $cell sch]
-    set v [kit::view $cell v]
-    if {$sch ne ""} {
-        set ports [sch_ports $sch]; set src [file tail $sch]; set srcname "the schematic's port"
-    } elseif {$v ne ""} {
-        set ports [v_ports $v $cell]; set src [file tail $v]; set srcname "the Verilog model's port"
-    }
+    lassign [cell_ports $cell] ports src srcname
     set items {}
     if {$ports eq ""} {
         lappend items [list - SKIP "$cell.sch and $cell.v missing: LEF DIRECTION not compared with the port kinds (c.dir)"]

@@ -5,9 +5,20 @@
 #   ::kit::pindir::v_ports path cell       -> dict port -> {input|output|inout line}
 #   ::kit::pindir::v_has_module path cell  -> 1 when the file holds that module
 #   ::kit::pindir::bits A[3:0]             -> A[3] A[2] A[1] A[0]
+#   ::kit::pindir::cell_ports cell         -> {ports file what}: the ports and kinds of the view that
+#                                             states a cell's port kinds (schematic, else Verilog model)
 if {[info commands ::kit::pindir::v_ports] ne ""} return
 namespace eval ::kit::pindir {
     variable vcache [dict create]   ;# Verilog file -> its tokens (v_tokens)
+}
+
+# The view that states a cell's port kinds, the schematic, else the Verilog model: {ports file
+# what} with ports as sch_ports or v_ports give them, the view's file name and how a message names
+# one of its ports; {"" "" ""} when the cell has neither (c.dir, e.order and d.antenna then say so).
+proc ::kit::pindir::cell_ports {cell} {
+    if {[set sch [kit::view $cell sch]] ne ""} { return [list [sch_ports $sch] [file tail $sch] "the schematic's port"] }
+    if {[set v [kit::view $cell v]] ne ""} { return [list [v_ports $v $cell] [file tail $v] "the Verilog model's port"] }
+    return {{} {} {}}
 }
 
 # Expand a bus name A[3:0] into A[3] A[2] A[1] A[0] (the LEF names bits one by one).

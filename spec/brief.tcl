@@ -1,7 +1,7 @@
 # The brief: one row for every item the library promises.  spec/unmet.tcl evaluates each row's
 # probes against the tree, the committed reports and the results of the last `make test`
 # (build/ci), and prints the rows not yet met.  A row leaves the list only when all its probes
-# pass; nothing here is marked done by hand.
+# pass; no row is marked done without them.
 # A row is decided by what this commit's `make test` ran: results (build/ci/results.txt,
 # stages.txt) count only when build/ci/commit is HEAD; a case counts only with what it printed
 # in that run (build/ci/cases/<case>.txt), a log only when written after the run began.  A case's
@@ -111,11 +111,11 @@ row kit.e.names "kit (e): a W or L difference names the schematic device, its la
 row kit.e.tol "kit (e): one device's W or L just past the netgen setup's tolerance fails (e) alone and just inside passes the whole kit (nfet and pfet, W and L, above and below, a row cell and a storage cell)" \
     {case lvs_tol_inv1_nfet_w_above_past lvs_tol_inv1_nfet_w_above_inside lvs_tol_inv1_nfet_w_below_past lvs_tol_inv1_nfet_w_below_inside lvs_tol_inv1_nfet_l_above_past lvs_tol_inv1_nfet_l_above_inside lvs_tol_inv1_nfet_l_below_past lvs_tol_inv1_nfet_l_below_inside lvs_tol_inv1_pfet_w_above_past lvs_tol_inv1_pfet_w_above_inside lvs_tol_inv1_pfet_w_below_past lvs_tol_inv1_pfet_w_below_inside lvs_tol_inv1_pfet_l_above_past lvs_tol_inv1_pfet_l_above_inside lvs_tol_inv1_pfet_l_below_past lvs_tol_inv1_pfet_l_below_inside lvs_tol_dice1_nfet_w_above_past lvs_tol_dice1_nfet_w_above_inside lvs_tol_dice1_nfet_w_below_past lvs_tol_dice1_nfet_w_below_inside lvs_tol_dice1_nfet_l_above_past lvs_tol_dice1_nfet_l_above_inside lvs_tol_dice1_nfet_l_below_past lvs_tol_dice1_nfet_l_below_inside lvs_tol_dice1_pfet_w_above_past lvs_tol_dice1_pfet_w_above_inside lvs_tol_dice1_pfet_w_below_past lvs_tol_dice1_pfet_w_below_inside lvs_tol_dice1_pfet_l_above_past lvs_tol_dice1_pfet_l_above_inside lvs_tol_dice1_pfet_l_below_past lvs_tol_dice1_pfet_l_below_inside}
 row kit.e.order "kit (e): the extracted layout's .subckt port order is the schematic netlist's, and that is the template's port_order; two ports swapped fail (e) alone" \
-    {case lvs_port_swap_nand2 lvs_port_swap_inv1 lvs_port_swap_body lvs_port_order_layout lvs_port_order_stated lvs_port_kinds_missing lvs_clean}
+    {case lvs_port_swap_nand2 lvs_port_swap_inv1 lvs_port_swap_body lvs_port_order_layout lvs_port_order_stated lvs_port_kinds_missing lvs_port_order_no_place lvs_clean}
 row kit.e.regress "kit (e): a met1 short, a multiplier or finger count against parallel devices (equal and unequal), a series device removed: each fails naming the difference" \
     {case lvs_short_met1 lvs_m2_equal lvs_m2_double lvs_nf2_equal lvs_nf2_half lvs_series_removed}
 row kit.p "kit (p): one port list in every view (schematic, layout labels, LEF, Liberty, Verilog): a port missing or extra in one view, a direction or a use that differs, a Liberty function on an input or a timed cell's output without one fails naming the port and the views" \
-    {invariant p} {case ports_verilog_renamed ports_lib_output_input ports_lef_use ports_mag_extra_label ports_sch_missing ports_lib_cell_absent ports_v_missing ports_lib_garbled ports_lib_truncated ports_liberty_not_found ports_clean ports_liberty_sourced ports_hd_sample}
+    {invariant p} {case ports_verilog_renamed ports_lib_output_input ports_lib_no_function ports_lef_use ports_mag_extra_label ports_sch_missing ports_lib_cell_absent ports_v_missing ports_lib_garbled ports_lib_truncated ports_liberty_not_found ports_clean ports_liberty_sourced ports_hd_sample}
 row kit.antenna "kit (d): LEF ANTENNAGATEAREA on inputs reaching a gate and ANTENNADIFFAREA on outputs reaching diffusion, each equal to the layout's extraction within the template's antenna_tolerance; none the layout does not support" \
     {invariant d} {case antenna_gate_halved antenna_diff_missing antenna_gate_missing antenna_gate_past antenna_gate_inside antenna_diff_invented antenna_lef_garbled antenna_extract_unfinished antenna_clean antenna_hd_findings}
 row kit.c.labels "kit (c): a label attached as Magic attaches it (overhanging its shape passes, off its shape fails)" \

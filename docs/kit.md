@@ -121,7 +121,8 @@ resistor) and netgen compares it with the schematic netlist under the PDK's setu
   the schematic netlist's differs from the template's order; a port the order has no place for
   fails too.  A port's kind comes from the schematic's pin symbols, else the Verilog model, else
   the LEF DIRECTION (a foreign library that ships neither); with none of these views the template's
-  term is a check not run, counted (`lvs_port_kinds_missing`).  The layout numbers its ports in the
+  term is a check not run, counted (`lvs_port_kinds_missing`).  A template whose order leaves out a pin the cell
+  has fails naming it (`lvs_port_order_no_place`).  The layout numbers its ports in the
   schematic's order (`cg::pin`, gen/cellgen.tcl), so the extracted netlist, the LEF pins and the
   schematic netlist list the ports alike.  Planted: nand2_1 with A and B swapped, inv_1 with A
   and Y swapped, dice_1 with VNB and VPB swapped on the schematic netlist's .subckt line (each
@@ -143,7 +144,7 @@ A FAIL names the cell, the port and each view with its file:line and its own wor
 
 On sky130_fd_sc_hd, (p) finds 1760 direction disagreements, all on supply and body pins (VGND 437, VPWR 436, VPB 436, VNB 428, KAPWR 16, LOWLVPWR 4, VPWRIN 3): the layout's class bidirectional and the LEF's INOUT against the Verilog model's `input`. (p) reports them rather than treat a Verilog supply direction as not stated. It also finds 9 cells absent from the tt Liberty (fill_1/2/4/8, tap_1/2, tapvgnd_1, tapvgnd2_1, tapvpwrvgnd_1) and 4 body ports only in the Verilog (VNB of tapvgnd_1 and tapvgnd2_1; VPB and VNB of tapvpwrvgnd_1), and no disagreement of a signal pin's name, direction or use.
 
-Planted cases: `ports_verilog_renamed` and `ports_lib_output_input` (only (p) fails, the whole kit running); `ports_lef_use` ((p) and c.use); `ports_mag_extra_label` ((p), c.shape, d.gds and (e): an extra layout port cannot be (p)'s alone); `ports_sch_missing` ((p), c.dir and e.order); `ports_lib_cell_absent`, `ports_v_missing`, `ports_lib_garbled`, `ports_lib_truncated`, `ports_liberty_not_found`. Passing counterparts: `ports_clean`, `ports_liberty_sourced` (a template that sources the row template keeps its Liberty); `ports_hd_sample` shows the hd findings on three cells.
+Planted cases: `ports_verilog_renamed`, `ports_lib_output_input` (an output declared input, which also carries a function) and `ports_lib_no_function` (an output of a timed cell without one) (only (p) fails, the whole kit running); `ports_lef_use` ((p) and c.use); `ports_mag_extra_label` ((p), c.shape, d.gds and (e): an extra layout port cannot be (p)'s alone); `ports_sch_missing` ((p), c.dir and e.order); `ports_lib_cell_absent`, `ports_v_missing`, `ports_lib_garbled`, `ports_lib_truncated`, `ports_liberty_not_found`. Passing counterparts: `ports_clean`, `ports_liberty_sourced` (a template that sources the row template keeps its Liberty); `ports_hd_sample` shows the hd findings on three cells.
 
 ## (f) Storage declarations, pair distance, node labels
 Every cell that the template lists in `hardened_cells` declares its vulnerable storage-node pairs in its schematic (`T {plumbrow_vulnerable_pairs=…}`, docs/storage.md). Every other cell whose schematic netlist holds a storage loop declares either its pairs or `T {plumbrow_storage=unhardened}`. A cell without a declaration therefore cannot pass unmeasured. To find a storage loop, the kit groups the netlist's nets into channel-connected components through transistor source/drain; rails and body pins are excluded, and any other element also joins its nets, which is the cautious side. A component gates another when one of its nets gates a transistor in the other, and a cycle of that graph is a storage loop. A component gating itself counts too, unless it does so through a diode-connected transistor. A component that only one rail drives and that holds no pin cannot hold two values and carries no loop, which is why the tie cells' cross-coupled pair is not storage. The loop is named by its feedback nets (dlatch_1: M MB). For each declared pair, the drain diffusions of both nodes must be at least `harden_min_distance` apart. Rule f.label checks that those distances measure the right nets: the same Magic run extracts the layout, and netgen compares layout and schematic netlists as they are and again with the declared nodes added as ports on both sides. Since netgen matches ports by name, a node label on a net other than the one LVS matches to that schematic node is a pin mismatch, and the FAIL names the node and the schematic net its label sits on. On a symmetric circuit, labels that no valid matching accepts make the port copies fail to match, and the FAIL names the declared nodes together. Labels that the circuit's own symmetry maps onto each other pass, since such a layout is a correct match under those names. If the layout does not match its schematic netlist at all (property differences aside), or the netlist is missing, the labels cannot be checked and the cell fails. Planted cases: `harden_*`.
