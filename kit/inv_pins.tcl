@@ -1,5 +1,6 @@
 # (c) Pins: every LEF pin rect lies inside a labelled layout shape of the same net and layer
-# (kit/pin_shape.tcl, pure Tcl), and OpenROAD finds an access point for every signal pin on a
+# (kit/pin_shape.tcl, pure Tcl), every signal pin's PORT shapes lie on the template's pin_layers
+# (kit/pin_layer.tcl, pure Tcl, rule c.layer), and OpenROAD finds an access point for every signal pin on a
 # routing track (kit/pin_access.tcl, one OpenROAD run for all cells), and a via of the tech LEF
 # fits at one of its on-track access points (kit/pin_via.tcl, pure Tcl, rule c.via).  First, each
 # LEF pin's DIRECTION and USE are checked against the schematic's port kinds and the template
@@ -7,6 +8,7 @@
 # signal is left out of the OpenROAD run, so c.use names it instead of OpenROAD stopping on it.
 source [file join $kit::kitdir pin_dir.tcl]
 source [file join $kit::kitdir pin_shape.tcl]
+source [file join $kit::kitdir pin_layer.tcl]
 source [file join $kit::kitdir pin_via.tcl]
 if {[file exists [file join $kit::kitdir pin_access.tcl]]} { source [file join $kit::kitdir pin_access.tcl] }
 namespace eval ::inv::c {}
@@ -28,6 +30,7 @@ proc ::inv::c::run {cells} {
     lassign [::kit::pin_dir $cells] res exclude
     record $res "LEF DIRECTION and USE match the ports and the template"
     record [::kit::pin_shape $cells] "LEF pins inside labelled shapes"
+    record [::kit::pin_layer $cells] "signal pins on the template's pin_layers {[kit::tpl pin_layers]}"
     if {[llength [info commands ::kit::pin_access]]} {
         record [::kit::pin_access $cells $exclude] "OpenROAD access point on a track"
     } else {
