@@ -28,7 +28,7 @@ tools:
 	@bash flow/check_tools.sh
 
 # --- layout: one Magic run draws every cell, writes .mag, .lef and .gds -------------------------
-$(LIB)/.layout: $(wildcard cells/*/*.mag.tcl) $(wildcard cells/*/*.sch) gen/cellgen.tcl gen/handgen.tcl gen/stdgen.tcl flow/layout.tcl kit/gds_implants.py $(TEMPLATE) | tools
+$(LIB)/.layout: $(wildcard cells/*/*.mag.tcl) $(wildcard cells/*/*.sch) gen/cellgen.tcl gen/handgen.tcl gen/stdgen.tcl flow/layout.tcl flow/lef_pins.tcl kit/gds_implants.py $(TEMPLATE) | tools
 	@mkdir -p $(LIB)
 	@echo "layout: $(words $(CELLS)) cells"
 	@CELLS="$(CELLS)" $(MAGIC) flow/layout.tcl </dev/null > $(BUILD)/layout.log 2>&1; \

@@ -6,6 +6,7 @@
 namespace eval ::tpl { source template/plumbrow_hs.tcl }
 source gen/cellgen.tcl
 source gen/handgen.tcl
+source flow/lef_pins.tcl
 snap internal
 set src [expr {[info exists env(LAYOUT_SRC)] ? $env(LAYOUT_SRC) : "cells/%c/%c.mag.tcl"}]
 set outdir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/lib"}]
@@ -22,6 +23,12 @@ foreach c $env(CELLS) {
         continue
     }
     lef write $c.lef {*}$::lef_write_options
+    # signal pins on the template's pin layers only, the rest of their nets as OBS (flow/lef_pins.tcl)
+    if {[catch {::lefpins::restrict $c.lef $::tpl::pin_layers [concat [dict keys $::tpl::pin_use] $::tpl::body_pins]} err]} {
+        puts "LAYOUT_ERROR $c: $err"
+        cd ../../..
+        continue
+    }
     gds write $c.gds
     puts "LAYOUT_OK $c"
     cd ../../..

@@ -356,6 +356,11 @@ proc cg::nandnor2 {kind wn wp} {
         set ly0 [expr {$y0-0.08}]; set ly1 [expr {$y1+0.08}]
         li [lindex $lx 0] $ly0 [lindex $lx 1] $ly1
         pin $outer locali [lindex $lx 0] $ly0 [lindex $lx 1] $ly1 signal input
+        # the LEF pin is li1 only (template pin_layers) and the strap an obstruction there: the
+        # pad reaches over the next met1 track away from the strap (1.665 above a pad at level
+        # L, 1.295 below one at H), where a via pad keeps 0.14 from the strap
+        set ya [expr {$lvo eq "L" ? 1.665 : 1.295}]
+        li [lindex $lx 0] [expr {min($ly0, $ya-0.085)}] [lindex $lx 1] [expr {max($ly1, $ya+0.085)}]
         # mcon on the met1 track of the pad (1.295 / 1.665), not the cut's centre
         set ym [expr {0.185 + 0.37*round(($y0+$y1)/2.0/0.37 - 0.5)}]
         set xm [expr {([lindex $lx 0]+[lindex $lx 1])/2.0}]

@@ -15,7 +15,11 @@
 #   and two shapes of one net there that overlap by >= 0.17 are bridged into one;
 #   pins: li1 pads (0.30 x 0.19, li.6) in a pin column with no diffusion, at an even slot
 #   (0.02 off the li1 track x = 0.24 + 0.48 m, widened to cover it), one per pin net on its
-#   track; the slot after a pin column stays empty, as the pad reaches 0.195 into it.
+#   track; the slot after a pin column stays empty, as the pad reaches 0.195 into it.  The LEF
+#   carries a pin on li1 only (the template's pin_layers; flow/lef_pins.tcl writes the rest of
+#   its net as OBS), so the router cannot land on the pin's own met1 track: each pin also has an
+#   access track, a second pad in its column joined to the first by li, where the via pad the
+#   router drops (an mcon's met1, 0.29 x 0.23) keeps met1.2 from every other met1 of the cell.
 # The track assignment is a backtracking search; it fails with the conflicting slot
 # named, and the cell script then changes its column order.
 namespace eval sg {
@@ -246,7 +250,8 @@ proc sg::terminals {pl} {
 
 # li items of a net for track t ("" = no track): list {slot y0 y1 mcon pads}, pads a list
 # of {kind level} of the gate pads in the item (for the poly order of a split gate).
-proc sg::net_items {net tl t cw diffs} {
+# ta: a pin net's access track (its pin item reaches over it too), "" for none.
+proc sg::net_items {net tl t cw diffs {ta ""}} {
     set items {}
     set byslot [dict create]
     foreach term $tl { lassign $term s k; dict lappend byslot $s $k }
@@ -275,7 +280,11 @@ proc sg::net_items {net tl t cw diffs} {
                     set y [YL $lv]
                     lappend its [list [expr {min($y-0.165, [Y $t]-0.085)}] [expr {max($y+0.165, [Y $t]+0.085)}]]
                 }
-                pin { lappend its [list [expr {[Y $t]-0.095}] [expr {[Y $t]+0.095}]] }
+                pin {
+                    set y0 [expr {[Y $t]-0.095}]; set y1 [expr {[Y $t]+0.095}]
+                    if {$ta ne ""} { set y0 [expr {min($y0, [Y $ta]-0.095)}]; set y1 [expr {max($y1, [Y $ta]+0.095)}] }
+                    lappend its [list $y0 $y1]
+                }
             }
         }
         # one net's shapes in one slot: n and p contact of one net join through the middle
@@ -406,8 +415,16 @@ proc sg::assign {pl terms cw {met2 {}}} {
         set c {}
         # {met2 net ...} of the cell: met2 only; {met2 *}: every net may take met2 after met1
         set layers [expr {$net in $met2 ? "m2" : ("*" in $met2 ? "m1 m2" : "m1")}]
+        # a pin net: each track with each access track, the nearest first
+        set ps [lmap term [dict get $terms $net] { expr {[lindex $term 1] eq "pin" ? [lindex $term 0] : [continue]} }]
+        if {[llength $ps] > 1} { error "net $net: pins in more than one column (slots $ps)" }
         foreach layer $layers {
-            foreach t {0 1 2 3 4 5 6} { if {[net_items $net [dict get $terms $net] $t $cw $diffs] ne ""} { lappend c [list $layer $t] } }
+            foreach t {0 1 2 3 4 5 6} {
+                if {[net_items $net [dict get $terms $net] $t $cw $diffs] eq ""} continue
+                if {![llength $ps]} { lappend c [list $layer $t "" ""]; continue }
+                set tas [lsort -integer -command [list apply {{t a b} {expr {abs($a-$t) == abs($b-$t) ? $a-$b : abs($a-$t)-abs($b-$t)}}} $t] {0 1 2 3 4 5 6}]
+                foreach ta $tas { if {$ta != $t} { lappend c [list $layer $t $ta [lindex $ps 0]] } }
+            }
         }
         if {![llength $c]} { error "net $net: no track where its gate pads fit" }
         lappend cands $c
@@ -439,17 +456,21 @@ proc sg::via_slots {its} {
     return $vs
 }
 
-# Routing shapes of a net as assigned, v = {layer t lo hi vias}: met1 pieces {t lo hi kind},
+# Routing shapes of a net as assigned, v = {layer t lo hi vias acc} (acc: {access-track slot} of
+# a pin net, else empty): met1 pieces {t lo hi kind},
 # kind w (a met1 net's track: 0.23 high, or 0.14 between 0.23 mcon pads, kind m, in a cell
 # with met2 nets) or l (a met2 net's landing pad, 0.26 high for via1's 0.055 enclosure).
 proc sg::m1_pieces {v} {
-    lassign $v layer t lo hi vias
+    lassign $v layer t lo hi vias acc
     if {$layer eq "m1"} {
         set ps [list [list $t $lo $hi w]]
         if {$::sg::narrow_} { foreach s $vias { lappend ps [list $t $s $s m] } }
-        return $ps
+    } else {
+        set ps [lmap s $vias { list $t $s $s l }]
     }
-    return [lmap s $vias { list $t $s $s l }]
+    # a pin's access: the router's via pad, 0.23 high like a wide track
+    foreach a $acc { lassign $a ta s; lappend ps [list $ta $s $s w] }
+    return $ps
 }
 # Do two routed nets collide on met1 or met2?  met1: one track keeps 2 slots between pieces
 # (0.145 segment ends, 0.165 pad ends, met1.2 0.14).  A landing pad is 0.125 from a 0.23
@@ -479,6 +500,14 @@ proc sg::route_conflict {va vb} {
     return ""
 }
 
+# The route of a net on a candidate (layer, track t, access track ta at pin slot ps).
+proc sg::route_of {layer t lo hi its ta ps} {
+    set vias [via_slots $its]
+    set acc [expr {$ta eq "" ? {} : [list [list $ta $ps]]}]
+    if {$layer eq "m1"} { return [list m1 $t $lo $hi $vias $acc] }
+    return [list m2 $t [lindex $vias 0] [lindex $vias end] $vias $acc]
+}
+
 proc sg::solve {tracked cands terms cw i asg occ} {
     upvar #0 ::sg::diffs_ diffs
     variable solve_nodes; variable best; variable bestfail; variable bestli
@@ -487,12 +516,10 @@ proc sg::solve {tracked cands terms cw i asg occ} {
     lassign [lindex $tracked $i] net lo hi
     set tl [dict get $terms $net]
     foreach cand [lindex $cands $i] {
-        lassign $cand layer t
+        lassign $cand layer t ta ps
         set ok 1
-        set its [net_items $net $tl $t $cw $diffs]
-        set vias [via_slots $its]
-        if {$layer eq "m1"} { set v [list m1 $t $lo $hi $vias]
-        } else { set v [list m2 $t [lindex $vias 0] [lindex $vias end] $vias] }
+        set its [net_items $net $tl $t $cw $diffs $ta]
+        set v [route_of $layer $t $lo $hi $its $ta $ps]
         dict for {n2 v2} $asg {
             set c [route_conflict $v $v2]
             if {$c ne ""} { set ok 0; set why "$c $net/$n2 $layer T$t"; break }
@@ -545,11 +572,9 @@ proc sg::csp {tracked cands terms cw occ} {
         set ok {}
         set k 0
         foreach cand $c {
-            lassign $cand layer t
-            set its [net_items $net [dict get $terms $net] $t $cw $diffs]
-            set vias [via_slots $its]
-            if {$layer eq "m1"} { set v [list m1 $t $lo $hi $vias]
-            } else { set v [list m2 $t [lindex $vias 0] [lindex $vias end] $vias] }
+            lassign $cand layer t ta ps
+            set its [net_items $net [dict get $terms $net] $t $cw $diffs $ta]
+            set v [route_of $layer $t $lo $hi $its $ta $ps]
             set bad 0
             foreach it $its {
                 set s [lindex $it 0]
@@ -663,7 +688,8 @@ proc sg::draw {pl terms cw asg drop ports} {
     set all {}
     dict for {net tl} $terms {
         set t [expr {[dict exists $asg $net] ? [lindex [dict get $asg $net] 1] : ""}]
-        foreach it [net_items $net $tl $t $cw $diffs] { lappend all [list $net $it $t] }
+        set ta [expr {[dict exists $asg $net] ? [lindex [dict get $asg $net] 5 0 0] : ""}]
+        foreach it [net_items $net $tl $t $cw $diffs $ta] { lappend all [list $net $it $t] }
     }
     set mcons {}
     foreach e $all {
@@ -740,6 +766,9 @@ proc sg::draw {pl terms cw asg drop ports} {
         set x [X $s]; set y [Y [lindex [dict get $asg $net] 1]]
         set r [list [expr {$x-0.105}] [expr {$y-0.095}] [expr {$x+0.195}] [expr {$y+0.095}]]
         cg::li {*}$r
+        # the pad again on the pin's access track, joined to it by the pin item's li
+        set ya [Y [lindex [dict get $asg $net] 5 0 0]]
+        cg::li [expr {$x-0.105}] [expr {$ya-0.095}] [expr {$x+0.195}] [expr {$ya+0.095}]
         set dir [expr {[dict get $ports $net] eq "O" ? "output" : "input"}]
         cg::pin $net locali {*}$r signal $dir
     }
@@ -835,6 +864,8 @@ proc sg::cell {cell cols} {
         if {!$exact || ![info exists bestli] || ![dict size $bestli] || [incr tries] > 40} { error $asg }
         set worst [lindex [lsort -stride 2 -index 1 -integer -decreasing $bestli] 0]
         set pl [widen $pl [list $worst]]
+        # the slot opened may have moved a pin column to an odd slot, off the li1 track
+        while {[set gaps [needed_gaps $pl $exact]] ne ""} { set pl [widen $pl $gaps] }
         lassign [terminals $pl] terms cw drop
     }
     cg::begin $cell
