@@ -28,6 +28,18 @@ proc ff::via2 {x y} {
     r via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
     r metal3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
 }
+# A ring node's met2 wire on track 0 opened around the li1 track x (a Q pin's column) and
+# carried over the gap on met3: a via2 on the wire 0.49 each side of x, met3 between them.  The
+# gap leaves the router a met2 path from a via1 on the pin's access track 0 straight up over the
+# row's VGND rail and out of the cell (0.14 from a 0.32 via1 pad at x).
+proc ff::bridge {x} {
+    set y [Y 0]
+    foreach xv [list [expr {$x-0.49}] [expr {$x+0.49}]] { via2 $xv $y }
+    lassign [cg::fy [expr {$y-0.07}] [expr {$y+0.07}]] y0 y1
+    box values [cg::u [expr {$x-0.305}]] [cg::u $y0] [cg::u [expr {$x+0.305}]] [cg::u $y1]
+    erase metal2
+    r metal3 [expr {$x-0.655}] [expr {$y-0.165}] [expr {$x+0.655}] [expr {$y+0.165}]
+}
 # met2 on track 4 between x0 and x1 (a crossing's landing)
 proc ff::m2t4 {x0 x1} {
     set y [Y 4]
@@ -64,10 +76,6 @@ proc ff::mblock {b nets} {
     foreach {x y} [list $X(4) [Y 4] [expr {$X(8.5)-0.03}] [track $c] $X(11.2) [track $t] $X(14) [Y 4]] {
         r metal3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$yt4+0.165}]
     }
-    # the CLK pin's met3 reaches over the next met4 track (x = 0.48 + 0.96 k) across the VPWR
-    # rail, so a via3 can land on the pin where a router reaches it on met3 (kit c.via)
-    set x4 [expr {0.48 + 0.96*ceil(($X(4) - 0.48)/0.96)}]
-    r metal3 [expr {$X(4)-0.165}] 2.60 [expr {$x4+0.165}] 4.06
 }
 
 # ---- slave block (upper row, row coordinates)
@@ -128,17 +136,6 @@ proc ff::sblock {b nets} {
     ring $X(18) $X(19) $X(21)
     # output inverter: VGND(24) c(25) Q(26)
     out_inv $b 24 $Q
-    # Q also reaches met3 (via stack on met2 track 4, free at the output column) with met3 over
-    # the two met4 tracks beside it: the upper row's met2 ring wires and met1 drops boxed the li
-    # pin in, and the routed block shorted QB to a drop (DRT short, LVS port s0) without it
-    # (the stack sits on the met2 track x = 0.24 + 0.48 k inside the li column: a router via
-    # dropped on the pin there coincides with it instead of overlapping it by 0.02: via.1a)
-    set xq [expr {0.24 + 0.48*round(($X(26) - 0.24)/0.48)}]
-    mcon $xq [Y 4]
-    via1 $xq [Y 4]
-    via2 $xq [Y 4]
-    set x4 [expr {0.48 + 0.96*floor(($xq - 0.48)/0.96)}]
-    r metal3 [expr {$x4-0.165}] [expr {[Y 4]-0.165}] [expr {$x4+0.96+0.165}] [expr {[Y 4]+0.165}]
     # ring drops, c also to the output inverter's gate
     ring_drops $b $nets 17 24
 }
@@ -156,8 +153,8 @@ ff::sblock 4  {Q QA t s0 c s3 tn s1 tp s5 cn s4 cp s2}
 ff::sblock 36 {Q QB t s2 c s5 tn s3 tp s1 cn s0 cp s4}
 ff::sblock 68 {Q QC t s4 c s1 tn s5 tp s3 cn s2 cp s0}
 hg::wires s
+# Q pins (li1, the template's pin layer): every met1 track over each Q column is free of the
+# cell's met1, and QC lies right of every slave ring wire; QA and QB lie under all six, so s0's
+# wire on track 0 is opened over their columns (ff::bridge)
+foreach b {4 36} { ff::bridge [expr {0.24 + 0.48*round(([hg::sx $b 26] - 0.24)/0.48)}] }
 cg::finish 50 1 1 2
-# Pins in LEF on their topmost layer only (Q*, CLK* met3; D* li1; rails met1), the lower layers
-# of their nets in OBS: the met1 and met2 around the slave's li pins are boxed in by ring wires
-# and drops, and a 2-core ORFS run took QB's li pin and left a met1 short to an s0 drop.
-set ::lef_write_options -toplayer
