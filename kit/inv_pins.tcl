@@ -30,7 +30,7 @@ proc ::inv::c::run {cells} {
     lassign [::kit::pin_dir $cells] res exclude
     record $res "LEF DIRECTION and USE match the ports and the template"
     record [::kit::pin_shape $cells] "LEF pins inside labelled shapes"
-    record [::kit::pin_layer $cells] "signal pins on the template's pin_layers {[kit::tpl pin_layers]}"
+    record [::kit::pin_layer $cells] "signal pins on the template's pin_layers ([join [kit::tpl pin_layers] { }])"
     if {[llength [info commands ::kit::pin_access]]} {
         record [::kit::pin_access $cells $exclude] "OpenROAD access point on a track"
     } else {

@@ -17,7 +17,7 @@ proc ::kit::pin_layer {cells} {
         kit::die "template [set ::tpl::_file]: pin_layers is empty: no layer may carry a signal pin (c.layer)"
     }
     set supply [lsort -unique [concat [dict keys [kit::tpl pin_use]] [kit::tpl body_pins]]]
-    set entry "template [file tail [set ::tpl::_file]]: pin_layers {$layers}"
+    set entry "template [file tail [set ::tpl::_file]]: pin_layers [join $layers { }]"
     set out [dict create]
     foreach cell $cells {
         set m [::lef::cell_macro $cell]
