@@ -21,7 +21,9 @@ set tracks {
     met3 {dir H pitch 0.74 offset 0.37}
     met4 {dir V pitch 0.96 offset 0.48}
 }
-set pin_layers {li1}              ;# signal pins are drawn on li1 (tpdiceff_1 writes its pins on their top layer, met3 for Q*/CLK*)
+# Layers a signal pin's LEF shapes may lie on (kit c.layer): every cell's signal pins are li1 only,
+# tpdiceff_1's included; flow/lef_pins.tcl writes the rest of a pin's net (met1 and up) as OBS.
+set pin_layers {li1}
 
 # Power rails.  met1 rails 0.48 wide, centred on the row edges (0.24 each side):
 # the ORFS sky130hs PDN draws its met1 followpins 0.48 wide, so the cell rail and the

@@ -1,5 +1,5 @@
 # Deliberate test bug: this script makes the damaged Liberty copy for the planted case lib_check_capacitance (tests/cases/lib_check_capacitance/case says what must catch it).
-# Planted fault for the Liberty readers: the capacitance of plumbrow__dff_1's pin D (a number attribute meas/vs_hs.tcl reads) written 0.010.12.
+# Planted fault for the Liberty readers: the capacitance of plumbrow__dff_1's pin D (a number attribute meas/vs_hs.tcl reads) written 0.009.65.
 #   tclsh tests/cases/lib_check_capacitance/mutate.tcl IN.lib OUT.lib
 source [file join [file dirname [info script]] .. .. lib_edit.tcl]
 set d [lsearch -regexp $L {^\s*cell \("plumbrow__dff_1"\) \{}]

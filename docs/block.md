@@ -35,14 +35,26 @@ double-height cell wider than half the tap spacing (tpdiceff_1, 24.00 um).  Alig
 leave 27.36 um between two taps in every row and keep every point within 13.92 um of a tap in
 its own row (LU.2/LU.3: 15 um).
 
-## Pins on their top layer (tpdiceff_1)
-The detailed router lands on a pin's li1 shape where it finds an access point.  In tpdiceff_1
-(placed in an FS row) QB's li1 pin lies boxed in by the slave's met1 ring drops; the router took
-that pin, ran met1 through the s0 drop's obstruction for 64 iterations and left one short, ORFS
-wrote the GDS anyway, and netgen then showed s0 as an extra port joined to QB.  A met3 via stack
-on QB's net does not help while the li1 pin is offered.  So tpdiceff_1 writes its LEF pins on
-their top layer only (layout.md): QA/QB/QC and CLKA/CLKB/CLKC are met3 pins, the rest of their
-nets OBS, and the kit's (c) accepts met3 pins on their own or the next layer's track (kit.md).
+## Pins on li1 (tpdiceff_1)
+The detailed router lands on a pin's li1 shape at an access point and must then leave it on
+met1 or above.  In tpdiceff_1 the Q pins of QA and QB lie under all six slave ring wires of the
+upper row (met2 tracks 0-3, 5, 6), so met2 offers no way out above them except where a ring wire
+is open.  A layout in which QB's li1 pin also lay between the slave's met1 drops and a via stack
+of its own left the router one way out: in a 2-core run it ran met1 through an s0 drop's
+obstruction for 64 iterations and left one short, ORFS wrote the GDS anyway, and netgen showed
+s0 as an extra port joined to QB (the report `tests/cases/block_drt_short` plants keeps that
+short).  The cell now gives each Q pin a way out of its own (storage.md section 7): its pins are
+li1 only, like every cell's (template `pin_layers`, kit c.layer), every met1 track over each Q
+column is free of the cell's met1, and s0's wire on track 0 is opened over the QA and QB columns
+and carried on met3, so a via1 on the pin's track 0 leaves the cell on met2 straight over the
+VGND rail; QC lies right of every ring wire.
+
+Runs (`make block` and block/signoff.tcl, cores 2,3, at commit 91a3a44): 0 router violations,
+Magic DRC 0, KLayout 0 markers, LVS match; tpdiceff_1 is placed FS and QA, QB and QC are reached
+on track 0 of the upper row, QB and QC by met2 straight out of the cell.  The same layouts with
+the ORFS place density changed (`make block PLACE_DENSITY=0.30`, `0.50`, `0.60`, at commit
+a6710b9) place tpdiceff_1 N once and FS twice elsewhere in the block: 0 router violations, DRC 0,
+LVS match in each.
 
 ## Signoff (block/signoff.tcl)
 Each tool's run must print its own sentinel line.  The block passes only when all of these hold:

@@ -62,17 +62,36 @@ LU.2/LU.3 errors that a broken tap causes fail the cells at the box as well as t
 
 ## (c) Pin access
 - Every LEF pin lies inside a labelled layout shape of the same net and layer.
+- **c.layer** (`kit/pin_layer.tcl`): every PORT shape of a signal pin lies on one of the
+  template's `pin_layers` (plumbrow_hs and sky130_fd_sc_hd: li1).  A signal pin is any pin that is
+  none of the template's supply and body pins (the names of `pin_use` and `body_pins`).  A pin
+  with a shape on another layer fails, one line per pin and layer, naming the LEF file and the
+  line of the first such shape, the pin, the layer, the number of shapes there and the template
+  entry, e.g. `plumbrow__inv_1.lef:18: signal pin A has a PORT shape on met1, which is not a pin
+  layer (template plumbrow_hs.tcl: pin_layers li1) (c.layer)`.  The layers come from the
+  template only; an empty `pin_layers` is bad input (exit 2), and so is a LEF the reader cannot
+  read.  Planted cases: `pin_layer_met1` (a pin moved to met1), `pin_layer_strap_met1` (nand2_2's
+  met1 strap back in its pin beside the li1 pads), `pin_layer_met2_beside_li1` (tpdiceff_1's CLKA
+  with its met2 landing pad in the pin); passing counterparts `pin_layer_clean`,
+  `pin_layer_dbl_clean` and `pin_layer_strap_listed` (the strap LEF under a template copy whose
+  `pin_layers` is {li1 met1}); `pin_layer_template_empty` exits 2.  The library's LEFs carry their
+  signal pins on li1 only because flow/lef_pins.tcl writes every other layer of a pin's net as
+  OBS (layout.md).
 - OpenROAD finds an access point on a track: for an li1 pin on an li1 x track and a met1 y
   track; for a pin above li1 on its own layer's tracks or the next layer's
-  (`tests/cases/pinaccess_met3_offtrack`).
+  (`tests/cases/pinaccess_met3_offtrack`: tpdiceff_1's CLKB written as a met3 square off every
+  met3 and met4 track; the library itself has no such pin, and c.layer fails one on the
+  plumbrow_hs and hd templates; the rule is for a template whose pin_layers lists such a layer,
+  and for met1 pins, which sky130_fd_sc_hd has).
 - **c.via** (`kit/pin_via.tcl`): at some on-track access point a via of the tech LEF fits.  Its
   lower pad must lie inside the pin's shapes on the access layer (li1: the router draws no
   wires there; on met1 and up the pad may stick out), and every pad keeps the layer's minimum
   spacing from all other shapes of the cell, rails and OBS included.  An access point alone
-  does not say the router can land: a met1 pin strap between met1 OBS has on-track points, but
-  the via1 pad dropped on it reaches the OBS.  The rule is what the library's `{narrow}` tracks
-  and maj3_1's pin columns are drawn for (layout.md); planted cases `pinvia_squeezed`,
-  `pinvia_clean`.  On sky130_fd_sc_hd it adds 62 pins on 47 cells to those OpenROAD fails:
+  does not say the router can land: an li1 pin crossed by the cell's met1 (an obstruction in the
+  LEF) has on-track points, but the mcon's met1 pad dropped there reaches that met1, and a met1
+  pin strap between met1 OBS likewise.  The rule is what stdgen's access tracks and nandnor2's
+  pads are drawn for (layout.md); planted case `pinvia_squeezed` (a met1 obstruction 0.125 um
+  from the pad on dlatch_1's Q access track), passing counterpart `pinvia_clean`.  On sky130_fd_sc_hd it adds 62 pins on 47 cells to those OpenROAD fails:
   there the 0.17 mcon li1 pad at every on-track point overhangs the pin's li1 by a few nm.
   OpenROAD may use an off-track point for such a pin; the kit reports it, not hides it.
 - **c.dir / c.use** (`kit/pin_dir.tcl`): every LEF pin's DIRECTION matches the kind of its port in the schematic (ipin.sym INPUT, opin.sym OUTPUT, iopin.sym INOUT; never OUTPUT TRISTATE, which a schematic port cannot say). Every LEF pin is a port and every port a LEF pin. A cell without a schematic takes its port kinds from its Verilog model; with neither, c.dir is not checked, which counts as a violation. USE follows the template: `pin_use` gives the supply and body pins; every other pin is USE SIGNAL, or USE CLOCK when its name matches a `clock_pins` glob. A missing DIRECTION or USE fails, because the router would have to guess. Messages name the LEF file and line, the pin and both values. A supply or body pin that the LEF calls a signal is left out of the OpenROAD pin-access run, which would otherwise stop on it (DRT-0073). A pin OpenROAD still finds no access point for at all is failed by name, and the run is repeated without it. Planted cases: `tests/cases/pindir_*`.

@@ -18,20 +18,30 @@ pitch, even contacts to the rails, odd contacts carrying the stage output throug
 middle).  `cg::nandnor2` draws the drive-2 nand/nor in 2.40 um, the width of
 sky130_fd_sc_hs__nand2_2/nor2_2: two finger sets, the series stack folded about the output, the
 outer input's two poly contacts joined by a met1 strap on a met1 track.  The strap is 0.23 tall,
-so the met1 tracks 0.37 above and below keep room for a via pad.  gen/stdgen.tcl places the same
+so the met1 tracks 0.37 above and below keep room for a via pad; the outer input's li1 pads reach
+over the next track away from the strap (1.665 above nand2_2's, 1.295 below nor2_2's), where the
+router lands on the li1 pin (the strap is an obstruction in the LEF).  gen/stdgen.tcl places the same
 netlist in 5.28 um (pin columns and half-pitch slots), so stdgen is kept for the storage cells.
 
 **stdgen.** A cell script names its devices column by column, left to right; stdgen reads the
 devices from the schematic netlist, orients each device so that it shares its diffusion with its
 neighbour where the nets allow, gives every multi-point net one horizontal met1 track and draws
 li1 stubs from contacts and poly pads to it.  Slots lie on a 0.24 um half pitch (slot k at
-x = 0.26 + 0.24 k); signal pins are li1 pads in pin columns of their own.  The track assignment
-is a backtracking search that fails naming the conflicting slot; the cell script then changes its
-column order.  Keywords in a column list: `{narrow}` draws met1 tracks 0.14 wide between their
-mcon pads so that a via1 pad fits on a pin's track beside the next track (the kit's c.via rule,
-kit.md; used by dff_1, setdice_1, maj3_1), `{exact}` widens only where a contact's li certainly
-crosses the middle band, `{met2 net ...}` routes long nets on met2.  maj3_1 has a pin column per
-input (6.72 um) for the same via rule.
+x = 0.26 + 0.24 k); signal pins are li1 pads in pin columns of their own, at even slots (0.02 off
+the li1 track).  Each pin net takes, besides its own met1 track, an access track in its pin
+column: a second li1 pad there, joined to the first by li1, where the via pad the router drops
+(an mcon's met1, 0.29 x 0.23) keeps met1.2 from every met1 of the cell.  The search treats that
+pad as a piece of the pin's net on the access track, so it meets the other nets' tracks, pads and
+li stubs as any piece of route does; the LEF pin is li1 only, and its own met1 track is an
+obstruction there (LEF pins, below).  The track assignment is a backtracking search that fails
+naming the conflicting slot; the cell script then changes its column order.  Keywords in a
+column list: `{narrow}` draws met1 tracks 0.14 wide between their mcon pads (dff_1, setdice_1,
+maj3_1), `{exact}` widens only where a contact's li certainly crosses the middle band (where the
+search then opens a slot between two li stubs, the pin columns move back to even slots), `{met2
+net ...}` routes long nets on met2.  maj3_1 has a pin column per
+input (6.72 um).  diffdice_1 gives Q(i-1) and D(i)/GATE(i) pin columns of their own (27.36 um,
+the width between two taps of the routed block): three pins in one column, with two ring nets
+crossing it, leave fewer free tracks than three pins and their access tracks take.
 
 **Why tpdice_1 is hand-drawn.** gen/stdgen.tcl cannot route tpdice_1 within the tap spacing.
 In one slot and its neighbours a net reaching its track from an n contact must lie on a lower
@@ -60,7 +70,12 @@ kit/gds_implants.py draws the implant bands per row.  tpdiceff_1 is the one such
 section 7).
 
 ## LEF pins
-`flow/layout.tcl` writes each LEF with `lef write`; a cell script may set `::lef_write_options`.
-tpdiceff_1 sets `-toplayer`: each pin is written on its topmost layer only (QA/QB/QC and
-CLKA/CLKB/CLKC on met3), the rest of the pin's net as OBS.  Why: block.md.  All other cells have
-their signal pins on li1 (template `pin_layers`).
+`flow/layout.tcl` writes each LEF with `lef write` (a cell script may set `::lef_write_options`;
+none does), which puts every shape of a port's net into its PIN: li1, and the met1 straps and
+tracks, met2 and met3 the net also runs on.  `flow/lef_pins.tcl` then keeps each signal pin's
+shapes on the template's `pin_layers` (li1) and moves the rest into the macro's OBS, so the router
+sees them as obstructions; the supply and body pins (`pin_use`, `body_pins`) stay as written, and
+a pin with no shape on a pin layer is left whole, for the kit to name.  Every signal pin of the
+library is li1 only (kit c.layer, kit.md) and has li1 access of its own: the stdgen access track,
+the nandnor2 pads, the TPDICE enable and data pins up to track 4, and tpdiceff_1's Q columns
+(storage.md section 7, block.md).

@@ -34,14 +34,14 @@ are when another page has them.
 - **hd double-height cells**: `template/sky130_fd_sc_hd.tcl` has no `max_rows`, so the hd run
   skips its 7 double-height cells in (b).  Adding `max_rows 2` and `site_name_dbl unithddbl`
   there would check them; it would change the foreign test cases and their CI time.
-- **Cuts off the router's track grid are not checked**: a cut (via1 and up) inside a pin's net
+- **Cuts off the router's track grid are not checked**: a cut (mcon and up) inside a pin's net
   that is off the router's track grid.  The router drops its own via on the track beside such a
-  cut, and the union can be a cut of illegal size: tpdiceff_1's met3 stacks on QA/QB/QC, 0.02 um off
-  the met2 track, made a 0.17 x 0.15 cut with the router's via1 (KLayout via.1a, Magic "can't abut or
-  partially overlap between subcells"); on the track it coincides with the router's via.
-  tpdiceff_1's CLK crossings have such cuts (their vias sit at the p pad); they route clean on
-  li1/met1 in the block.  A (c) rule for them would also have to decide about the many li pins'
-  mcons off the li1 track.
+  cut, and the union can be a cut of illegal size (a via1 0.02 um off the met2 track and the
+  router's via1 on it make a 0.17 x 0.15 cut: KLayout via.1a, Magic "can't abut or partially
+  overlap between subcells").  Every signal pin is li1 only, so the router's vias on a pin are
+  mcons at its access points; tpdiceff_1's CLK crossings keep via1/via2 cuts off the met2 track
+  (at the p pad) under the LEF's OBS, and route clean in the block.  A (c) rule for such cuts
+  would also have to decide about the many li pins' mcons off the li1 track.
 - A DRC message without a rule id can still be blamed on every cell under the error box (kit.md).
 
 ## Flow

@@ -327,15 +327,18 @@ the middle rail.  The circuit is the 90 T one of section 1.
   slave TGs (enabled by CLKx), slave ring and output inverters.  Both rows use the same three block
   positions, 7.68 um apart.
 - Per block four met3 verticals cross the VPWR rail (CLK, CN and the master's two nodes that
-  feed the m->s inverters); met2 track 4 is kept free in both rows for their landings.  The
-  CLK pin's met3 is widened over a met4 track so a via3 can land on it (kit c.via; the
-  template names the met3/met4 tracks of make_tracks.tcl).
-- Pins: the LEF carries each pin on its top layer only, QA/QB/QC and CLKA/CLKB/CLKC on met3
-  (`set ::lef_write_options -toplayer` in the cell script; why: block.md).  QA/QB/QC reach met3
-  through a via stack on met2 track 4, free at the output column, placed on a met2 track
-  (x = 0.24 + 0.48 k) so that it coincides with the via the router drops there (limits.md).
-- Kit: (a) height 2 rows on unitdbl; (b) the double-height band (kit.md); (c) 9 pins on track
-  with a via; (e) 90 elements; (f) every master and slave pair >= 6.63 um; (k) clean.
+  feed the m->s inverters); met2 track 4 is kept free in both rows for their landings.
+- Pins: all nine signal pins are li1 only, as in every cell (template `pin_layers`, kit
+  c.layer): DA/DB/DC and CLKA/CLKB/CLKC in the lower row, QA/QB/QC on the output columns of the
+  upper row; the nets' met1, met2 and met3 are obstructions in the LEF (layout.md).  Every met1
+  track over the three Q columns is free of the cell's met1.  QC lies right of every slave ring
+  wire; QA and QB lie under all six (met2 tracks 0-3, 5, 6), so s0's wire on track 0 is opened
+  over their columns (0.61 um of met2 removed, 0.49 um each side of the li1 track) and carried
+  over the gap on met3 (`ff::bridge`): a via1 on a Q pin's track 0 has a met2 path straight up
+  over the VGND rail and out of the cell (block.md).
+- Kit: (a) height 2 rows on unitdbl; (b) the double-height band (kit.md); (c) 9 pins on li1,
+  each with an access point on a track and a via there; (e) 90 elements; (f) every master and
+  slave pair >= 6.63 um; (k) clean.
 - Two tpdiceff_1 side by side are wider than the tap spacing allows (2 x 24 > 27.52 um), so
   that join is not placed (reported on the (b) line).
 - In the routed block the taps stand in aligned columns, so that the cell finds a free 24 um
