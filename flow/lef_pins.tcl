@@ -22,9 +22,11 @@ proc ::lefpins::restrict {path pin_layers supply_pins} {
     set obs [dict create]        ;# layer -> geometry lines of Magic's OBS (in order)
     set obs_start ""
     set n [llength $lines]
+    set nmacro 0
     for {set i 0} {$i < $n} {incr i} {
         set line [lindex $lines $i]
         set t [string trim $line]
+        if {[regexp {^MACRO\s} $t] && [incr nmacro] > 1} { error "$path:[expr {$i+1}]: a second MACRO (a cell's LEF holds one)" }
         if {[regexp {^PIN\s+(\S+)$} $t -> pin]} {
             # the whole pin up to its END
             set j $i

@@ -4,9 +4,9 @@
 # to OBS (into an OBS block there is, or a new one), supply pins and a pin with no shape on a pin
 # layer stay as written, the shapes of every layer are the same before and after (the kit's (d)
 # compares their union with the layout), a second run changes nothing, and a statement the
-# rewriter does not know stops it naming file and line.
+# rewriter does not know, or a second MACRO, stops it naming file and line.
 # Prints 'N passed, N failed'; exit 1 on any failure.
-# checks: 16
+# checks: 17
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 namespace eval ::kit { variable kitdir }
@@ -81,6 +81,10 @@ set was [text $f]
 set rc [catch {::lefpins::restrict $f li1 $supply} err]
 check bad_error [expr {$rc && [string match "*bad.lef:19: PORT statement not understood: 'VIA 0.3 1.3 L1M1_PR ;'*" $err]}] 1
 check bad_untouched [text $f] $was
+
+# 6. two macros in one file: the rewriter handles a cell's LEF only
+set f [lef_file two "$head$pinB$pinG[string map {"END c1" "END c1\nMACRO c2\n  SIZE 1 BY 1 ;\nEND c2"} $tail]"]
+check two_macros [expr {[catch {::lefpins::restrict $f li1 $supply} err] && [string match "*two.lef:*: a second MACRO*" $err]}] 1
 
 file delete -force $tmp
 puts "$npass passed, $nfail failed"
