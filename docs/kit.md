@@ -76,7 +76,10 @@ LU.2/LU.3 errors that a broken tap causes fail the cells at the box as well as t
   `pin_layer_dbl_clean` and `pin_layer_strap_listed` (the strap LEF under a template copy whose
   `pin_layers` is {li1 met1}); `pin_layer_template_empty` exits 2.  The library's LEFs carry their
   signal pins on li1 only because flow/lef_pins.tcl writes every other layer of a pin's net as
-  OBS (layout.md).
+  OBS (layout.md).  On sky130_fd_sc_hd (`make foreign FOREIGN_ONLY=c FOREIGN_JOBS=1` at commit
+  31878e5) c.layer fails 58 pins on 49 cells (63 lines), none of them with an li1 shape: 56 pins
+  drawn on met1 only (SET_B and RESET_B of the set/reset flip-flops, the A/B inputs of fa_*, CLK
+  of dlclkp_*, among others), probe_p_8's X on met3-met5 and probec_p_8's X on met2-met5.
 - OpenROAD finds an access point on a track: for an li1 pin on an li1 x track and a met1 y
   track; for a pin above li1 on its own layer's tracks or the next layer's
   (`tests/cases/pinaccess_met3_offtrack`: tpdiceff_1's CLKB written as a met3 square off every
