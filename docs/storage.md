@@ -330,8 +330,9 @@ the middle rail.  The circuit is the 90 T one of section 1.
   feed the m->s inverters); met2 track 4 is kept free in both rows for their landings.
 - Pins: all nine signal pins are li1 only, as in every cell (template `pin_layers`, kit
   c.layer): DA/DB/DC and CLKA/CLKB/CLKC in the lower row, QA/QB/QC on the output columns of the
-  upper row; the nets' met1, met2 and met3 are obstructions in the LEF (layout.md).  Every met1
-  track over the three Q columns is free of the cell's met1.  QC lies right of every slave ring
+  upper row; the nets' met1, met2 and met3 are obstructions in the LEF (layout.md).  On every
+  met1 track over the three Q columns (li1 x 7.44, 15.12, 22.80) an mcon's via pad (0.29 x 0.23)
+  keeps met1.2 (0.14) from the cell's met1.  QC lies right of every slave ring
   wire; QA and QB lie under all six (met2 tracks 0-3, 5, 6), so s0's wire on track 0 is opened
   over their columns (0.61 um of met2 removed, 0.49 um each side of the li1 track) and carried
   over the gap on met3 (`ff::bridge`): a via1 on a Q pin's track 0 has a met2 path straight up
