@@ -120,3 +120,41 @@ proc ::inv::b::body_of {net} {
     }
     return body
 }
+
+# (b.tapless) A template with `tapless 1` says only its tap cell may hold substrate or well taps:
+# every other cell relies on the tap cells the row places at tap_max_spacing, and one that holds
+# its own tap has a body tie the template does not state (a tap cell placed in a row of it, or a
+# library of which such a cell is the only tie, would go unnoticed).  The tap types are the tech
+# file's: every Magic type whose physical layers (kit/magread.tcl: the tech's allnactivetap /
+# allpactivetap aliases, devices excluded; a contact on them counts with its residues) include
+# tap diffusion, so n+ well and p+ substrate diffusion and their contacts, at any voltage.
+# Returns a dict cell -> FAIL message, for the checked cells other than the tap cell that hold
+# any (subcells flattened, as kit::mag reads them).  `tapless 0`: nothing is checked.
+proc ::inv::b::tapless {cells tap} {
+    set v [kit::tpl tapless]
+    if {$v ni {0 1}} { kit::die "template [set ::tpl::_file]: tapless must be 1 (only the tap cell may hold tap diffusion or tap contacts) or 0 (any cell may), not '$v'" }
+    set out [dict create]
+    if {!$v} { return $out }
+    foreach c $cells {
+        if {$c eq $tap} continue
+        set f [kit::view $c mag]
+        if {$f eq ""} continue   ;# the missing layout is (b)'s "not checked" line
+        set d [mag::read $f]
+        set T [mag::load_tech [dict get $d tech]]
+        set phys [dict get $T phys]
+        set bb [dict get $d fixed_bbox]
+        lassign [expr {$bb eq "" ? {0 0 0 0} : $bb}] ox oy
+        # per tap type: its rectangles' count and bounding box, in the cell's coordinates (um)
+        set found {}
+        dict for {t rs} [dict get $d types] {
+            if {![dict exists $phys $t] || "tap" ni [dict get $phys $t] || ![llength $rs]} continue
+            lassign [geom::bbox $rs] x1 y1 x2 y2
+            set at [format "(%s, %s)-(%s, %s) um" [geom::um [expr {$x1-$ox}]] [geom::um [expr {$y1-$oy}]] [geom::um [expr {$x2-$ox}]] [geom::um [expr {$y2-$oy}]]]
+            lappend found [expr {[llength $rs] == 1 ? "$t at $at" : "$t in [llength $rs] rectangles within $at"}]
+        }
+        if {[llength $found]} {
+            dict set out $c "$f: holds its own tap: [join $found {; }] (Magic types on the tech's tap layer: tap diffusion or a contact on it); template [kit::tpl name] is tapless: only its tap cell $tap may hold tap diffusion or tap contacts (b.tapless)"
+        }
+    }
+    return $out
+}

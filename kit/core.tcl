@@ -7,7 +7,7 @@ namespace eval kit {
     # name  file  description
     variable invariants {
         a  inv_grid.tcl    "width in whole sites, shapes on the manufacturing grid, rails as the template"
-        b  inv_abut.tcl    "abutment DRC (self, mirrors, every pair), blame by own shape, taps and their contacts, nwell continuity"
+        b  inv_abut.tcl    "abutment DRC (self, mirrors, every pair), blame by own shape, taps and their contacts, no tap in another cell (tapless), nwell continuity"
         c  inv_pins.tcl    "LEF pins inside labelled layout shapes, DIRECTION/USE as the schematic, pin access on a track"
         d  inv_lefgeom.tcl "LEF and GDS equal the layout"
         e  inv_lvs.tcl     "netgen LVS, layout against the schematic netlist, port order as the template states"
@@ -30,7 +30,7 @@ namespace eval kit {
     variable tpl_entries {
         name lib_prefix row_height site_width site_name site_name_dbl max_rows grid rails
         rail_met1_width rail_li1_width tracks pin_layers pin_use body_pins clock_pins
-        nwell_y nsdm_y psdm_y gds_implant_bands tap_cell tap_max_spacing tap_contacts
+        nwell_y nsdm_y psdm_y gds_implant_bands tap_cell tap_max_spacing tapless tap_contacts
         tap_implant_margin nwell_gap_ok abut_reach abut_reach_touching abut_max_joins
         devices_allowed devices_optional harden_min_distance hardened_cells
         magicrc netgen_setup xschemrc klayout_drc tech_lef make_tracks

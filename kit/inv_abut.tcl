@@ -224,6 +224,9 @@ proc ::inv::b::run {cells} {
             }
         }
     }
+    # no checked cell but the template's tap cell holds a tap (template tapless)
+    dict for {c m} [tapless $cells $tap] { kit::fail $c b $m; set owntap($c) 1 }
+    set tapless_said [expr {[kit::tpl tapless] ? ", holds no tap diffusion or tap contact (tapless)" : ""}]
     if {[lsearch $placeable $tap] < 0} {
         # no array without the tap cell: that fails every checked cell, never a silent pass
         foreach c $cells { if {$c ne $tap} { kit::fail $c b "template tap cell $tap cannot be placed in the abutment array (no layout, no FIXED_BBOX or not one row high), so no abutment was checked (b.tap)" } }
@@ -619,17 +622,17 @@ quit -noprompt}
     set tapok "; as the template's tap cell it holds [join [lmap {t n} [kit::tpl tap_contacts] {string cat "$t on $n"}] { and }], each in its rail's half row"
     set said "$pairs_said, $cnt DRC error boxes in the array, each on a FAIL line"
     foreach c $cells {
-        if {$c ni $placeable || $c in $bad || [info exists nwbad($c)] || [info exists tapbad($c)] || [info exists pairs_bad($c)]} continue
+        if {$c ni $placeable || $c in $bad || [info exists nwbad($c)] || [info exists tapbad($c)] || [info exists pairs_bad($c)] || [info exists owntap($c)]} continue
         set nwtxt [expr {[dict exists $nwless $c] ? "no nwell and nothing that needs it (the template allows a gap in the row nwell)" : "nwell covers both edges"}]
         if {$mode eq "walk"} {
-            kit::pass $c b "abuts itself, its mirrors and [expr {[llength $placeable]-1}] other cells DRC clean (array of [llength $place] instances; $said), $nwtxt[expr {$c eq $tap ? $tapok : ""}]"
+            kit::pass $c b "abuts itself, its mirrors and [expr {[llength $placeable]-1}] other cells DRC clean (array of [llength $place] instances; $said), $nwtxt[expr {$c eq $tap ? $tapok : $tapless_said}]"
         } else {
-            kit::pass $c b "abuts itself, its mirrors and all $nclass edge classes on both edges DRC clean (array of [llength $place] instances; $said), $nwtxt[expr {$c eq $tap ? $tapok : ""}]"
+            kit::pass $c b "abuts itself, its mirrors and all $nclass edge classes on both edges DRC clean (array of [llength $place] instances; $said), $nwtxt[expr {$c eq $tap ? $tapok : $tapless_said}]"
         }
     }
     foreach c $dbl {
-        if {$c ni $cells || $c in $bad || [info exists nwbad($c)] || [info exists tapbad($c)] || [info exists pairs_bad($c)]} continue
-        kit::pass $c b "double height: abuts the tap and [expr {[llength $placeable]-1}] other cells on both edges, in both orientations, in its lower and its upper row, DRC clean (band of $nband placements; $said), nwell covers both edges[expr {[dict exists $::inv::b::dbl_apart $c] ? "; not beside [join [dict get $::inv::b::dbl_apart $c] {, }]: together wider than the tap spacing allows" : ""}]"
+        if {$c ni $cells || $c in $bad || [info exists nwbad($c)] || [info exists tapbad($c)] || [info exists pairs_bad($c)] || [info exists owntap($c)]} continue
+        kit::pass $c b "double height: abuts the tap and [expr {[llength $placeable]-1}] other cells on both edges, in both orientations, in its lower and its upper row, DRC clean (band of $nband placements; $said), nwell covers both edges$tapless_said[expr {[dict exists $::inv::b::dbl_apart $c] ? "; not beside [join [dict get $::inv::b::dbl_apart $c] {, }]: together wider than the tap spacing allows" : ""}]"
     }
     set ::inv::b::placed [concat $placeable $dbl]
 }
