@@ -4,10 +4,11 @@
 # our schematic-derived cell netlists), worst slack at tt and ss, and the block report.
 #   tclsh block/signoff.tcl -work build/block -lib build/lib -report reports/block.txt cell ...
 # Magic, netgen and KLayout exit 0 on failure: every step requires its own sentinel line.
-# Exit 0 when the router left no violation, DRC (both) is clean, LVS matches and every library
-# cell is placed; 1 otherwise; 2 on bad input: every value the report gives or the verdict reads
-# (the router's final count, Magic's count, a slack, the die, the cells, a KLayout item's rule,
-# netgen's verdict) is required, and one that is missing or does not read is one line on stderr
+# Exit 0 when the router left no violation, DRC (both) is clean, LVS matches, the taps of every
+# one-row row keep the template's tap_max_spacing (block/taps.tcl) and every library cell is
+# placed; 1 otherwise; 2 on bad input: every value the report gives or the verdict reads (the
+# router's final count, Magic's count, a slack, the die, the cells, a KLayout item's rule,
+# netgen's verdict, the tap spacing verdict) is required, and one that is missing or does not read is one line on stderr
 # naming the file (and line), never a 0, a "?" or a line left out of the report.
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
@@ -147,6 +148,27 @@ exit
     if {![dict size $count]} { die "$ologf: no INST lines (the placed cells)" }
 }
 
+# ---- tap spacing of every one-row row (block/taps.tcl on the routed database, the row template's
+# tap cell and tap_max_spacing): its verdict line is required; its exit 2 (a database or template
+# it cannot read) stops the signoff with its line
+set tplf [file join $repo template plumbrow_hs.tcl]
+set tlogf [file join $so taps.log]
+set t0 [clock milliseconds]
+set trc 0
+if {[catch {exec tclsh [file join $here taps.tcl] -template $tplf -odb [file join $res 6_final.odb] > $tlogf 2> [file join $so taps.err]} e opts]} {
+    set ec [dict get $opts -errorcode]
+    set trc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+}
+set tlog [readf $tlogf]
+if {$trc ni {0 1}} { die "[string trim [readf [file join $so taps.err]]] (block/taps.tcl exit $trc)" }
+set tv [regexp -all -inline -line {^tap spacing: (?:PASS|FAIL): .*$} $tlog]
+if {[llength $tv] != 1} { die "$tlogf: [llength $tv] \"tap spacing: PASS|FAIL:\" lines (one wanted): block/taps.tcl gave no verdict" }
+set tap_line [lindex $tv 0]
+set tap_ok [expr {$trc == 0 && [string match "tap spacing: PASS: *" $tap_line]}]
+if {$tap_ok != ($trc == 0)} { die "$tlogf: block/taps.tcl exit $trc beside '$tap_line'" }
+set tap_more [regexp -all -inline -line {^(?:FAIL |tap spacings ).*$} $tlog]
+puts [format "signoff: %-8s %.1f s" taps [expr {([clock milliseconds] - $t0) / 1000.0}]]
+
 # ---- Magic: full DRC, then extraction for LVS (one run)
 writef [file join $so magic.tcl] "gds readonly true
 gds read $gds
@@ -248,11 +270,14 @@ foreach l $drc_rules { append r "  $l\n" }
 append r "KLayout sky130A_mr.drc (feol beol offgrid, $ncat categories): $drc_klayout markers\n"
 dict for {c n} $kcats { append r "  $c: $n\n" }
 append r "LVS (netgen, extracted GDS vs write_cdl + build/lib/<cell>/<cell>.spice): $lvs_line\n"
+append r "$tap_line\n"
+foreach l [lrange $tap_more 0 9] { append r "  $l\n" }
+if {[llength $tap_more] > 10} { append r "  ... and [expr {[llength $tap_more] - 10}] more lines in [string map [list $repo/ {}] $tlogf]\n" }
 append r "cells:\n$rows"
 file mkdir [file dirname [dict get $opt report]]
 writef [dict get $opt report] $r
 puts -nonewline $r
 puts [format "signoff: %.1f s" [expr {([clock milliseconds] - $t_all) / 1000.0}]]
-set ok [expr {$drt_n == 0 && $drc_magic == 0 && $drc_boxes == 0 && $drc_klayout == 0 && $lvs_ok && ![llength $missing]}]
+set ok [expr {$drt_n == 0 && $drc_magic == 0 && $drc_boxes == 0 && $drc_klayout == 0 && $lvs_ok && $tap_ok && ![llength $missing]}]
 puts [expr {$ok ? "SIGNOFF PASS" : "SIGNOFF FAIL"}]
 exit [expr {$ok ? 0 : 1}]

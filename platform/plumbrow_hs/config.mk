@@ -36,7 +36,9 @@ export IO_PLACER_V ?= met2
 # own, read in place (the geometry is that row's; nothing of them is ours to change)
 export PDN_TCL ?= $(FLOW_HOME)/platforms/sky130hs/pdn.tcl
 export MAKE_TRACKS = $(FLOW_HOME)/platforms/sky130hs/make_tracks.tcl
-export TAP_CELL_NAME = plumbrow__tap_1
+# the row template: tapcell.tcl reads its tap cell, site and tap_max_spacing (the tap pitch)
+export PLUMBROW_TEMPLATE = $(PLUMBROW_ROOT)/template/plumbrow_hs.tcl
+export TAP_CELL_NAME := $(shell tclsh $(PLUMBROW_ROOT)/flow/tpl.tcl $(PLUMBROW_TEMPLATE) tap_cell)
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export MACRO_PLACE_HALO ?= 40 40
 export PLACE_DENSITY ?= 0.50

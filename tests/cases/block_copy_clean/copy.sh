@@ -1,7 +1,8 @@
 # Copies for one block signoff case (run from the repo; needs the routed block: make block):
 #   bash tests/cases/block_copy_clean/copy.sh <case>
-# build/tests/<case>/repo: block/signoff.tcl copied, the copy a case may patch (never block/
-#   itself); lib and platform linked to the repo's, where the copy reads the Liberty and setRC.tcl
+# build/tests/<case>/repo: block/signoff.tcl and block/taps.tcl copied, the copies a case may patch
+#   (never block/ itself); lib, platform and template linked to the repo's, where the copy reads
+#   the Liberty, setRC.tcl and the row template
 # build/tests/<case>/orfs: the -work folder of the case: each result file linked to build/block's
 #   (a case that damages one, the GDS, removes its link and writes its own file there), the route
 #   log and the router report copied, the copies a case may damage.  Signoff with -work there
@@ -15,7 +16,8 @@ for f in results/$base/6_final.gds logs/$base/5_2_route.log reports/$base/5_rout
 done
 rm -rf $d/repo $d/orfs
 mkdir -p $d/repo/block $d/orfs/results/$base $d/orfs/logs/$base $d/orfs/reports/$base
-cp block/signoff.tcl $d/repo/block/
+cp block/signoff.tcl block/taps.tcl $d/repo/block/
+ln -s "$PWD/template" $d/repo/template
 ln -s "$PWD/lib" $d/repo/lib
 ln -s "$PWD/platform" $d/repo/platform
 ln -s "$PWD/char" $d/repo/char

@@ -1,0 +1,23 @@
+# tests/cases/tap_spacing_ends_inside: ROW_0's first tap at site 28 (its centre 13.68 um from the row start), ROW_1's last tap 29 sites before the row end (its centre 13.68 um from it); half of tap_max_spacing: 14.0 um
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN taprow ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 41760 6660 ) ;
+ROW ROW_0 unit 0 0 N DO 87 BY 1 STEP 480 0 ;
+ROW ROW_1 unit 0 3330 FS DO 87 BY 1 STEP 480 0 ;
+ROW ROW_dbl unitdbl 0 0 N DO 87 BY 1 STEP 480 0 ;
+COMPONENTS 10 ;
+- TAP_0 plumbrow__tap_1 + PLACED ( 13440 0 ) N ;
+- TAP_1 plumbrow__tap_1 + PLACED ( 41280 0 ) N ;
+- U_0 plumbrow__inv_1 + PLACED ( 13920 0 ) N ;
+- F_1 plumbrow__fill_8 + PLACED ( 14880 0 ) N ;
+- TAP_2 plumbrow__tap_1 + PLACED ( 0 3330 ) FS ;
+- TAP_3 plumbrow__tap_1 + PLACED ( 27840 3330 ) FS ;
+- U_2 plumbrow__inv_1 + PLACED ( 480 3330 ) FS ;
+- F_3 plumbrow__fill_8 + PLACED ( 1440 3330 ) FS ;
+- U_4 plumbrow__inv_1 + PLACED ( 28320 3330 ) FS ;
+- F_5 plumbrow__fill_8 + PLACED ( 29280 3330 ) FS ;
+END COMPONENTS
+END DESIGN

@@ -1,0 +1,18 @@
+# tests/cases/tap_spacing_no_rows: the cells of tap_spacing_inside placed, and no ROW statement
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN taprow ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 28320 6660 ) ;
+COMPONENTS 8 ;
+- TAP_0 plumbrow__tap_1 + PLACED ( 0 0 ) N ;
+- TAP_1 plumbrow__tap_1 + PLACED ( 27840 0 ) N ;
+- U_0 plumbrow__inv_1 + PLACED ( 480 0 ) N ;
+- F_1 plumbrow__fill_8 + PLACED ( 1440 0 ) N ;
+- TAP_2 plumbrow__tap_1 + PLACED ( 0 3330 ) FS ;
+- TAP_3 plumbrow__tap_1 + PLACED ( 27840 3330 ) FS ;
+- U_2 plumbrow__inv_1 + PLACED ( 480 3330 ) FS ;
+- F_3 plumbrow__fill_8 + PLACED ( 1440 3330 ) FS ;
+END COMPONENTS
+END DESIGN
