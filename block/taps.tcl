@@ -192,11 +192,11 @@ foreach r $one {
 set lim "tap_max_spacing $smax um between consecutive taps, [um [expr {$smax_dbu / 2.0}]] um from a row end to a tap centre (template $::tpl::name)"
 set oth [expr {[dict size $other] ? "; rows of other sites not checked: [join [lmap {k v} $other {string cat "$v $k"}] {, }]" : ""}]
 set spacings [join [lmap k [lsort -dictionary -decreasing [dict keys $gaps]] {string cat "$k x [dict get $gaps $k]"}] {, }]
+puts "tap spacings (sites x count): [expr {$spacings eq "" ? "none (at most one tap per row)" : $spacings}]"
 if {[llength $fails]} {
     puts "tap spacing: FAIL: [llength $badrows] of [llength $one] one-row rows fail[expr {$ntapbad ? ", $ntapbad taps unplaced or in no one-row row" : ""}] ([llength $fails] FAIL line[expr {[llength $fails] > 1 ? "s" : ""}]); $lim$oth"
     exit 1
 }
 set sw [lindex $one 0 5]
 puts "tap spacing: PASS: [llength $one] one-row rows (site $site), $nplaced taps ($tap); consecutive taps at most [um $worst] um apart[expr {$worst % $sw == 0 && $worst > 0 ? " ([expr {$worst / $sw}] sites)" : ""}], row ends at most [um [expr {$worst_end / 2.0}]] um from a tap centre; $lim$oth"
-puts "tap spacings (sites x count): [expr {$spacings eq "" ? "none (one tap per row)" : $spacings}]"
 exit 0
