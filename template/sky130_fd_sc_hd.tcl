@@ -50,13 +50,12 @@ set tap_implant_margin 0.13
 # hd taps with tapcell -distance 14 ($FLOW_HOME/platforms/sky130hd/tapcell.tcl).
 set tap_cell        sky130_fd_sc_hd__tapvpwrvgnd_1
 set tap_max_spacing 28.0
-# hd's logic cells hold no tap: its rows take their ties from tap cells (ORFS's sky130hd platform
-# places tapvpwrvgnd_1 with tapcell).  12 of its 446 layouts hold tap diffusion (read from the
-# .mag files under libs.ref/sky130_fd_sc_hd/mag): the tap cells tapvpwrvgnd_1 (the tap cell above),
-# tap_1, tap_2, tapvgnd_1, tapvgnd2_1, and the seven isolated-well level shifters
-# lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4, lpflow_lsbuf_lh_hl_isowell_tap_1/2/4.
-# With one tap cell per template, (b.tapless) names the other eleven: a tap cell of another
-# kind or a cell with a well of its own, each one that a row of this template must not take as tapless.
+# hd is tapless: a row takes its body ties from tap cells (ORFS's sky130hd platform places
+# tapvpwrvgnd_1 with tapcell).  12 of the 446 .mag files under libs.ref/sky130_fd_sc_hd/mag hold
+# tap diffusion: tapvpwrvgnd_1 (the tap cell above), the tap
+# cells tap_1, tap_2, tapvgnd_1 and tapvgnd2_1, and the isolated-well level shifters
+# lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 and lpflow_lsbuf_lh_hl_isowell_tap_1/2/4.
+# A template names one tap cell, so (b.tapless) reports the other eleven (docs/kit.md).
 set tapless        1
 set tap_contacts {psubdiffcont VGND nsubdiffcont VPWR}
 

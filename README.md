@@ -30,7 +30,7 @@ Exit status: 0 clean, 1 violations, 2 bad input (one line on stderr naming the f
 | key | invariant | how |
 |---|---|---|
 | a | width in whole sites, height one row (two on the template's double-height site), shapes on the 0.005 um grid; met1 and li1 rails of the template's width at its y, edge to edge, labelled | Tcl .mag and LEF readers |
-| b | abutment: each cell with itself, its mirror and every other cell, DRC clean, an error blamed on the cell whose own shape breaks the rule; taps at the template spacing, the tap cell holding the template's contacts on its rails; nwell continuous across every join | Magic `drc(full)` on a walk that places every pair of cell edges once, cut into shards of three rail-sharing rows (at most 400 um of the walk each), `PLUMBROW_JOBS` (default 2) Magic runs at once; double-height cells in a band of their own beside every one-row cell, in both rows |
+| b | abutment: each cell with itself, its mirror and every other cell, DRC clean, an error blamed on the cell whose own shape breaks the rule; taps at the template spacing, the tap cell holding the template's contacts on its rails, no other cell holding a tap (tapless); nwell continuous across every join | Magic `drc(full)` on a walk that places every pair of cell edges once, cut into shards of three rail-sharing rows (at most 400 um of the walk each), `PLUMBROW_JOBS` (default 2) Magic runs at once; double-height cells in a band of their own beside every one-row cell, in both rows |
 | c | LEF pins inside a labelled layout shape of the same net and layer; LEF DIRECTION as the schematic's port kind and USE as the template; an OpenROAD access point on a track (li1 pins: li1 x and met1 y; a pin on a layer above: its own layer's track or the next layer's) | Tcl + one OpenROAD run |
 | d | LEF SIZE and OBS equal the layout; the cell GDS equals the layout (every layer and label, after the template's implant bands); the LEF's ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs equal the layout's gate and diffusion area on the pin's net (d.antenna) | Tcl LEF reader, exact rectangle XOR; Magic `gds write` of each .mag, KLayout XOR; Magic extraction of each .mag for the antenna areas |
 | e | LVS: the layout extraction against the xschem netlist at the PDK setup's tolerance, a size difference named by device; the extracted and the schematic .subckt list their ports in one order, the template's `port_order` (e.order) | Magic + netgen |

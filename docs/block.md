@@ -28,12 +28,21 @@ double-height site `unitdbl` added with `ADDITIONAL_SITES`, tap cell `plumbrow__
 `make block-views` merges the LEFs (`block/merge_lef.tcl`) and GDS (`block/merge_gds.py`) of the
 Liberty's cells into `build/platform/`.
 
-**Taps in aligned columns.** `platform/plumbrow_hs/tapcell.tcl` places a tap every 58 sites
-(27.84 um) from the start of every one-row row, and one on its last site.  OpenROAD's tapcell
-staggers the taps of alternate rows, which leaves no column free in two rows at once for a
-double-height cell wider than half the tap spacing (tpdiceff_1, 24.00 um).  Aligned columns
-leave 27.36 um between two taps in every row and keep every point within 13.92 um of a tap in
-its own row (LU.2/LU.3: 15 um).
+**Taps in aligned columns.** `platform/plumbrow_hs/tapcell.tcl` places a tap every P sites from
+the start of every one-row row, and one on its last site.  P is the template's pitch: the largest
+whole number of sites within `tap_max_spacing` (row.md), 28.0 um / 0.48 um rounded down, 58 sites
+(27.84 um).  The script reads the template named by `PLUMBROW_TEMPLATE` (the platform's config.mk
+sets it to template/plumbrow_hs.tcl and takes `TAP_CELL_NAME` from the template's `tap_cell`
+through flow/tpl.tcl) and stops when `TAP_CELL_NAME` or `PLACE_SITE` is not the template's.
+OpenROAD's tapcell staggers the taps of alternate rows, which leaves no column free in two rows at
+once for a double-height cell wider than half the tap spacing (tpdiceff_1, 24.00 um).  Aligned
+columns leave 27.36 um between two taps in every row and keep every point within 13.92 um of a
+tap centre in its own row (LU.2/LU.3: 15 um).  `tests/cases/block_tap_pitch` requires the routed
+block's largest spacing of consecutive taps to be the template's pitch, and runs tapcell.tcl on a
+floorplan of its own under the template (58 sites) and under a copy with `tap_max_spacing` 20.0
+(41 sites), so a pitch the script holds as a number of its own fails even when it equals today's;
+planted: `block_tap_pitch_own` (58 of its own) and `block_tap_pitch_other` (57), patched copies
+of the script.
 
 ## Pins on their top layer (tpdiceff_1)
 The detailed router lands on a pin's li1 shape where it finds an access point.  In tpdiceff_1
@@ -52,11 +61,36 @@ Each tool's run must print its own sentinel line.  The block passes only when al
 | Magic `drc(full)` of the merged GDS: 0 errors | `block_drc_sliver` |
 | KLayout `sky130A_mr.drc` (feol, beol, offgrid): 0 markers | |
 | netgen LVS of the Magic extraction against OpenROAD's `write_cdl` with the schematic cell netlists: match | `block_lvs_swapped` |
+| the taps of every one-row row keep the template's spacing (block/taps.tcl, below) | `block_taps_past` |
 | every library cell placed | |
 
 The report also gives area, cell counts and the worst setup/hold slack at tt and ss.  The
-current result is in `reports/block.txt`: 0 router violations, DRC 0/0, LVS match
-(`tests/cases/block_clean` is the passing counterpart).
+current result is in `reports/block.txt`: 0 router violations, DRC 0/0, LVS match, tap spacing
+PASS (`tests/cases/block_clean` is the passing counterpart).
+
+### Tap spacing (block/taps.tcl)
+```
+tclsh block/taps.tcl -template template/plumbrow_hs.tcl (-odb 6_final.odb | -def F.def -lef cell.lef ...)
+```
+OpenROAD reads the routed database (or the template's tech LEF, the cell LEFs and a DEF) and lists
+the rows and the tap cells (`tap_cell`); the script judges every row of the template's one-row
+site (`site_name`; the double-height rows of `site_name_dbl` overlap them and hold no taps) by the
+rule of row.md: two consecutive taps at most `tap_max_spacing` apart origin to origin, each row
+end at most half of it from its nearest tap's centre.  Each fault is a FAIL line naming the row,
+its y and x extent, the taps and the x range; a row without a tap, a tap in no one-row row or
+not placed, and a design without a one-row row fail too (exit 1).  A design OpenROAD cannot read
+(a DEF cut short or empty, an unknown cell) exits 2 with one line naming the file and the
+parser's complaint.  It prints every spacing it measured, in sites, and one verdict line, which
+signoff copies into the report after the LVS line (with the FAIL lines); no verdict line stops the
+signoff (exit 2).  On the routed block (`make block block-signoff`): 14 one-row rows, 42 taps,
+spacings 58 sites (14) and 44 sites (14, the last tap of each row on its last site), row ends
+0.24 um from a tap centre; 7 double-height rows not checked.  Planted cases (placed rows written
+in tests/cases on the cells' LEFs and the sky130hs tech LEF): `tap_spacing_past` (taps 59 sites
+apart) beside `tap_spacing_inside` (58), `tap_spacing_start_past` and `tap_spacing_end_past` (a
+row end 14.16 um from its tap) beside `tap_spacing_ends_inside` (13.68 um), `tap_spacing_no_tap`,
+`tap_spacing_off_row`, `tap_spacing_no_rows`, `tap_spacing_cut`, `tap_spacing_empty`; on the routed
+block `block_taps_past` (a copy of its database with one tap moved a site, 59 sites from the
+previous one) and `block_taps_silent` (a copy of the checker that prints no verdict).
 
 ### Every value read, or the signoff stops
 Signoff reads the detailed router first.  The route log's last "Complete detail routing."
@@ -66,7 +100,8 @@ report (empty when the route is clean) must list exactly N violations, each as a
 type:` line, a `srcs:` line, an optional comment line and one `bbox` line; any other line, a
 missing log or report, or a count that disagrees exits 2 naming file(:line).  OpenROAD runs next,
 once per corner: each run must give the worst setup and hold slack, the die and the placed
-instances.  Magic must print DRC_COUNT (`drc list count total`, error tiles), its DRC_RULE lines
+instances; then block/taps.tcl must give one verdict line, and its exit 2 stops the signoff with
+its line.  Magic must print DRC_COUNT (`drc list count total`, error tiles), its DRC_RULE lines
 (`drc listall why`, boxes per rule) and DRC_DONE; the two counts differ in number
 (block_drc_sliver: 2 and 3), so both are reported, both must be 0 to pass, and one 0 beside one
 non-zero exits 2.  The KLayout report must be whole and every item's rule readable.  netgen's
@@ -77,6 +112,6 @@ block_drt_log_truncated, block_drt_log_missing, block_drt_report_missing, block_
 block_drt_record_cut, block_wirelength_missing, block_cells_none, block_option_unknown,
 block_slack_missing, block_die_missing, block_inst_missing, block_magic_count_missing,
 block_magic_count_garbled, block_magic_done_missing, block_magic_rules_missing,
-block_lyrdb_no_category, block_lyrdb_cut, block_lvs_no_verdict; passing counterparts block_clean
+block_lyrdb_no_category, block_lyrdb_cut, block_lvs_no_verdict, block_taps_silent; passing counterparts block_clean
 and block_copy_clean (a copy of signoff.tcl run as the damaged ones are).  Cases that damage tool
 output work on copies made by `tests/cases/block_copy_clean/copy.sh` in build/tests/<case>.

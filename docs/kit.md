@@ -56,6 +56,25 @@ The limit: a rail widened inside the cell but exact at both cell edges passes (a
 
 **Blame.** Each DRC error in the abutment array is put on the cell whose own shape breaks the rule, and the FAIL line names that shape, the edge, and every neighbour it met. The kit reads the rule behind each Magic message from the drc section of the tech file (its kind and the Magic types on each side) and takes the distance from the message. A cell keeps its share of every rule inside its own boundary, so that it can abut any cell. For a spacing rule of distance d, the cell whose shape comes within d/2 of the shared edge is at fault; a shape that keeps d/2 is not. For the width or area of a shape merged across a join, only a shape that reaches its own edge can be at fault. For an enclosure rule, an inner shape within d of its own edge is at fault. The rails and nwell drawn across their template band are never at fault; a band that is cut is judged like any other shape. Where the geometry cannot tell (CIF rules such as LU.2, LU.3, nwell.4 and hvi.5, edge rules, messages without a rule, cells that do not abut), the cells holding the rule's layer at the box are taken. Because the array places every cell beside every other, the errors of one rule then go to the fewest cells that are in all of them, and the line says so. No error is dropped: if the cell at fault is not checked in the run, the checked cells at the box fail with a note. The template's tap cell is also checked on its own (`kit/abut_tap.tcl`). For each Magic contact type in `tap_contacts` (psubdiffcont on VGND, nsubdiffcont on VPWR), the cell must hold such a contact that is on the rail net by Magic's connectivity (`getnode` against the net's label) and lies in the half row of that rail. A tap cell that fails is reported on itself, or on every checked cell when it is not among them, and the kit exits 1. Planted cases: `abut_li_at_edge`, `abut_li_past_half` with `abut_li_half_clean`, `tap_no_psubdiffcont`, `tap_ntap_off_vpwr`, `tap_ntap_low` with `tap_clean`, and `tap_bad_contacts`.
 
+**Tapless (b.tapless).** When the template sets `tapless 1`, no checked cell but the template's
+`tap_cell` may hold tap diffusion or a tap contact.  The tap types are the tech file's: every
+Magic type whose physical layers include tap (kit/magread.tcl reads them from the tech's
+`allnactivetap`/`allpactivetap` aliases, devices such as varactors excluded, and counts a contact
+with its residues): on sky130A psubdiff, nsubdiff, their 5 V forms and the contacts on them.
+The .mag is read with its subcells flattened; the FAIL line names the cell's file, each tap type
+it holds, how many rectangles and where (their bounding box, um from the cell's origin), for
+example `psubdiff in 4 rectangles within (0.135, 0.320)-(0.345, 0.730) um; psubdiffcont at
+(0.155, 0.440)-(0.325, 0.610) um`.  It runs before the abutment array, which it does not need: a
+cell with a tap of its own is DRC clean beside its neighbours, which are not blamed.  `tapless 0`
+lets any cell hold taps; another value is bad input (exit 2).  Planted cases: `tapless_own_tap`
+(fill_2 with a p+ substrate tap on VGND) and `tapless_own_ntap` (an n+ well tap on VPWR), with
+inv_1 beside it clean; passing counterparts `tapless_clean` (the same cells as they are) and
+`tapless_allowed` (the faulty fill_2 under a template with `tapless 0`); `tapless_bad_value`.
+On sky130_fd_sc_hd (`tapless 1`: a row takes its body ties from tap cells) it names 11 cells besides
+tapvpwrvgnd_1: the tap cells tap_1, tap_2, tapvgnd_1, tapvgnd2_1 and the isolated-well level
+shifters lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 and
+lpflow_lsbuf_lh_hl_isowell_tap_1/2/4.
+
 On sky130_fd_sc_hd this puts the errors of probe_p_8/probec_p_8 metal reaching past their
 boundary on those two cells instead of their neighbours (`tests/cases/foreign_hd_blame`).
 LU.2/LU.3 errors that a broken tap causes fail the cells at the box as well as the tap.

@@ -64,7 +64,21 @@ width.  A double-height cell gets the bands of each row, the upper row's mirrore
 ## Tap
 `plumbrow__tap_1`, one site: a p+ tap under VGND and an n+ tap under VPWR, both 0.32 inside
 the row (so stacked rows never bring a tap next to another row's diffusion), tied to the rails
-inside.  Like sky130_fd_sc_hs__tapvpwrvgnd_1 it has no VPB/VNB pins.  The template allows taps
-every 28 um of row (`tap_max_spacing`: every diffusion within 14 um of a tap, LU.2/LU.3 allow
-15 um), which leaves 27.52 um for the cells between two taps; only the tap cell may contain
-ntap/ptap (`tapless`).  The routed block places its taps in its own way (block.md).
+inside.  Like sky130_fd_sc_hs__tapvpwrvgnd_1 it has no VPB/VNB pins.
+
+**Spacing.** `tap_max_spacing` (28.0 um) is the largest distance between two consecutive taps of
+a row, origin to origin (the taps are one master: centre to centre alike).  Every point between
+two taps is then within 14 um of a tap centre (LU.2/LU.3 allow 15 um), and the cells between two
+taps are at most 28.0 - 0.48 = 27.52 um wide: the widest run kit (b) places between two taps in
+its abutment arrays (`tap_max_spacing` minus the tap's width).  A row end is read as a mirror,
+beyond which the next tap would lie as far again: a row end is at most half of `tap_max_spacing`
+(14.0 um) from the centre of its nearest tap.  On the 0.48 um site the pitch is the largest whole
+number of sites within `tap_max_spacing`: 58 sites, 27.84 um.  `block/taps.tcl` checks every
+one-row row of a placed block against this rule (block.md); its planted rows are
+`tap_spacing_past` (taps 59 sites apart) beside `tap_spacing_inside` (58), and
+`tap_spacing_start_past` and `tap_spacing_end_past` (a row end 14.16 um from its tap's centre)
+beside `tap_spacing_ends_inside` (13.68 um).
+
+**Tapless.** `tapless 1`: only the tap cell may hold tap diffusion or tap contacts.  Every other
+cell takes its body ties from the taps the row places at `tap_max_spacing`; kit (b) fails a cell
+that holds a tap of its own (b.tapless, kit.md).  No cell of the library but tap_1 holds one.
