@@ -82,7 +82,7 @@ not placed, and a design without a one-row row fail too (exit 1).  A design Open
 (a DEF cut short or empty, an unknown cell) exits 2 with one line naming the file and the
 parser's complaint.  It prints every spacing it measured, in sites, and one verdict line, which
 signoff copies into the report after the LVS line (with the FAIL lines); no verdict line stops the
-signoff (exit 2).  On the routed block (`make block block-signoff`): 14 one-row rows, 42 taps,
+signoff (exit 2).  On the routed block (`make block block-signoff` at commit a2a7f31): 14 one-row rows, 42 taps,
 spacings 58 sites (14) and 44 sites (14, the last tap of each row on its last site), row ends
 0.24 um from a tap centre; 7 double-height rows not checked.  Planted cases (placed rows written
 in tests/cases on the cells' LEFs and the sky130hs tech LEF): `tap_spacing_past` (taps 59 sites

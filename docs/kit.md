@@ -70,7 +70,8 @@ lets any cell hold taps; another value is bad input (exit 2).  Planted cases: `t
 (fill_2 with a p+ substrate tap on VGND) and `tapless_own_ntap` (an n+ well tap on VPWR), with
 inv_1 beside it clean; passing counterparts `tapless_clean` (the same cells as they are) and
 `tapless_allowed` (the faulty fill_2 under a template with `tapless 0`); `tapless_bad_value`.
-On sky130_fd_sc_hd (`tapless 1`: a row takes its body ties from tap cells) it names 11 cells besides
+On sky130_fd_sc_hd (`tapless 1`: a row takes its body ties from tap cells; `make foreign
+FOREIGN_ONLY=b` at commit 30429f9, 437 cells staged) it names 11 cells besides
 tapvpwrvgnd_1: the tap cells tap_1, tap_2, tapvgnd_1, tapvgnd2_1 and the isolated-well level
 shifters lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 and
 lpflow_lsbuf_lh_hl_isowell_tap_1/2/4.

@@ -43,6 +43,12 @@ are when another page has them.
   li1/met1 in the block.  A (c) rule for them would also have to decide about the many li pins'
   mcons off the li1 track.
 - A DRC message without a rule id can still be blamed on every cell under the error box (kit.md).
+- **Tap spacing of a placed block** (block/taps.tcl, block.md): it counts instances of the
+  template's `tap_cell` only (a tap cell of another master, or a tap inside another cell, which a
+  template with `tapless 0` allows, is not counted), judges each DEF ROW on its own (a row split in
+  two at one y has two more row ends, which it judges as ends: stricter, never weaker) and
+  requires every one-row row to hold its own taps; the latch-up distance to a tap in the row above
+  or below, on which the untapped middle row of (b)'s arrays relies, is not counted in a block.
 
 ## Flow
 - Concurrent `make lib` runs share the `build/lib` stamps and can leave a stale netlist: run one

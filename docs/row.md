@@ -81,4 +81,5 @@ beside `tap_spacing_ends_inside` (13.68 um).
 
 **Tapless.** `tapless 1`: only the tap cell may hold tap diffusion or tap contacts.  Every other
 cell takes its body ties from the taps the row places at `tap_max_spacing`; kit (b) fails a cell
-that holds a tap of its own (b.tapless, kit.md).  No cell of the library but tap_1 holds one.
+that holds a tap of its own (b.tapless, kit.md).  No cell of the library but tap_1 holds one (`make check` at
+commit 30429f9: 29 cells, 0 violations).
