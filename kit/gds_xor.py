@@ -19,6 +19,9 @@
 #   GX_LABEL cell mode side name layer datatype x y text       a label on one side only (side:
 #                                                              gds = only in the library GDS)
 #   GX_PLABEL cell paint name layer datatype x y text          (paint) a pin label of the library GDS
+#   GX_BAND cell bands name x1 y1 x2 y2                        (bands) the library GDS's nwell, nsdm,
+#                                                              psdm and tap, each merged and cut into
+#                                                              rectangles, for the kit's d.implant
 #   GX_ERR file: why                                           an unreadable GDS, a GDS without the cell
 #   GX_DONE                                                    the sentinel: the script ran to its end
 import os
@@ -150,9 +153,22 @@ def compare(cell, mode, lay_path, lib_path, bands):
             for (k, s, x, y), n in sorted(d.items()):
                 for _ in range(n):
                     print("GX_LABEL %s %s %s %s %d %d %d %d %s" % (cell, mode, side, name(k), k[0], k[1], x, y, s))
+    if mode == "bands":
+        # the band layers as the library GDS holds them (not after the XOR): the kit compares their
+        # edges with the template's y itself, whatever the layout side holds
+        for k in BAND_LAYERS:
+            if k not in lb:
+                continue
+            for p in region(B, cb, lb[k], scale).each():
+                for t in p.decompose_trapezoids():
+                    bb = t.bbox()
+                    print("GX_BAND %s %s %s %d %d %d %d" % (cell, mode, name(k), bb.left, bb.bottom, bb.right, bb.top))
     nlab = sum(tb.values())
     print("GX_CELL %s %s %g %d %d %s" % (cell, mode, A.dbu, len(compared), nlab, ",".join(name(k) for k in compared) or "-"))
 
+
+# nwell, nsdm, psdm, tap: the layers of the template's bands and of the tap exception
+BAND_LAYERS = ((64, 20), (93, 44), (94, 20), (65, 44))
 
 bands = None
 if globals().get("nsdm"):

@@ -1,11 +1,12 @@
 # (a) Width in whole sites, height one row (or up to the template's max_rows rows, on the
-# template's double-height site), origin 0 0, every coordinate on the grid, and the template's
-# power rails on met1 and li1 (a.rail, below).
+# template's double-height site), origin 0 0, every coordinate on the grid, the template's
+# power rails on met1 and li1 (a.rail, below), and the layout's nwell at the template's nwell_y
+# across the whole cell (a.well, kit/grid_bands.tcl).
 # Reads the .mag (FIXED_BBOX and every rect, label and subcell offset) and the LEF
 # (ORIGIN, SIZE, SITE and every PIN/OBS rect).  Sets kit::widths(cell) in um.
 # sourced inside kit::main: use absolute names and no bare variables
 namespace eval ::inv::a {
-    foreach readerfile {geom.tcl lefread.tcl magread.tcl} { source [file join $::kit::kitdir $readerfile] }
+    foreach readerfile {geom.tcl lefread.tcl magread.tcl grid_bands.tcl} { source [file join $::kit::kitdir $readerfile] }
 }
 
 namespace eval ::inv::a {
@@ -287,6 +288,24 @@ proc ::inv::a::check_rails {cell c mt x1 y1 x2 y2 nrows} {
     return $nbad
 }
 
+# a.well: the layout's nwell is the template's band (nwell_y, each row's, odd rows mirrored) over
+# the whole width of the cell, with no edge elsewhere; past the cell's left and right edges it may
+# overhang only as that band (where it overlaps the neighbour's).  A cell without nwell is for
+# (b) to judge (nwell_gap_ok): a.well says nothing of it here.
+proc ::inv::a::check_well {cell c mt x1 x2 nrows} {
+    variable welltxt
+    set nw [mag::layer $c nwell]
+    if {![llength $nw]} {
+        set welltxt "no nwell (for (b): nwell_gap_ok)"
+        return 0
+    }
+    set E [bands::expected nwell_y $nrows]
+    set bad [bands::judge $nw $x1 $x2 $E "nwell_y [kit::tpl nwell_y]" nwell band]
+    foreach m $bad { kit::fail $cell a "$mt $m (a.well)" }
+    set welltxt "nwell at y [join [lmap e $E {format %s..%s [um [lindex $e 0]] [um [lindex $e 1]]}] {, }] as the template"
+    return [llength $bad]
+}
+
 proc ::inv::a::check_cell {cell} {
     variable max_grid_reports
     set magf [kit::view $cell mag]; set leff [kit::view $cell lef]
@@ -315,6 +334,9 @@ proc ::inv::a::check_cell {cell} {
                 set k [check_rails $cell $c $mt $x1 $y1 $x2 $y2 $nr]
                 incr nbad $k
                 if {!$k} { set railtxt "; rails [join [lmap r [rail_list $nr] {lindex $r 0}] { }] on [join $::inv::a::rail_layers { and }] as the template" }
+                set k [check_well $cell $c $mt $x1 $x2 $nr]
+                incr nbad $k
+                if {!$k} { append railtxt "; [set ::inv::a::welltxt]" }
             }
         }
         set n 0; set k 0

@@ -11,11 +11,15 @@
 # e.g. the PDK's sky130_fd_sc_hd) makes Magic copy that GDS verbatim instead of writing its
 # paint; for such a cell the GDS is compared with that copy (every layer and label) and,
 # separately, with the .mag's paint on the drawn layers (the derived ones are not in it).
+# d.implant (with d.gds, where the template sets gds_implant_bands): the library GDS's nwell, nsdm
+# and psdm edges at the template's y (nwell_y, nsdm_y, psdm_y, each row's, odd rows mirrored; a
+# tap's opposite implant tap_implant_margin around it), across the cell's whole width
+# (kit/grid_bands.tcl): compared with the template itself, not with the implant step's output.
 # d.antenna (kit/lef_antenna.tcl): the pins' ANTENNAGATEAREA / ANTENNADIFFAREA equal the gate and
 # diffusion areas of their nets in Magic's extraction of the .mag, and every input reaching a gate
 # and every output reaching diffusion carries its figure.
 namespace eval ::inv::d {
-    foreach readerfile {geom.tcl lefread.tcl magread.tcl lef_antenna.tcl} { source [file join $::kit::kitdir $readerfile] }
+    foreach readerfile {geom.tcl lefread.tcl magread.tcl lef_antenna.tcl grid_bands.tcl} { source [file join $::kit::kitdir $readerfile] }
     # compared whenever either side has shapes on them
     variable routing_layers {li1 met1 met2 met3 met4 met5}
 }
@@ -153,6 +157,30 @@ proc ::inv::d::garea {a dbu} {
     return [format %.6f $um2]
 }
 
+# d.implant: the library GDS's band layers (GX_BAND lines of kit/gds_xor.py, in its database unit
+# dbu) against the template (::bands::implants), over the .mag's FIXED_BBOX.  Returns the number
+# of FAIL lines, or -1 when the boundary gives no row count (a check not run, said as such).
+proc ::inv::d::check_implants {cell dbu lines} {
+    set f [expr {round($dbu * $::geom::unit)}]
+    set R [dict create]
+    foreach rest $lines {
+        if {![regexp {^(\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $rest -> l x1 y1 x2 y2]} {
+            kit::die "kit/gds_xor.py: unreadable GX_BAND line for $cell: '$rest' (see [file join $kit::build gds xor.log])"
+        }
+        dict lappend R $l [list [expr {$x1*$f}] [expr {$y1*$f}] [expr {$x2*$f}] [expr {$y2*$f}]]
+    }
+    set c [mag::read [kit::view $cell mag]]
+    set fb [dict get $c fixed_bbox]
+    set row [geom::parse_um [kit::tpl row_height]]
+    if {$fb eq "" || [set h [expr {[lindex $fb 3] - [lindex $fb 1]}]] <= 0 || $h % $row || [lindex $fb 1] != 0} {
+        kit::skip $cell d "the .mag's boundary is not whole rows from y 0 ((a) says why): nwell and implant edges of the GDS not compared with the template (d.implant)"
+        return -1
+    }
+    set bad [bands::implants $R [lindex $fb 0] [lindex $fb 2] [expr {$h / $row}]]
+    foreach m $bad { kit::fail $cell d "GDS $m (d.implant)" }
+    return [llength $bad]
+}
+
 proc ::inv::d::check_gds {cells} {
     set wd [file join $kit::build gds]
     file delete -force $wd
@@ -220,7 +248,7 @@ proc ::inv::d::check_gds {cells} {
             }
             kit::die $msg
         }
-        if {[regexp {^GX_(CELL|DIFF|LABEL|PLABEL) (\S+) (\S+) (.*)$} $line -> kind cell mode rest]} {
+        if {[regexp {^GX_(CELL|DIFF|LABEL|PLABEL|BAND) (\S+) (\S+) (.*)$} $line -> kind cell mode rest]} {
             lappend gx($cell,$mode,$kind) $rest
         }
     }
@@ -292,10 +320,16 @@ proc ::inv::d::check_gds {cells} {
             }
             set said($mode) [list $n $nlab $names]
         }
+        set imptxt ""
+        if {$vf eq "" && $bands} {
+            lassign [dict get $done $cell bands] dbu
+            set k [check_implants $cell $dbu [expr {[info exists gx($cell,bands,BAND)] ? $gx($cell,bands,BAND) : {}}]]
+            if {$k < 0} { set imptxt "" } else { incr nbad $k; set imptxt "; nwell, nsdm and psdm at the template's y (d.implant)" }
+        }
         if {$nbad} continue
         if {$vf eq ""} {
             lassign $said([expr {$bands ? "bands" : "full"}]) n nlab names
-            kit::pass $cell d "GDS equals the layout: Magic's GDS of the .mag[expr {$bands ? " with the template's implant bands" : ""}], XOR 0 on $n layers ([join $names {, }]), $nlab labels equal (d.gds)"
+            kit::pass $cell d "GDS equals the layout: Magic's GDS of the .mag[expr {$bands ? " with the template's implant bands" : ""}], XOR 0 on $n layers ([join $names {, }]), $nlab labels equal (d.gds)$imptxt"
         } else {
             lassign $said(full) n nlab names
             lassign $said(paint) pn pnlab pnames

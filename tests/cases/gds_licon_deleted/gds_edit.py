@@ -5,6 +5,9 @@
 # itself (the library cells are flat).
 #   op=delete -rd layer=66/44                      delete that box
 #   op=move   -rd layer=67/44 -rd dx=0.005 -rd dy=0 move that box by dx, dy um
+#   op=edge   -rd layer=93/44 -rd side=top -rd d=0.005  move one horizontal edge (top or bottom) of
+#                                                  that box by d um (up for d > 0)
+#   (op=move and op=edge take -rd nth=N for the N-th box, 0 = the first)
 #   op=split  -rd layer=68/20                      replace that box by two abutting halves
 #                                                  (the same geometry, other shapes: must pass)
 #   op=label  -rd text=A -rd to=B                  move the label A to where the label B is
@@ -13,13 +16,13 @@
 import klayout.db as db
 
 
-def first_box(ly, c, spec):
+def first_box(ly, c, spec, nth=0):
     l, d = [int(v) for v in spec.split("/")]
     li = ly.find_layer(l, d)
     if li is None:
         return None, None
     boxes = sorted((s for s in c.shapes(li).each() if s.is_box()), key=lambda s: (s.box.bottom, s.box.left))
-    return li, (boxes[0] if boxes else None)
+    return li, (boxes[nth] if len(boxes) > nth else None)
 
 
 def main():
@@ -31,8 +34,8 @@ def main():
     if abs(ly.dbu - 0.001) > 1e-12:
         return "EDIT_ERROR %s: dbu %g, not 0.001" % (gds, ly.dbu)
     um = lambda v: int(round(float(v) * 1000))
-    if op in ("delete", "move", "split"):
-        li, s = first_box(ly, c, layer)
+    if op in ("delete", "move", "split", "edge"):
+        li, s = first_box(ly, c, layer, int(globals().get("nth", "0")))
         if s is None:
             return "EDIT_ERROR %s: no box on %s in %s" % (gds, layer, cell)
         b = s.box
@@ -42,6 +45,14 @@ def main():
         elif op == "move":
             s.box = b.moved(um(dx), um(dy))
             what += " moved by (%s, %s) um" % (dx, dy)
+        elif op == "edge":
+            if side == "top":
+                s.box = db.Box(b.left, b.bottom, b.right, b.top + um(d))
+            elif side == "bottom":
+                s.box = db.Box(b.left, b.bottom + um(d), b.right, b.top)
+            else:
+                return "EDIT_ERROR side %s: top or bottom" % side
+            what += " %s edge moved by %s um" % (side, d)
         else:
             if b.width() < 2:
                 return "EDIT_ERROR %s: box %s too narrow to split" % (gds, b)

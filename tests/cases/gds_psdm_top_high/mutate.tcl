@@ -1,0 +1,6 @@
+# Deliberate test bug (planted fault): inv_1's psdm band (94/20) has its top edge one grid step (0.005 um) above the template's psdm_y, at 3.525 for 3.52.
+set here [file dirname [file normalize [info script]]]
+set f plumbrow__inv_1/plumbrow__inv_1.gds
+if {![file exists $f]} { puts stderr "mutate: $f not found"; exit 1 }
+set out [exec klayout -b -r $here/../gds_licon_deleted/gds_edit.py -rd gds=$f -rd cell=plumbrow__inv_1 -rd op=edge -rd layer=94/20 -rd side=top -rd d=0.005 -rd nth=0 2>@1]
+if {![string match "*EDIT_DONE*" $out]} { puts stderr "mutate: $out"; exit 1 }

@@ -12,6 +12,9 @@ A cell may be 1..`max_rows` rows high (template; plumbrow_hs: 2) on the matching
 Every cell, fill and tap included, draws each rail of the template on met1 and on li1. A double-height cell has three rails, at 0, H and 2H, with the upper row mirrored: VGND VPWR VGND. Each rail is a band of exactly `rail_met1_width` / `rail_li1_width` centred on the rail's y, drawn without a gap from the cell's left edge to its right edge (FIXED_BBOX). A notch, a rail narrowed or shortened at one end, or a shifted rail leaves part of the band undrawn and fails, with the undrawn rectangle named. The rail's width is measured on the two vertical cell edges, where it meets the neighbour's rail: there the layer must span exactly the band. Inside the cell, shapes joined to the rail (li1 tabs to source contacts, mcon pads) are connections, not width; their spacing is for (b) and (k). Nothing in the band's y range may reach past a cell edge. The rail's net must carry a label of the rail's name; the net is the shapes joined by touching and by the contacts from li1 up to met5. Planted cases: `rail_met1_narrowed_end`, `rail_li1_shortened`, `rail_shifted`, `rail_widened_edge` and `rail_past_edge` fail, beside `rail_tab_inside` (the same sliver one grid step inside the edge), `rail_clean` and `rail_label_met2`, which pass; `rail_unlabelled` fails and `rail_bad_template` exits 2 on bad input. On sky130_fd_sc_hd it finds one cell, probec_p_8, whose met1 via stack on both rails reaches 0.32 um past its right edge (as its LEF pins do).
 The limit: a rail widened inside the cell but exact at both cell edges passes (a).
 
+## (a) Wells (a.well)
+Each cell's nwell in the layout is the template's band: `nwell_y` in every row, each odd row mirrored (a double-height cell's two bands merge into one, y 1.66..5.00), over the cell's whole width, with no horizontal edge anywhere else. Past the cell's left and right edges the nwell may overhang only as that same band (it overlaps the neighbour's nwell there). The check compares each cell with the template itself, so it does not depend on the other cells in the run: an nwell edge one grid step off still joins a neighbour drawn the same way, and an array of taps alone has no other cell to show the step. A finding names the edge, its y, the template's y and the x range, for example `nwell top edge at y 3.510, not the template's 3.520 (nwell_y 1.66 3.52), over x -0.190..0.670 (a.well)`. A cell without nwell is left to (b) (`nwell_gap_ok`). Planted cases: `well_tap_top_low` (the tap checked alone, top edge 0.010 um low), `well_nwell_top_high`, `well_nwell_bottom_high`, `well_nwell_bottom_low` (one grid step each), `well_dbl_mirror_high` (the double-height cell) and `well_nwell_short` (the band stops 0.06 um short of the right edge). Passing counterpart: `well_clean`. On sky130_fd_sc_hd (make foreign, only (a)), 13 cells have their nwell's bottom edge raised inside the cell (dlclkp_1/2 to y 1.355, the sdfr* cells to 1.425, the sedf* cells to 1.435; the template's y is 1.305). (a) reports these as findings; the 7 isowell level shifters are two rows high, which the hd template does not allow, so (a.height) fails them before a.well runs.
+
 ## (b) Abutment arrays
 - **Small libraries** (plumbrow_hs): the rows hold a walk over the (cell, orientation) nodes
   that puts every pair of cell edges against each other exactly once (`::inv::b::pair_walk` in
@@ -81,6 +84,9 @@ LU.2/LU.3 errors that a broken tap causes fail the cells at the box as well as t
 The kit compares each cell's GDS with the layout it checked. One Magic run writes a GDS from every .mag. Where the template sets `gds_implant_bands`, `kit/gds_implants.py` (the same step `make lib` runs) replaces Magic's implants with the template's bands. KLayout (`kit/gds_xor.py`) then XORs every layer/datatype in either file, flattened and merged, and compares every label both ways by string, layer and position. A difference fails with the layer's sky130 name and number, the XOR area and its bounding box. For example, a contact deleted from the GDS alone gives `GDS differs from the layout on licon1 (66/44): 0.0289 um2 within … (d.gds)`, and a shape moved by one 0.005 um grid step fails as well. A .mag that names a vendor GDS (property GDS_FILE, as in the PDK's sky130_fd_sc_hd) makes Magic copy that GDS verbatim instead of writing its paint. For such a cell the GDS is compared both with that copy (every layer and label) and with the .mag's own paint, which Magic writes with the vendor pointer removed. The paint comparison covers the drawn layers (nwell, diff, tap, poly, contacts, vias, metals), and each pin label of the GDS must lie inside a .mag label with the same text and layer. The pass line names the layers the paint cannot hold (implants, pin shapes, boundary, area ids), which are therefore not compared with the layout. A missing .gds is a check not run (counted). An unreadable GDS, a GDS without the cell, or a vendor GDS Magic cannot open is one line naming the file and exit 2. Planted cases: `gds_licon_deleted`, `gds_mcon_moved`, `gds_label_moved`, `gds_hd_edited`; passing counterparts `gds_clean`, `gds_split_clean`, `gds_hd_clean`. On the 29-cell library (d) takes about 3-6 s, about 2-3 s of it KLayout's start-up; on sky130_fd_sc_hd the GDS part adds about 13 s for 437 cells.
 Limits: labels are matched by string, layer and position, not by text size or orientation; the
 .mag reader flattens subcell labels one level deep.
+
+## (d) Implant bands (d.implant)
+Where the template sets `gds_implant_bands`, the library GDS's nwell, nsdm and psdm are also compared with the template itself, not only with the output of the implant step. nwell is judged as (a.well) judges the layout's. nsdm and psdm must each be the template's band (`nsdm_y`, `psdm_y`; odd rows mirrored) across the cell's whole width and nothing past its edges. A tap diffusion is the one exception: it takes the opposite implant from `tap_implant_margin` below it to `tap_implant_margin` above it, across the full width. A tap inside nwell is an n+ well tap and takes nsdm; a tap outside nwell is a p+ substrate tap and takes psdm. `kit/gds_xor.py` prints the band layers of the library GDS, merged and cut into rectangles (`GX_BAND` lines). `kit/grid_bands.tcl` then states the rule again in Tcl and compares. A finding names the layer, the edge, its y, the template's y and the x range. The XOR of d.gds reports the same change by its area. Planted cases, each one grid step (0.005 um) past the limit: `gds_nsdm_bottom_low` (the row's bottom edge), `gds_nsdm_top_high` and `gds_psdm_bottom_low` (the mid-row edge, from either side), `gds_psdm_top_high` (the top edge), `gds_nsdm_moved` and `gds_psdm_moved` (a whole band moved), `gds_nwell_top_low` (the GDS's nwell) and `gds_tap_nsdm_high` (the edge of a tap's opposite implant). Passing counterpart: `gds_clean`, whose cells include the tap and the double-height cell, every edge exactly at the template's y.
 
 ## (d) Antenna figures (d.antenna)
 Every LEF pin whose port kind is input (from the schematic, else the Verilog model, else the LEF DIRECTION, which c.dir then reports unchecked) and whose net reaches a transistor gate carries ANTENNAGATEAREA; every output whose net reaches diffusion carries ANTENNADIFFAREA. Every such figure, on any pin, equals the layout's own area for that net, and a figure the net cannot support (a gate area where there is no gate, a diffusion area where there is no diffusion) fails. The router's antenna check and repair read these figures and never look at the layout. The kit takes the layout's areas from Magic's extractor, not from `lef write`'s own antenna code: one Magic run flattens each .mag with its own labels and extracts it (`kit/lef_antenna.tcl`). The gate area of a net is the sum of L x W of the transistors whose gate it is; its diffusion area is the net's area in the resistance classes whose types are the tech's antenna diffusion (the extract style's `tiedown` types), plus the area of a diode on the net. The kit reads those classes from the tech file, and they must match the .ext's own `resistclasses` line in count and value, or the run stops. The tolerance is the template's `antenna_tolerance` (plumbrow_hs and hd: rel 1e-6, abs 0) plus half a unit in the figure's last written decimal: Magic adds up the same shapes exactly on the 0.005 um grid, 6 decimals hold every such area, and its only error is float32 rounding, at most about 2e-7 of the figure. All 81 figures of the 29 cells (49 gate, 32 diffusion), and the 1760 figures of sky130_fd_sc_hd whose nets hold what they measure, equal the extraction exactly. A missing ANTENNADIFFAREA on an input, or ANTENNAGATEAREA on an output, is not required, because leaving them out errs on the safe side; when given, they are compared. ANTENNAPARTIAL* and ANTENNAMAX*CAR figures, and figures under an ANTENNAMODEL other than OXIDE1, are read but not compared: Magic writes none of them, and the row's kit library writes only ANTENNAPARTIALMETALSIDEAREA, on 39 of its 3230 pins ($FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef, read). A device whose antenna area the kit cannot read counts as a check not run. A statement that does not parse, an extraction line the kit does not understand, or a Magic run without its sentinel stops the run (exit 2). The check adds about 0.5 s to (d) on the 29 cells and about 3 s on the 437 hd cells. On sky130_fd_sc_hd it finds diode_2's gate area on a net with no gate, and no diffusion figure on the X output of probe_p_8 and probec_p_8 (1.782 um2 of diffusion). Planted cases: `antenna_gate_halved`, `antenna_diff_missing` (both `alone`: only (d) fails, the whole kit running), `antenna_gate_missing`, `antenna_gate_past` (4e-7 past the tolerance, above and below), `antenna_diff_invented`, `antenna_lef_garbled`, `antenna_extract_unfinished`, `antenna_hd_findings`; passing counterparts `antenna_gate_inside` (3e-7 inside), `antenna_clean`.

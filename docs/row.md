@@ -59,7 +59,9 @@ layers, and `kit/gds_implants.py` (run by `make lib` on every cell GDS) replaces
 with the template's edge-to-edge bands, as sky130_fd_sc_hs does: nsdm y -0.19..1.66, psdm
 1.66..3.52 (`nsdm_y`, `psdm_y`).  A tap diffusion gets the opposite implant over the diffusion
 grown by `tap_implant_margin` (0.13, above the 0.125 enclosure of psd.5a/nsd.5a), full cell
-width.  A double-height cell gets the bands of each row, the upper row's mirrored.
+width.  A double-height cell gets the bands of each row, the upper row's mirrored.  The kit
+compares every cell's nwell (layout, a.well) and its GDS's nwell, nsdm and psdm (d.implant) with
+these y values, cell by cell (kit.md).
 
 ## Tap
 `plumbrow__tap_1`, one site: a p+ tap under VGND and an n+ tap under VPWR, both 0.32 inside
