@@ -136,8 +136,9 @@ row row.rails "every cell's met1 and li1 rails at the template's width and posit
     {count library_clean {^plumbrow: (\d+) cells, 0 violations} cells}
 row row.pins.li1 "signal pins on li1 (the template's pin layers), a pin on another layer fails" \
     {case pin_layer_met1 pin_layer_clean}
-row row.implants "implant edges (nsdm, psdm) at the template's y, one grid step off fails (kit (d) d.gds)" \
-    {case gds_nsdm_moved gds_psdm_moved gds_clean}
+row row.implants "nwell, nsdm and psdm edges at the template's y in every cell, one grid step off fails, for psdm as for nsdm, at the cell's top, bottom and mid-row edges (kit (a) a.well, (d) d.implant)" \
+    {case gds_nsdm_moved gds_psdm_moved gds_nsdm_bottom_low gds_nsdm_top_high gds_psdm_bottom_low gds_psdm_top_high gds_nwell_top_low gds_tap_nsdm_high gds_clean} \
+    {case well_nwell_top_high well_nwell_bottom_high well_nwell_bottom_low well_dbl_mirror_high well_nwell_short well_clean}
 row row.taps "separate tap cells at the template's spacing: no cell holds its own tap (tapless), a row past tap_max_spacing fails, the block's tap pitch is the template's" \
     {case tapless_own_tap tap_spacing_past tap_spacing_inside block_tap_pitch}
 row row.site "the row's own SITE (name and size in the tech LEF) and tracks (li1 to met4, the platform's make_tracks) as the template states" \
@@ -147,6 +148,27 @@ row sim.swing "the reduced-swing write (nMOS pass write of the DICE) and the no-
     {case dice_reduced_swing bypass_diffdice_nologic}
 row meas.tcount "transistor counts of the storage cores beside 12/16/24 of \"Schemes for Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\", Table IV, counted from the schematic" \
     {case storage_transistor_counts}
+
+# ---- what a review of the kit still got through (damaged copies and bad inputs sharing no code
+# with the project; each row until its planted case and passing counterpart run)
+row kit.well.alone "every cell's nwell and implant edges compared with the template's y cell by cell, whatever else is in the run: the tap cell checked alone with its nwell top edge 0.010 um low fails" \
+    {case well_tap_top_low well_clean}
+row kit.e.verdicts "(e) reads every verdict netgen can print (\"match ... with property errors\" included) and names the device and the property: nand2_2 with XM8's L at 0.1575 fails (e), never exit 2" \
+    {case lvs_nand2_2_xm8_l_property}
+row kit.f.lvs "(f) reports what LVS found when a hardened cell's layout does not match (a W changed), not that its pins do not match" \
+    {case harden_lvs_w_changed}
+row kit.blame.neighbour "a clean cell never fails for its neighbour in (b) or (k), latch-up rules included: an nwell notch at nor2_2's edge, nand2_2 a grid unit wider than its sites, a tap without its substrate contact, a tap's nwell edge moved, tiehi_1 without nwell, a narrowed li1 stem in the tap, a duplicated via in inv_8, a cut rail end in fill_8, a notch in inv_4's met1 rail: each fails its own cell only (where geometry cannot tell, one line names the cells that may be at fault)" \
+    {case blame_nor2_2_nwell_notch blame_nand2_2_wide blame_tap_no_substrate_contact blame_tap_nwell_moved blame_tiehi_no_nwell blame_tap_li_stem blame_inv8_via_dup blame_fill8_rail_cut blame_inv4_rail_notch}
+row kit.cli "the kit's command line: an -only key that names no invariant (alone or beside a real one), a listed invariant whose file is absent, a cell named twice, an -out folder inside -lib: one line naming it, exit 2" \
+    {case cli_only_unknown cli_only_unknown_beside cli_invariant_file_missing cli_cell_twice cli_out_in_lib}
+row kit.template.check "every template entry checked for its kind, its range and its agreement with the others (grid, site, row, tracks) before any cell is read, naming the template and the entry" \
+    {case template_entry_kind template_site_off_grid template_tracks_disagree}
+row kit.readers.magic "a view the kit's reader accepts and Magic refuses: the error names the view, not the abutment log" \
+    {case read_mag_magic_refuses}
+row lib.readers "the one Liberty reader of char/libread.tcl, char/check.tcl and meas/vs_hs.tcl checks units, index order, table shapes against their templates, one group per pin and per arc, signs and ranges, every referenced template and pin defined (exit 2 naming file, line and cell); a change only the regeneration catches names cell, pin, arc and entry" \
+    {case lib_read_units lib_read_index_order lib_read_table_shape lib_read_duplicate_pin lib_read_sign lib_read_undefined_template lib_regen_arc_named}
+row product.switches "no option in the product exists for tests alone (char/check.tcl -regenerated, the lib-fault-test target, sim/recovery.tcl -view, flow/xor.mk XOR_*, CHECK_REPORT, FOREIGN_TEST_ARGS); an option a user has a reason to use is documented; dead hooks are gone" \
+    {case product_no_test_switch}
 
 # ---- the planted faults of the brief
 row fault.pin_off_track   "planted: a pin off its track, caught by (c)" {case pinaccess_offtrack}
