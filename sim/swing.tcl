@@ -107,7 +107,7 @@ set t_start [clock milliseconds]
 proc elapsed {} { format "%.0f s" [expr {([clock milliseconds]-$::t_start)/1000.0}] }
 proc say {msg} { puts $msg; flush stdout }
 proc ps {t} { format %.1fp [expr {$t*1e12}] }
-proc mv {v} { format %.3f $v }
+proc mv {v} { if {$v eq ""} { return "?" }; format %.3f $v }
 proc bit {s i} { string index $s $i }
 proc inv {s} { string map {0 1 1 0} $s }
 
@@ -399,14 +399,15 @@ proc swing_verdict {res corner chk} {
         set pre [m $res ${k}_pre_$nd]
         if {![at_rail $pre [expr {1-[bit $want $i]}]]} { set ok 0; lappend why "$nd [volts $pre] before the write (the opposite value not held)" }
     }
-    set lo ""; set hi ""; set lv {}
+    # the swing only from all four nodes: with one missing there is no swing
+    set lo ""; set hi ""; set lv {}; set gap 0
     foreach nd $nodes i {0 1 2 3} {
         set x [m $res ${k}_sw_$nd]
-        lappend lv "$nd [expr {$x eq "" ? "?" : [format %.3f $x]}]"
-        if {$x eq ""} { set ok 0; lappend why "$nd at the enable fall: no value from ngspice"; continue }
+        lappend lv "$nd [mv $x]"
+        if {$x eq ""} { set ok 0; set gap 1; lappend why "$nd at the enable fall: no value from ngspice"; continue }
         if {[bit $want $i]} { if {$hi eq "" || $x < $hi} { set hi $x } } else { if {$lo eq "" || $x > $lo} { set lo $x } }
     }
-    set sw [expr {$hi ne "" && $lo ne "" ? $hi-$lo : ""}]
+    set sw [expr {$gap ? "" : $hi-$lo}]
     if {$sw ne "" && $sw < $swing_min} { set ok 0; lappend why "swing [mv $sw] V at the enable fall, below the minimum $swing_min V" }
     foreach nd $nodes i {0 1 2 3} {
         set fin [m $res ${k}_fin_$nd]
@@ -416,7 +417,7 @@ proc swing_verdict {res corner chk} {
     if {![at_rail $q $v]} { set ok 0; lappend why "Q [volts $q] after the hold, wanted $v" }
     set ton [m $res ${k}_ton]; set toff [m $res ${k}_toff]
     if {$ton eq "" || $toff eq ""} { set ok 0; lappend why "enable edges at GATE: no value from ngspice" }
-    set info "swing [expr {$sw eq "" ? "?" : [mv $sw]}] V (min $swing_min V) at the enable fall[expr {$ton ne "" && $toff ne "" ? [format " (GATE on %.0f ps)" [expr {($toff-$ton)*1e12}]] : ""}]: [join $lv {, }]"
+    set info "swing [mv $sw] V (min $swing_min V) at the enable fall[expr {$ton ne "" && $toff ne "" ? [format " (GATE on %.0f ps)" [expr {($toff-$ton)*1e12}]] : ""}]: [join $lv {, }]"
     if {$sw ne ""} { lappend ::figures [list swing $corner $v $sw] }
     record $corner $chk $ok [expr {$ok ? $info : "[join $why {; }] ($info)"}]
 }
@@ -443,16 +444,18 @@ proc xfer_verdict {res corner chk} {
     }
     set rcv [join [lmap nd $nodes { set v [m $res ${d}_rcv_$nd]; expr {$v eq "" ? "$nd ?" : "$nd [format %.2f $v]"} }] {, }]
     # recovery margin of the nodes the induced state leaves correct
-    set margin ""
+    set margin ""; set worst ""; set gap 0
     foreach nd $nodes i {0 1 2 3} {
         if {[dict exists $aff $nd]} continue
         set v [m $res ${d}_mg_$nd]
-        if {$v eq ""} { set ok 0; lappend why "$nd recovery margin: no value from ngspice"; continue }
+        if {$v eq ""} { set ok 0; set gap 1; lappend why "$nd recovery margin: no value from ngspice"; continue }
         set x [bit $fin $i]
         set dm [expr {$x ? $v-$vdd/2 : $vdd/2-$v}]
-        if {$margin eq "" || $dm < $margin} { set margin $dm }
+        if {$margin eq "" || $dm < $margin} { set margin $dm; set worst "$nd reached [format %.3f $v] V (final $x)" }
     }
-    if {$margin ne "" && !($margin > $margin_min)} { set ok 0; lappend why "an unaffected node crossed to [mv [expr {$vdd/2-$margin}]] V from its side (margin [mv $margin] V, limit above $margin_min V)" }
+    # the margin only from both unaffected nodes
+    if {$gap} { set margin "" }
+    if {$margin ne "" && !($margin > $margin_min)} { set ok 0; lappend why "recovery margin [mv $margin] V, limit above $margin_min V: unaffected node $worst after the enables fell" }
     set end [pattern $res ${d}_fin]
     foreach nd $nodes i {0 1 2 3} {
         set v [m $res ${d}_fin_$nd]
@@ -460,7 +463,7 @@ proc xfer_verdict {res corner chk} {
         set q [m $res ${d}_fin_Q$i]
         if {![at_rail $q [expr {1-[bit $fin $i]}]]} { set ok 0; lappend why "destination Q$i [volts $q] at the read, wanted [expr {1-[bit $fin $i]}]" }
     }
-    set info "lines carried $din (induced $ind), destination nodes when its enables fall: $rcv; recovery margin [expr {$margin eq "" ? "?" : [mv $margin]}] V (limit above $margin_min V), destination ended $end (final $fin); source after release [pattern $res ${s}_fin]"
+    set info "lines carried $din (induced $ind), destination nodes when its enables fall: $rcv; recovery margin [mv $margin] V (limit above $margin_min V), destination ended $end (final $fin); source after release [pattern $res ${s}_fin]"
     if {$margin ne ""} { lappend ::figures [list transfer $corner [dict get $chk label] $margin] }
     record $corner $chk $ok [expr {$ok ? $info : "[join $why {; }] ($info)"}]
 }
@@ -508,6 +511,7 @@ proc write_deck {corner body} {
 }
 
 # corners side by side, at most $jobs sessions at a time, each read as it writes
+set corner_bad {}
 set todo [expr {[llength $checks] ? $run_corners : {}}]
 while {[llength $todo]} {
     set batch [lrange $todo 0 [expr {$jobs-1}]]; set todo [lrange $todo $jobs end]
@@ -518,8 +522,15 @@ while {[llength $todo]} {
         spice_send $sp($corner) "source [file normalize $f]\nrun"
     }
     foreach corner $batch {
-        set res [parse_meas [spice_recv $sp($corner)]]
+        set out [spice_recv $sp($corner)]
         spice_close $sp($corner)
+        # an error that stopped the run is said so (its checks then fail on their missing values)
+        foreach l [split $out \n] {
+            if {[regexp {circuit not parsed|Simulation interrupted|simulation\(s\) aborted|^Error} [string trim $l]]} {
+                lappend corner_bad "corner $corner: ngspice: [string trim $l] (see [file join $work ngspice_$corner.log])"; break
+            }
+        }
+        set res [parse_meas $out]
         say [format "corner %s: %d cases simulated, %.0f s (total %s)" $corner [llength $checks] [expr {([clock milliseconds]-$t0)/1000.0}] [elapsed]]
         foreach chk $checks {
             if {[dict get $chk test] eq "swing"} { swing_verdict $res $corner $chk } else { xfer_verdict $res $corner $chk }
@@ -537,7 +548,7 @@ dict for {name t} $plan { if {![dict exists $got $name]} { lappend missing "$nam
 dict for {name n} $got {
     if {![dict exists $plan $name]} { lappend missing "$name: a result that was not planned" } elseif {$n > 1} { lappend missing "$name: $n results for one planned check" }
 }
-foreach x $missing { say "FAIL $x" }
+foreach x [concat $corner_bad $missing] { say "FAIL $x" }
 # sessions: exactly one per planned corner, none for another
 set sbad {}; set stext {}
 foreach corner $run_corners {
@@ -559,7 +570,7 @@ foreach corner $run_corners {
     if {[llength $mgs]} { say "transfer at $corner: smallest recovery margin [mv [lindex [lsort -real $mgs] 0]] V over [llength $mgs] Table I rows, limit above $margin_min V" }
 }
 set npass [expr {[llength $results]-$nfail}]
-set nbad [expr {$nfail+[llength $missing]+[llength $sbad]+[llength $plan_bad]}]
+set nbad [expr {$nfail+[llength $corner_bad]+[llength $missing]+[llength $sbad]+[llength $plan_bad]}]
 say "runtime: [elapsed]"
 say "swing: $run_desc: [dict size $plan] checks planned, $npass passed, $nbad failed"
 say "$npass passed, $nbad failed"
