@@ -14,11 +14,12 @@
 #           destination's D0..D3, each through two inv_1-size inverters (the buffers of the paper's
 #           Fig. 13 bench).  For each row of the paper's Table I the source holds the initial
 #           state and its two affected nodes are forced to the opposite rails (50 ohm switches),
-#           so the source shows the induced state; the destination, holding the opposite of the
-#           final state, has its four enables on for swing_enable_on during the disturbance and off
-#           before it ends; it must have received the induced state, keep its unaffected nodes on
-#           their side of VDD/2 (recovery margin above transfer_margin_min) and end in the table's
-#           final state (read transfer_read_after after its enables fall).  Transient form: the
+#           so the source shows the induced state; two destinations, one holding the opposite of
+#           the final state and one the final state, have their four enables on for
+#           swing_enable_on during the disturbance and off before it ends.  Each must have
+#           received the induced state on its data lines, keep its unaffected nodes on their side
+#           of VDD/2 (recovery margin above transfer_margin_min) and end in the table's final
+#           state (read transfer_read_after after its enables fall).  Transient form: the
 #           destination resolves by its own ring after the enables close, as the paper describes
 #           ("resolve to the desired state during its recovery period"); an operating point of a
 #           bistable ring after release depends on where the solver starts.
@@ -417,7 +418,7 @@ proc swing_verdict {res corner chk} {
     if {![at_rail $q $v]} { set ok 0; lappend why "Q [volts $q] after the hold, wanted $v" }
     set ton [m $res ${k}_ton]; set toff [m $res ${k}_toff]
     if {$ton eq "" || $toff eq ""} { set ok 0; lappend why "enable edges at GATE: no value from ngspice" }
-    set info "swing [mv $sw] V (min $swing_min V) at the enable fall[expr {$ton ne "" && $toff ne "" ? [format " (GATE on %.0f ps)" [expr {($toff-$ton)*1e12}]] : ""}]: [join $lv {, }]"
+    set info "swing [mv $sw] V (min $swing_min V) at the enable fall[expr {$ton ne "" && $toff ne "" ? [format " (GATE on for %.0f ps, 50 %% up to 90 %% down)" [expr {($toff-$ton)*1e12}]] : ""}]: [join $lv {, }]"
     if {$sw ne ""} { lappend ::figures [list swing $corner $v $sw] }
     record $corner $chk $ok [expr {$ok ? $info : "[join $why {; }] ($info)"}]
 }
