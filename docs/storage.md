@@ -291,6 +291,90 @@ measured or has no setup or critical-charge bisection, or when it checks no cell
 charge; ...)` (planted: measure_no_bisection).  `make measure` exits 1 when a storage cell it
 measured has no bisection data, and its table reads `-` there.
 
+### Reduced-swing write and no-logic transfer (sim/swing.tcl)
+
+    tclsh sim/swing.tcl ?-corners tt,ss? ?-tests swing,transfer? ?-view cell=file? ?-jobs N? ?-work dir?
+
+Two items of the paper's section V, on each cell's R+C extraction (flow/pex.tcl), every input
+through two inv_1-size inverters, the sky130A models of the corner at 1.8 V (the corner is the
+model section, as in sim/recovery.tcl: ss runs at 1.8 V and 27 C, not at the ss Liberty's 1.60 V
+and 100 C).  The limits are the specification's: spec/storage.tcl holds them as named figures, each
+with what it is and why it has that value (vdd 1.8 V; rail_band 10 % of VDD; swing_enable_on
+500 ps; swing_min 1.44 V; transfer_margin_min 0 V, the margin must be above it;
+transfer_read_after 2.5 ns).  A figure the bench needs and the file lacks stops it (exit 2).
+
+- swing (dice_1, "Alternatively, nmos devices could be used, at the cost of lower noise margins
+  during writes"): dice_1 writes its four storage nodes through nMOS pass devices.  A write of 1
+  after a stored 0 and a write of 0 after a stored 1, the enable on for swing_enable_on at the
+  buffers' inputs (half of the 1 ns write cycle of the storage benches).  The swing is read when
+  the enable at the cell's GATE pin has fallen to 90 % of VDD: the level of the lowest node that
+  must be at 1 minus the level of the highest node that must be at 0.  It must be at least
+  swing_min (both nodes inside the 10 % rail band), and the cell must hold the written value
+  2.5 ns later.  The nodes written to 1 are the slow ones: their pass device passes a 1 only up to
+  VDD less its threshold, and the ring's 0.42 um pMOS completes them; X1, which also drives the
+  output inverter, is the lowest.
+- transfer (diffdice_1, "the bypass capability of this structure only exists in data transfer
+  systems with no combinational logic"): for each row of Table I a source diffdice_1 holds the
+  initial state and its two affected nodes are forced to the opposite rails through 50 ohm switches
+  (the switch closes with its source at the node's rail, which then ramps in 30 ps), so the source
+  shows the induced state for the whole write.  Its Q0..Q3 drive the D0..D3 of two destination
+  diffdice_1, each path through two inv_1-size inverters (the buffers of the paper's Fig. 13, no
+  logic); one destination holds the opposite of the final state before the write (the final state
+  must come from the transfer), the other the final state (the affected nodes are written against
+  its ring).  The destinations' four enables are on for swing_enable_on during the disturbance and
+  off 500 ps before it ends.  Each destination must have received the induced state on its data
+  lines when its enables fall, keep its two unaffected nodes on their side of VDD/2 from then until
+  it is read (recovery margin above transfer_margin_min, the recovery bench's rule) and end in the
+  table's final state, nodes and outputs, transfer_read_after after its enables fall.  This is the
+  transient form: the destination resolves by its own ring after its enables close, as the paper
+  describes ("Simply transmitting the transient pulse-induced state provides the destination cell
+  with enough information to resolve to the desired state during its recovery period"); a DC
+  operating point of a bistable ring after release depends on where the solver starts, so it is not
+  used.  What the destination's nodes hold when its enables fall is printed: the affected node
+  written to 0 reaches 0.08-0.17 V, the one written to 1 only 0.60-1.19 V, since the ring's nMOS
+  holds it against the transmission gate; the paper's "the two corrupted nodes experience conflict".
+
+Both tests run in one circuit per corner, one ngspice session per corner (pipe mode, one thread:
+flow/spiceinit.tcl).  The checks are planned first (`plan:` lines: 2 writes and 4 rows x 2
+destinations per corner); every planned check must come back with one verdict, each corner must
+have run in exactly one session (`ngspice sessions: tt 1, ss 1 (one per corner)`; another count is
+a FAIL line), a measurement ngspice did not give fails its check and no figure is made from the
+other nodes, an ngspice error names the corner; a missing netlist, specification or figure is
+exit 2.  The run ends with `swing: <n> cells, corners ..., tests ...: <n> checks planned, <n>
+passed, <n> failed`.
+
+Figures (`tclsh sim/swing.tcl -jobs 1`, commit ce99808, 20 of 20 checks passed, 26 s on one core):
+
+| corner | swing, write 1 | swing, write 0 | smallest transfer recovery margin (8 transfers) |
+|---|---|---|---|
+| tt | 1.741 V | 1.710 V (X1 at 1.685 V) | 0.747 V (1010 induced 1001, destination held 0101) |
+| ss | 1.599 V | 1.530 V (X1 at 1.514 V) | 0.703 V (0101 induced 0011, destination held 1010) |
+
+Every transfer ends in the final state; the source comes back to its initial state after the
+release as well.  The swing-only run (`-tests swing`, as in the case dice_reduced_swing) gives ss
+write 0 as 1.531 V: the two tests share one time step in the combined circuit.
+
+Cases (tests/cases; wall times of two runs of the eleven, one at a time on one core):
+
+| case | what | expects | time |
+|---|---|---|---|
+| dice_reduced_swing | the library's dice_1, tt and ss | 4 of 4 passed, the swings printed | 2 s |
+| swing_pass_narrow_past | a copy of dice_1's R+C netlist, the 4 pass devices W 0.74 -> 0.47 um | FAIL ss write 0: swing 1.434 V, below 1.44 V | 1-2 s |
+| swing_pass_narrow_inside | the same copy at W 0.49 um | 4 of 4 passed, ss write 0 1.451 V | 1-2 s |
+| bypass_diffdice_nologic | the library's diffdice_1, tt and ss | 16 of 16 passed | 18-26 s |
+| bypass_diffdice_logic | a copy of the bench whose link computes path 2's line as !Q1 (logic) | row 1010/0110 ends 0101 (margin -1.026 V), row 1010/1001 receives 1011; 4 failed, exit 1 | 9-18 s |
+| bypass_diffdice_buffered | a copy whose path 2 has two more inverters fed by its own Q2 | 8 of 8 passed | 11-19 s |
+| swing_corner_skipped | a copy that never runs the last corner | its checks "planned, no result came back", ss 0 sessions, exit 1 | 1 s |
+| swing_session_twice | a copy that starts two sessions for the corner | `corner tt ran in 2 sessions`, exit 1 | 1 s |
+| swing_meas_dropped | a copy whose deck does not measure X3 at the enable fall | "X3 at the enable fall: no value from ngspice", no swing, exit 1 | 0-1 s |
+| swing_view_missing | -view names a netlist that is not there | one line naming it, exit 2 | 0 s |
+| swing_spec_figure_missing | a copy reading a spec without swing_min | "no figure swing_min", exit 2 | 0 s |
+
+In bypass_diffdice_logic the inverter's line equals path 2's own value while X1 and X2 differ, which
+they do in both stored states and in the two 0101 rows of Table I, so those transfers pass; only
+where the induced state makes X1 and X2 equal does the line carry the wrong value.  The transfer
+gate's planted case is far past its limit (margin -1.026 V); no case just below 0 V was built.
+
 ## 5. Layout rules the checks rely on
 - Label every declared storage node in the layout with its schematic net name (li1
   label is enough): the check finds a node's drains by Magic's extracted node name.  An
