@@ -295,7 +295,7 @@ measured has no bisection data, and its table reads `-` there.
 
     tclsh sim/swing.tcl ?-corners tt,ss? ?-tests swing,transfer? ?-view cell=file? ?-jobs N? ?-work dir?
 
-Two items of the paper's section V, on each cell's R+C extraction (flow/pex.tcl), every input
+Two items of [SET], section V, on each cell's R+C extraction (flow/pex.tcl), every input
 through two inv_1-size inverters, the sky130A models of the corner at 1.8 V (the corner is the
 model section, as in sim/recovery.tcl: ss runs at 1.8 V and 27 C, not at the ss Liberty's 1.60 V
 and 100 C).  The limits are the specification's: spec/storage.tcl holds them as named figures, each
