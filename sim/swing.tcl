@@ -25,8 +25,9 @@
 #           bistable ring after release depends on where the solver starts.
 #
 # The limits are the specification's (spec/storage.tcl).  Each cell is simulated from its Magic
-# R+C extraction (flow/pex.tcl) of build/lib/<cell>/<cell>.mag; -view cell=FILE replaces it by
-# another .mag (extracted) or a .spice netlist.  Every input is driven through two inv_1-size
+# R+C extraction (flow/pex.tcl) of build/lib/<cell>/<cell>.mag; -view cell=FILE simulates another
+# view of the cell instead, a .mag (extracted the same way) or a .spice netlist: a designer tries a
+# changed layout or device size on the bench before it enters the library.  Every input is driven through two inv_1-size
 # inverters.  One ngspice session per corner (pipe mode), one thread (flow/spiceinit.tcl); every
 # case is its own instance in that corner's one circuit.  The checks are planned before anything
 # runs ("plan:" lines); every planned check must come back with one verdict, every corner with

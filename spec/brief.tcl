@@ -145,7 +145,17 @@ row row.site "the row's own SITE (name and size in the tech LEF) and tracks (li1
     {case grid_dbl_site site_size_mismatch tracks_met3_mismatch tracks_platform_mismatch}
 row sim.sessions "one ngspice session per corner in the storage simulations, counted" {case ngspice_sessions}
 row sim.swing "the reduced-swing write (nMOS pass write of the DICE) and the no-logic transfer (fully-differential DICE bypass) tested, as \"Schemes for Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\" describes them" \
-    {case dice_reduced_swing bypass_diffdice_nologic}
+    {case dice_reduced_swing bypass_diffdice_nologic} \
+    {count dice_reduced_swing {^swing: 1 cells, corners tt ss, tests swing: \d+ checks planned, (\d+) passed, 0 failed$} 4} \
+    {out dice_reduced_swing {^ngspice sessions: tt 1, ss 1 \(one per corner\)$}} \
+    {out dice_reduced_swing {^swing at (?:tt|ss): smallest \d\.\d+ V} 2} \
+    {count bypass_diffdice_nologic {^swing: 1 cells, corners tt ss, tests transfer: \d+ checks planned, (\d+) passed, 0 failed$} 16} \
+    {out bypass_diffdice_nologic {^ngspice sessions: tt 1, ss 1 \(one per corner\)$}} \
+    {out bypass_diffdice_nologic {^PASS plumbrow__diffdice_1 transfer (?:tt|ss): .* destination ended (?:1010 \(final 1010\)|0101 \(final 0101\))} 16} \
+    {case swing_pass_narrow_past swing_pass_narrow_inside bypass_diffdice_logic bypass_diffdice_buffered swing_corner_skipped swing_session_twice swing_meas_dropped swing_view_missing swing_spec_figure_missing} \
+    {out swing_pass_narrow_past {^FAIL plumbrow__dice_1 swing ss: write 0: swing 1\.4[0-3]\d V at the enable fall, below the minimum 1\.44 V}} \
+    {out swing_pass_narrow_inside {^swing at ss: smallest 1\.4[4-9]\d V}} \
+    {out bypass_diffdice_logic {destination ended 0101 \(final 1010\)} 2}
 row meas.tcount "transistor counts of the storage cores beside 12/16/24 of \"Schemes for Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\", Table IV, counted from the schematic" \
     {case storage_transistor_counts}
 
