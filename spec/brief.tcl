@@ -140,7 +140,14 @@ row row.implants "nwell, nsdm and psdm edges at the template's y in every cell, 
     {case gds_nsdm_moved gds_psdm_moved gds_nsdm_bottom_low gds_nsdm_top_high gds_psdm_bottom_low gds_psdm_top_high gds_nwell_top_low gds_tap_nsdm_high gds_clean} \
     {case well_nwell_top_high well_nwell_bottom_high well_nwell_bottom_low well_dbl_mirror_high well_nwell_short well_clean}
 row row.taps "separate tap cells at the template's spacing: no cell holds its own tap (tapless), a row past tap_max_spacing fails, the block's tap pitch is the template's" \
-    {case tapless_own_tap tap_spacing_past tap_spacing_inside block_tap_pitch}
+    {case tapless_own_tap tapless_own_ntap tapless_clean tapless_allowed tap_spacing_past tap_spacing_inside tap_spacing_start_past tap_spacing_end_past tap_spacing_ends_inside tap_spacing_no_tap tap_spacing_cut block_tap_pitch block_tap_pitch_own block_tap_pitch_other block_taps_past} \
+    {out tapless_own_tap {^FAIL plumbrow__fill_2 \(b\) .*: holds its own tap: .*psubdiffcont at .*\(b\.tapless\)$}} \
+    {out tapless_own_ntap {^FAIL plumbrow__fill_2 \(b\) .*: holds its own tap: .*nsubdiffcont at .*\(b\.tapless\)$}} \
+    {out tap_spacing_past {^FAIL row ROW_0 .*: taps TAP_0 and TAP_1 are 28\.32 um apart}} \
+    {out tap_spacing_inside {^tap spacing: PASS: .*consecutive taps at most 27\.84 um apart \(58 sites\)}} \
+    {out block_tap_pitch {^block_tap_pitch: routed block .*: tap spacing PASS, largest spacing 58 sites, template pitch 58 sites: PASS$}} \
+    {out block_tap_pitch {^block_tap_pitch: \S*tapcell\.tcl under tpl_20\.tcl \(tap_max_spacing 20\.0 um\): tap spacing PASS, largest spacing 41 sites, template pitch 41 sites: PASS$}} \
+    {out stage:block {^tap spacing: PASS: }}
 row row.site "the row's own SITE (name and size in the tech LEF) and tracks (li1 to met4, the platform's make_tracks) as the template states" \
     {case grid_dbl_site site_size_mismatch tracks_met3_mismatch tracks_platform_mismatch}
 row sim.sessions "one ngspice session per corner in the storage simulations, counted" {case ngspice_sessions}
@@ -262,7 +269,8 @@ row block.routed "the routed block with every library cell: 0 router violations,
     {line reports/block.txt {^  error boxes by rule \(drc listall why\): 0$}} \
     {case block_copy_clean block_drt_empty block_drt_reformatted block_magic_count_missing block_slack_missing block_lvs_no_verdict} \
     {line reports/block.txt {^KLayout .*: 0 markers$}} \
-    {line reports/block.txt {^LVS .*: match }}
+    {line reports/block.txt {^LVS .*: match }} \
+    {line reports/block.txt {^tap spacing: PASS: }} {case block_taps_past}
 
 # ---- figures
 row ci.time "CI on 2 cores <= 30 min" {ci_time 1800 2}
