@@ -5,7 +5,8 @@
 #
 # recovery  Each DICE-family cell holds the states 1010 and 0101 (ring nodes X0 X1 X2 X3, or
 #           n0..n5 for the six-node TPDICE ring); the node pairs of the recovery table (Table I
-#           of Blum & Delgado-Frias, TNS 53(3) 2006) are struck together by double-exponential
+#           of "Schemes for Eliminating Transient-Width Clock Overhead From SET-Tolerant
+#           Memory-Based Systems", section V) are struck together by double-exponential
 #           current pulses: a node at 1 loses charge (n-drain hit), a node at 0 gains it (p-drain).
 #           The cell must come back to its state, no unstruck node crossing VDD/2.  The struck nodes must reach the opposite
 #           rail (else the strike proves nothing and the case FAILs as "strike too weak").
@@ -14,14 +15,20 @@
 #           The SET-tolerant DICE at the same period and SET must NOT store (it pauses while
 #           the SET lasts, as the paper says): proof that the SET really reaches the cell.
 # periods   Table II of the paper: minimum clock period with no SET, 200 ps and 500 ps SET for
-#           TPDICE and the SET-tolerant DICE (bisection inside one ngspice session per corner).
+#           TPDICE and the SET-tolerant DICE (bisection in the corner's ngspice session).
 #
 # Netlist of each cell: the R+C netlist extracted by Magic from build/lib/<cell>/<cell>.mag
 # (into build/sim/pex/) when the layout exists, else the schematic netlist
 # build/lib/<cell>/<cell>.spice ("schematic only": not counted as proven).  -view cell=FILE
 # replaces a cell by another .sch (netlisted with xschem), .mag (extracted) or .spice.
-# One ngspice process per corner (pipe mode); every recovery strike and bypass case is its own
-# cell instance in one circuit, so one transient run covers them all.
+# One ngspice process per corner (pipe mode) runs every test of that corner: the recovery and
+# bypass circuit (every strike and bypass case its own cell instance, so one transient covers
+# them all), then the Table II periods (one transient per bisection step), and for tt_mm every
+# Monte Carlo sample.  spice_open, the one place that starts ngspice, keeps the process id of each
+# session per corner; the run prints "ngspice sessions: <corner> <n>, ..." (also in the report),
+# and a corner with work and not exactly one session, or a session for a corner without work,
+# is a FAIL line ("FAIL ngspice sessions: <corner>: <n> sessions, ...") counted as failed.
+# With -report the report also holds the storage-core transistor counts of meas/tcount.tcl.
 # The checks are planned before anything runs (cells x corners and Monte Carlo samples x tests x
 # cases, printed as "plan: ..." lines); every planned check must come back with one verdict.
 # Prints PASS/FAIL per cell and case, FAIL for a planned check with no verdict, and the line
@@ -377,12 +384,20 @@ proc bypass_part {netl kstart} {
 }
 
 # ---------------------------------------------------------------- ngspice session (pipe)
-proc spice_open {name} {
+# spice_open is the one place that starts ngspice.  It keeps the process id of every session it
+# starts, per corner (::sessions), and the summary counts them: a corner must have had exactly
+# one session (see "sessions" below).  The log of a corner's session is ngspice_<corner>.log (a
+# second session of one corner, which fails the run, writes ngspice_<corner>_2.log).
+set sessions [dict create]   ;# corner -> process ids of the sessions started for it
+proc spice_open {corner} {
     global work
     spiceinit_write $work
     set here [pwd]; cd $work
     set f [open "|ngspice -p 2>@1" r+]
     cd $here
+    dict lappend ::sessions $corner [pid $f]
+    set n [llength [dict get $::sessions $corner]]
+    set name [expr {$n == 1 ? $corner : "${corner}_$n"}]
     # Read as it comes, whatever session is waited for: ngspice writes progress lines while it
     # simulates, and a session whose pipe is not read stops when the pipe fills (the second
     # corner used to wait for the first that way, so the corners ran one after the other).
@@ -394,7 +409,6 @@ proc spice_open {name} {
     fileevent $f readable [list spice_read $f]
     return $f
 }
-# Send commands (no wait); spice_recv returns their output up to the echoed end marker.
 proc spice_send {f cmds} {
     foreach c [split $cmds \n] { if {[string trim $c] ne ""} { puts $f $c } }
     puts $f "echo @@END@@"; flush $f
@@ -406,9 +420,16 @@ proc spice_read {f} {
         append ::spice_buf($f) $line\n
     }
     if {[eof $f]} { fileevent $f readable {}; set ::spice_end($f) -1 }
+    # a corner's session runs as a coroutine (below): wake the one waiting on this pipe
+    if {$::spice_end($f) && [info exists ::spice_waiter($f)]} {
+        after 0 [list $::spice_waiter($f)]
+        unset ::spice_waiter($f)
+    }
 }
 proc spice_recv {f} {
-    while {!$::spice_end($f)} { vwait ::spice_end($f) }
+    while {!$::spice_end($f)} {
+        if {[info coroutine] ne ""} { set ::spice_waiter($f) [info coroutine]; yield } else { vwait ::spice_end($f) }
+    }
     if {$::spice_end($f) < 0} { die "ngspice ended unexpectedly (see [file join $::work ngspice_$::spice_name($f).log])" }
     set out $::spice_buf($f)
     set ::spice_buf($f) ""; set ::spice_end($f) 0
@@ -514,7 +535,7 @@ proc verdict {res corner sample chk} {
         incr nfail
         say "FAIL $cell [dict get $chk test] $where: [dict get $chk label]: [join $why {; }]$tag"
     }
-    lappend results [dict create corner $corner sample $sample cell $cell test [dict get $chk test] \
+    lappend results [dict create corner $corner sample $sample k $k cell $cell test [dict get $chk test] \
         label [dict get $chk label] ok $ok margin $margin trec $trec src $src \
         key "$cell [dict get $chk test] $where: [dict get $chk label]"]
 }
@@ -577,6 +598,16 @@ foreach b $plan_bad { say "FAIL plan: $b" }
 set plan_tests $tests
 if {[llength $plan_bad]} { set cells {}; set tests {}; set mc 0 }
 
+# ---------------------------------------------------------------- transistor counts
+# A report carries the storage-core transistor counts of meas/tcount.tcl (counted from the
+# schematic netlists of build/lib, every storage cell whatever -cells says) beside the memory
+# column of the paper's Table IV; counted before anything is simulated.
+if {$report ne ""} {
+    source [file join $repo meas tcount.tcl]
+    set tcount_lines [::tcount::lines [::tcount::table build/lib template/plumbrow_hs.tcl] build/lib]
+    say "transistor counts: [llength $::tcount::cells] storage cells counted (meas/tcount.tcl), for the report"
+}
+
 # ---------------------------------------------------------------- main
 set picked [pick_netlists $cells]
 set netl [dict create]
@@ -622,28 +653,34 @@ proc write_deck {name corner body tstop} {
     return $f
 }
 
-# Corners run as parallel ngspice sessions, at most $jobs at a time.
-set todo [expr {[llength $checks] ? $corners : {}}]
-while {[llength $todo]} {
-    set batch [lrange $todo 0 [expr {$jobs-1}]]; set todo [lrange $todo $jobs end]
+# ---------------------------------------------------------------- sessions
+# One ngspice session per corner: every test the plan gives a corner runs in that corner's
+# session, in this order: the recovery and bypass circuit (one transient for all of its cases),
+# the Table II periods (one transient per bisection step, the deck re-sourced), and for tt_mm
+# the Monte Carlo samples (setseed, mc_source, run per sample).  The corners run side by side,
+# at most $jobs sessions at a time, each session a coroutine that waits on its own pipe.
+# The corners that get a session: those of -corners when the recovery/bypass circuit has a case,
+# those of -pcorners when periods are planned, and tt_mm when Monte Carlo samples are.
+set sess_corners {}
+if {[llength $checks]} { foreach c $corners { if {$c ni $sess_corners} { lappend sess_corners $c } } }
+if {"periods" in $tests && [llength $plan_periods]} { foreach c $pcorners { if {$c ni $sess_corners} { lappend sess_corners $c } } }
+if {$mc > 0 && [llength $rec_checks] && "tt_mm" ni $sess_corners} { lappend sess_corners tt_mm }
+
+# The recovery and bypass circuit of a corner: one transient, one verdict per case.
+proc run_main {sp corner} {
+    global head rec_body byp_body tstop checks
     set t0 [clock milliseconds]
-    foreach corner $batch {
-        set f [write_deck main_$corner $corner "$head$rec_body$byp_body" $tstop]
-        set csp($corner) [spice_open $corner]
-        spice_send $csp($corner) "source [file normalize $f]\nrun"
-    }
-    foreach corner $batch {
-        set res [parse_meas [spice_recv $csp($corner)]]
-        spice_close $csp($corner)
-        say [format "corner %s: %d cases simulated, %.0f s (total %s)" $corner [llength $checks] [expr {([clock milliseconds]-$t0)/1000.0}] [elapsed]]
-        foreach chk $checks { verdict $res $corner "" $chk }
-    }
+    set f [write_deck main_$corner $corner "$head$rec_body$byp_body" $tstop]
+    set res [parse_meas [spice $sp "source [file normalize $f]\nrun"]]
+    say [format "corner %s: %d cases simulated, %.0f s (total %s)" $corner [llength $checks] [expr {([clock milliseconds]-$t0)/1000.0}] [elapsed]]
+    foreach chk $checks { verdict $res $corner "" $chk }
 }
 
-# Mismatch Monte Carlo: tt_mm (mismatch on), one session, mc_source re-draws every device.
-if {$mc > 0 && [llength $rec_checks]} {
-    set f [write_deck main_tt_mm tt_mm "$head$rec_body" [expr {$t_strike+$t_recover+0.1e-9}]]
-    set sp [spice_open tt_mm]
+# Mismatch Monte Carlo (tt_mm, mismatch on): the recovery part only; mc_source re-draws every
+# device for each sample from the seed set before it.
+proc run_mc {sp} {
+    global head rec_body rec_checks mc nfail t_strike t_recover
+    set f [write_deck mc_tt_mm tt_mm "$head$rec_body" [expr {$t_strike+$t_recover+0.1e-9}]]
     spice $sp "source [file normalize $f]"
     for {set i 1} {$i <= $mc} {incr i} {
         set t0 [clock milliseconds]
@@ -652,7 +689,6 @@ if {$mc > 0 && [llength $rec_checks]} {
         foreach chk $rec_checks { verdict $res tt_mm $i $chk }
         say [format "tt_mm sample %d/%d: %s, %.0f s (total %s)" $i $mc [expr {$nfail > $before ? "FAILED" : "all recovered"}] [expr {([clock milliseconds]-$t0)/1000.0}] [elapsed]]
     }
-    spice_close $sp
 }
 
 # ---------------------------------------------------------------- periods (Table II)
@@ -660,65 +696,109 @@ if {$mc > 0 && [llength $rec_checks]} {
 # smallest period that still stores (bypass_eval: next-edge outputs and the value after a
 # hold).  SET from the data edge, as an SET arriving with the data.  Bisection from
 # [100 ps, 3000 ps] to 5 ps, all cases in parallel in one circuit; each step re-sources the
-# deck in the same ngspice session.  Assumes pass/fail is monotonic in the period.
+# deck in the corner's session.  Assumes pass/fail is monotonic in the period.
 set periods {}
+set pcases {}
 if {"periods" in $tests} {
-    set pcases {}
     foreach cell {plumbrow__tpdice_1 plumbrow__setdice_1} {
         if {![dict exists $netl $cell]} continue
         foreach w [concat 0 $set_widths] { foreach new {1 0} { lappend pcases [list $cell $w $new] } }
     }
-    foreach corner $pcorners {
-        if {![llength $pcases]} break
-        set sp [spice_open periods_$corner]
-        set n [llength $pcases]
-        for {set i 0} {$i < $n} {incr i} { set lo($i) 100e-12; set hi($i) 3000e-12; set hiok($i) 0 }
-        set step 0
-        while {1} {
-            # step 0 checks the upper end; later steps bisect
-            set body "$drvinv$subckts\nVPWR VPWR 0 $vdd\nVGND VGND 0 0\n"
-            set active 0; set tmax 0
-            for {set i 0} {$i < $n} {incr i} {
-                lassign [lindex $pcases $i] cell w new
-                set per($i) [expr {$step == 0 ? $hi($i) : round(($lo($i)+$hi($i))/2e-12)*1e-12}]
-                if {$step > 0 && ($hi($i)-$lo($i) <= 5e-12 || !$hiok($i))} continue
-                incr active
-                append body [bypass_instance $i $cell [dict get $netl $cell ports] $new $per($i) $w start]
-                append body [bypass_meas $i $cell $per($i)]
-                set tmax [expr {max($tmax, $t_write+$per($i)+$t_hold)}]
-            }
-            if {!$active} break
-            set f [write_deck periods_$corner $corner $body [expr {$tmax+0.1e-9}]]
-            set t0 [clock milliseconds]
-            set res [parse_meas [spice $sp "source [file normalize $f]\nrun"]]
-            for {set i 0} {$i < $n} {incr i} {
-                lassign [lindex $pcases $i] cell w new
-                if {$step > 0 && ($hi($i)-$lo($i) <= 5e-12 || !$hiok($i))} continue
-                if {[m $res k${i}_fin_[lindex [dict get $spec $cell out] 0]] eq ""} { die "ngspice gave no result for period case $i (see [file join $work ngspice_periods_$corner.log])" }
-                set ok [lindex [bypass_eval $res $i $cell $new $w] 0]
-                if {$step == 0} { set hiok($i) $ok } elseif {$ok} { set hi($i) $per($i) } else { set lo($i) $per($i) }
-            }
-            say [format "periods %s: step %d, %d cases, %.0f s (total %s)" $corner $step $active [expr {([clock milliseconds]-$t0)/1000.0}] [elapsed]]
-            incr step
+}
+proc run_periods {sp corner} {
+    global pcases drvinv subckts vdd netl t_write t_hold set_widths spec work periods
+    set n [llength $pcases]
+    for {set i 0} {$i < $n} {incr i} { set lo($i) 100e-12; set hi($i) 3000e-12; set hiok($i) 0 }
+    set step 0
+    while {1} {
+        # step 0 checks the upper end; later steps bisect
+        set body "$drvinv$subckts\nVPWR VPWR 0 $vdd\nVGND VGND 0 0\n"
+        set active 0; set tmax 0
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $pcases $i] cell w new
+            set per($i) [expr {$step == 0 ? $hi($i) : round(($lo($i)+$hi($i))/2e-12)*1e-12}]
+            if {$step > 0 && ($hi($i)-$lo($i) <= 5e-12 || !$hiok($i))} continue
+            incr active
+            append body [bypass_instance $i $cell [dict get $netl $cell ports] $new $per($i) $w start]
+            append body [bypass_meas $i $cell $per($i)]
+            set tmax [expr {max($tmax, $t_write+$per($i)+$t_hold)}]
         }
-        spice_close $sp
-        foreach cell {plumbrow__tpdice_1 plumbrow__setdice_1} {
-            foreach w [concat 0 $set_widths] {
-                set pmin 0; set found 0
-                for {set i 0} {$i < $n} {incr i} {
-                    lassign [lindex $pcases $i] c ww new
-                    if {$c ne $cell || $ww != $w} continue
-                    incr found
-                    set pmin [expr {$hiok($i) ? max($pmin, $hi($i)) : 1e9}]
-                }
-                if {!$found} continue
-                set txt [expr {$pmin >= 1e9 ? "> 3000 ps" : "[expr {round($pmin*1e12)}] ps"}]
-                lappend periods [list $corner $cell [expr {round($w*1e12)}] $txt [dict get $netl $cell src]]
-                say "period $corner $cell SET [expr {round($w*1e12)}] ps: $txt"
+        if {!$active} break
+        set f [write_deck periods_$corner $corner $body [expr {$tmax+0.1e-9}]]
+        set t0 [clock milliseconds]
+        set res [parse_meas [spice $sp "source [file normalize $f]\nrun"]]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $pcases $i] cell w new
+            if {$step > 0 && ($hi($i)-$lo($i) <= 5e-12 || !$hiok($i))} continue
+            if {[m $res k${i}_fin_[lindex [dict get $spec $cell out] 0]] eq ""} { die "ngspice gave no result for period case $i (see [file join $work ngspice_$::spice_name($sp).log])" }
+            set ok [lindex [bypass_eval $res $i $cell $new $w] 0]
+            if {$step == 0} { set hiok($i) $ok } elseif {$ok} { set hi($i) $per($i) } else { set lo($i) $per($i) }
+        }
+        say [format "periods %s: step %d, %d cases, %.0f s (total %s)" $corner $step $active [expr {([clock milliseconds]-$t0)/1000.0}] [elapsed]]
+        incr step
+    }
+    foreach cell {plumbrow__tpdice_1 plumbrow__setdice_1} {
+        foreach w [concat 0 $set_widths] {
+            set pmin 0; set found 0
+            for {set i 0} {$i < $n} {incr i} {
+                lassign [lindex $pcases $i] c ww new
+                if {$c ne $cell || $ww != $w} continue
+                incr found
+                set pmin [expr {$hiok($i) ? max($pmin, $hi($i)) : 1e9}]
             }
+            if {!$found} continue
+            set txt [expr {$pmin >= 1e9 ? "> 3000 ps" : "[expr {round($pmin*1e12)}] ps"}]
+            lappend periods [list $corner $cell [expr {round($w*1e12)}] $txt [dict get $netl $cell src]]
+            say "period $corner $cell SET [expr {round($w*1e12)}] ps: $txt"
         }
     }
 }
+
+# A corner's session: start ngspice, run every test the corner has, close.
+proc session {corner} {
+    global corners pcorners checks pcases mc rec_checks
+    set sp [spice_open $corner]
+    if {$corner in $corners && [llength $checks]} { run_main $sp $corner }
+    if {$corner in $pcorners && [llength $pcases]} { run_periods $sp $corner }
+    if {$corner eq "tt_mm" && $mc > 0 && [llength $rec_checks]} { run_mc $sp }
+    spice_close $sp
+}
+# an error inside a session (a coroutine woken from the event loop) stops the run: never a
+# silent end of one corner
+proc bgerror {msg} { puts stderr "recovery: internal error: $::errorInfo"; exit 2 }
+set sess_queue $sess_corners
+set sess_running 0
+proc session_next {} {
+    global sess_queue sess_running jobs
+    while {$sess_running < $jobs && [llength $sess_queue]} {
+        set c [lindex $sess_queue 0]; set sess_queue [lrange $sess_queue 1 end]
+        incr sess_running
+        coroutine session_$c apply {{c} { session $c; incr ::sess_running -1; after 0 session_next }} $c
+    }
+}
+session_next
+while {$sess_running > 0 || [llength $sess_queue]} { vwait sess_running }
+
+# Sessions per corner, counted where they were started (spice_open): exactly one for every
+# corner that had work, none for any other.
+set sess_bad {}
+set sess_text {}
+foreach c [lsort -unique [concat $sess_corners [dict keys $sessions]]] {
+    set n [expr {[dict exists $sessions $c] ? [llength [dict get $sessions $c]] : 0}]
+    if {$c in $sess_corners && $n != 1} {
+        lappend sess_bad "ngspice sessions: $c: $n session[expr {$n == 1 ? "" : "s"}], one planned (every test of a corner runs in one session)"
+    } elseif {$c ni $sess_corners} {
+        lappend sess_bad "ngspice sessions: $c: $n session[expr {$n == 1 ? "" : "s"}] for a corner with nothing planned"
+    }
+}
+foreach c [concat $sess_corners [lmap c [dict keys $sessions] { if {$c in $sess_corners} continue; set c }]] {
+    lappend sess_text "$c [expr {[dict exists $sessions $c] ? [llength [dict get $sessions $c]] : 0}]"
+}
+set sess_line "ngspice sessions: [expr {[llength $sess_text] ? [join $sess_text {, }] : "none"}]"
+# verdicts in the order of the plan (session order, sample, case), whatever session ended first
+set results [lsort -index 0 [lmap r $results { list [format "%03d %05d %05d" [lsearch $sess_corners [dict get $r corner]] \
+    [expr {[dict get $r sample] eq "" ? 0 : [dict get $r sample]}] [dict get $r k]] $r }]]
+set results [lmap r $results { lindex $r 1 }]
 
 # ---------------------------------------------------------------- summary
 # Every planned check back with one verdict, nothing unplanned; every planned period measured.
@@ -743,9 +823,11 @@ if {[llength $plan_bad]} {
 } else {
     foreach m [concat $missing $pmissing] { say "FAIL $m" }
 }
+foreach b $sess_bad { say "FAIL $b" }
 set npass [expr {[llength $results]-$nfail}]
-# failed: checks that failed or came back wrong or not at all, period misses, plan faults
-set nbad [expr {$nfail+[llength $missing]+[llength $pmissing]+[llength $plan_bad]}]
+# failed: checks that failed or came back wrong or not at all, period misses, plan faults, corners
+# without exactly one session
+set nbad [expr {$nfail+[llength $missing]+[llength $pmissing]+[llength $plan_bad]+[llength $sess_bad]}]
 set summary "recovery: $run_desc: [dict size $plan] checks planned, $npass passed, $nbad failed"
 if {"periods" in $plan_tests} {
     append summary "; periods at [join $pcorners]: [llength $plan_periods] planned, [llength [lmap n $plan_periods { if {![dict exists $pgot $n]} continue; set n }]] measured"
@@ -774,6 +856,7 @@ if {$worst ne ""} {
 foreach l $lines { say $l }
 if {[llength $sch]} { say "schematic only (not proven, no layout yet): [join $sch]" }
 say "runtime: [elapsed]"
+say $sess_line
 say $summary
 say "$npass passed, $nbad failed"
 
@@ -793,7 +876,9 @@ if {$report ne ""} {
     dict for {c d} $netl { puts $fh [format "  %-22s %s" $c [dict get $d src]] }
     puts $fh ""
     puts $fh $summary
+    puts $fh $sess_line
     foreach b $plan_bad { puts $fh "  FAIL plan: $b" }
+    foreach b $sess_bad { puts $fh "  FAIL $b" }
     puts $fh "Checks: $npass passed, $nbad failed."
     foreach r $results {
         if {![dict get $r ok]} { puts $fh "  FAIL [where $r]" }
@@ -816,6 +901,8 @@ if {$report ne ""} {
             }
         }
     }
+    puts $fh ""
+    foreach l $tcount_lines { puts $fh $l }
     if {[llength $sch]} { puts $fh "\nSchematic only (no layout yet, not proven): [join $sch {, }]" }
     close $fh
     say "report: $report"
