@@ -2,10 +2,12 @@
 # Included from the Makefile (needs BUILD and the lib target).
 #   make recovery   recovery (paper Table I strikes) and transient bypass at tt and ss; part of make test
 #   make spread     ff, sf, fs, a 50-sample mismatch Monte Carlo (tt_mm) and the Table II clock
-#                   periods at tt; writes reports/spread.txt (committed)
+#                   periods at tt; writes reports/spread.txt (committed), with the storage-core
+#                   transistor counts of meas/tcount.tcl
 # sim/recovery.tcl plans its checks before it runs and fails when a planned check has no verdict
 # or nothing is planned; its line "recovery: <n> cells, corners ..., tests ...: <n> checks
-# planned, <n> passed, <n> failed" states what ran.
+# planned, <n> passed, <n> failed" states what ran; the line before it, "ngspice sessions: <corner>
+# <n>, ...", how many ngspice sessions each corner had (exactly one, else the run fails).
 # Each cell is simulated from its Magic R+C extraction when its layout exists, else from the
 # schematic netlist (reported as "schematic only").
 

@@ -139,7 +139,8 @@ proc ::tcount::lines {rows lib} {
     lappend out "written by xschem): core = every transistor with its source or drain on a storage node (the nodes the"
     lappend out "vulnerable pairs declare and the feedback nets of the storage loops the kit's (f) finds), and every"
     lappend out "transistor in series with one through an inner stack node; cell = every transistor.  Table IV: the"
-    lappend out "memory column of the paper's Table IV (circuit complexity), the same parts of the circuit."
+    lappend out "memory column of Table IV (circuit complexity) of \"Schemes for Eliminating Transient-Width Clock"
+    lappend out "Overhead From SET-Tolerant Memory-Based Systems\" (section VII), which counts the same parts of the circuit."
     lappend out [format "  %-22s %5s %5s %9s   %s" cell core cell "Table IV" "storage nodes"]
     foreach r $rows {
         set p [dict get $r paper]

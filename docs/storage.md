@@ -18,20 +18,38 @@ All cells: sky130_fd_pr nfet_01v8 / pfet_01v8, L = 0.15, nf = 1; nMOS body VNB, 
 body VPB; port order inputs, VGND VNB VPB VPWR, outputs (as the row cells).
 The schematics are the source of truth (`cells/<cell>/<cell>.sch`).
 
-| cell | pins | storage nodes | transistors (latch core per the paper) |
-|---|---|---|---|
-| dlatch_1 | D GATE -> Q | M, MB | 12 |
-| dff_1 | D CLK -> Q | M MB (master), S SB (slave) | 20 |
-| dice_1 | D GATE -> Q | X0 X1 X2 X3 | 20 (DICE 8 + access 4) |
-| setdice_1 | DA DB GATEA GATEB -> QA QB | X0 X1 X2 X3 | 30 (latch 14; paper 12) |
-| diffdice_1 | D0..D3 GATE0..GATE3 -> Q0..Q3 | X0 X1 X2 X3 | 40 (latch 16; paper 16) |
-| tpdice_1 | DA DB DC GATEA GATEB GATEC -> QA QB QC | n0..n5 | 54 (latch 24; paper 24) |
-| tpdiceff_1 | DA DB DC CLKA CLKB CLKC -> QA QB QC | m0..m5 (master), s0..s5 (slave) | 90 (2 x 24 + buffers) |
-| maj3_1 | A B C -> X | - | 12 |
+| cell | pins | storage nodes | transistors: cell | core | Table IV memory |
+|---|---|---|---|---|---|
+| dlatch_1 | D GATE -> Q | M, MB | 12 | 8 | - |
+| dff_1 | D CLK -> Q | M MB (master), S SB (slave) | 20 | 16 | - |
+| dice_1 | D GATE -> Q | X0 X1 X2 X3 | 20 | 12 | - |
+| setdice_1 | DA DB GATEA GATEB -> QA QB | X0 X1 X2 X3 | 30 | 14 | 12 |
+| diffdice_1 | D0..D3 GATE0..GATE3 -> Q0..Q3 | X0 X1 X2 X3 | 40 | 16 | 16 |
+| tpdice_1 | DA DB DC GATEA GATEB GATEC -> QA QB QC | n0..n5 | 54 | 24 | 24 |
+| tpdiceff_1 | DA DB DC CLKA CLKB CLKC -> QA QB QC | m0..m5 (master), s0..s5 (slave) | 90 | 48 | 2 x 24 |
+| maj3_1 | A B C -> X | - | 12 | - | - |
 
-The counts beyond the paper's latch counts are the input buffers, enable inverters and
-output inverters that a standard cell needs (the paper counts them in its test bench,
-Fig. 13, not in the latch).
+The transistor counts are meas/tcount.tcl's, as `make spread` wrote them into reports/spread.txt
+(the run of commit 5b34b39); maj3_1, which stores nothing, is not counted there (its 12 is the T
+column of reports/storage_measure.txt).  The counter reads each cell's schematic netlist
+(build/lib/<cell>/<cell>.spice, xschem) and its declarations.  Storage nodes: the nodes the
+vulnerable pairs name (section 2) and the feedback nets of the storage loops the kit's (f) finds
+(so dlatch_1 and dff_1, which declare themselves unhardened, are counted from their loops).
+Core: every transistor with its source or drain on a storage node, and every transistor in series
+with one through an inner stack node (a net that is no storage node, supply or port, gates nothing
+and reaches no third source or drain: the clocked keepers' second device, setdice_1's
+enable-gated pull-down).  A transistor that only reads a storage node on its gate (an output
+inverter, a master-to-slave inverter) and the drivers of the write lines are outside the core.
+Table IV of [SET] (section VII, circuit complexity) counts the memory of each approach the same
+way: the DICE or TPDICE ring and the transmission gates that write its nodes; TMR's 18 memory
+and 36 voting transistors have no cell here.  setdice_1's core is Table IV's 12 plus the 2
+series nMOS described below; the other cores equal it (tpdiceff_1: two latches of 24).
+The transistors beyond the core are the input buffers, enable inverters and output inverters
+that a standard cell needs (the paper counts them in its test bench, Fig. 13, not in the latch).
+The case storage_transistor_counts counts again from build/lib in make test and compares every
+count with reports/spread.txt and with the Table IV figures it states (planted:
+tcount_core_removed, diffdice_1 without one transmission-gate nMOS, 15 against 16;
+tcount_core_added, tpdice_1 with a second pull-down of n0, 25 against 24).
 
 **dlatch_1** (transparent while GATE = 1): GATE -> inverter -> GN; transmission gate
 D -> M (on while GATE = 1); M -> inverter -> MB; clocked inverter MB -> M (keeper, on
