@@ -26,8 +26,9 @@
 # them all), then the Table II periods (one transient per bisection step), and for tt_mm every
 # Monte Carlo sample.  spice_open, the one place that starts ngspice, keeps the process id of each
 # session per corner; the run prints "ngspice sessions: <corner> <n>, ..." (also in the report),
-# and a corner with work and not exactly one session, or a session for a corner without work,
-# is a FAIL line ("FAIL ngspice sessions: <corner>: <n> sessions, ...") counted as failed.
+# and a corner the plan gives a check or period without exactly one session, or a session for a
+# corner the plan gives nothing, is a FAIL line ("FAIL ngspice sessions: <corner>: <n> sessions,
+# ...") counted as failed.
 # With -report the report also holds the storage-core transistor counts of meas/tcount.tcl.
 # The checks are planned before anything runs (cells x corners and Monte Carlo samples x tests x
 # cases, printed as "plan: ..." lines); every planned check must come back with one verdict.
@@ -549,6 +550,7 @@ proc verdict {res corner sample chk} {
 if {$mc > 0 && "recovery" ni $tests} { die "-mc runs the recovery test: add recovery to -tests" }
 set plan [dict create]      ;# check name -> test
 set plan_periods {}         ;# "period <corner> <cell> SET <w> ps"
+set plan_corners {}         ;# the corners a check or period is planned at: one ngspice session each
 set plan_bad {}             ;# why the plan itself is wrong (each one a failure)
 if {![llength $cells]} { lappend plan_bad "no cell" }
 if {![llength $tests]} { lappend plan_bad "no test" }
@@ -564,8 +566,8 @@ if {"recovery" in $tests} {
         incr nrec [llength $cases]
         foreach x $cases {
             set l [recovery_label $c $x]
-            foreach corner $corners { dict set plan "$c recovery $corner: $l" recovery }
-            for {set i 1} {$i <= $mc} {incr i} { dict set plan "$c recovery tt_mm sample $i: $l" recovery }
+            foreach corner $corners { dict set plan "$c recovery $corner: $l" recovery; dict set plan_corners $corner 1 }
+            for {set i 1} {$i <= $mc} {incr i} { dict set plan "$c recovery tt_mm sample $i: $l" recovery; dict set plan_corners tt_mm 1 }
         }
     }
     say "plan: recovery: $nrec cases x corners [expr {[llength $corners] ? [join $corners] : "none"}][expr {$mc ? " and Monte Carlo tt_mm $mc samples (seeds 1..$mc)" : ""}] = [expr {$nrec*([llength $corners]+$mc)}] checks"
@@ -573,7 +575,7 @@ if {"recovery" in $tests} {
 if {"bypass" in $tests} {
     set byp [bypass_cases $cells]
     foreach x $byp {
-        foreach corner $corners { dict set plan "[lindex $x 0] bypass $corner: [bypass_label $x]" bypass }
+        foreach corner $corners { dict set plan "[lindex $x 0] bypass $corner: [bypass_label $x]" bypass; dict set plan_corners $corner 1 }
     }
     say "plan: bypass: [llength $byp] cases (tpdice_1, setdice_1) x corners [expr {[llength $corners] ? [join $corners] : "none"}] = [expr {[llength $byp]*[llength $corners]}] checks"
 }
@@ -582,7 +584,7 @@ if {"periods" in $tests} {
     foreach cell {plumbrow__tpdice_1 plumbrow__setdice_1} { if {$cell in $cells} { lappend pc $cell } }
     foreach corner $pcorners {
         foreach cell $pc {
-            foreach w [concat 0 $set_widths] { lappend plan_periods "period $corner $cell SET [expr {round($w*1e12)}] ps" }
+            foreach w [concat 0 $set_widths] { lappend plan_periods "period $corner $cell SET [expr {round($w*1e12)}] ps"; dict set plan_corners $corner 1 }
         }
     }
     say "plan: periods: [llength $pc] cells (tpdice_1, setdice_1) x [llength [concat 0 $set_widths]] SET widths x corners [expr {[llength $pcorners] ? [join $pcorners] : "none"}] = [llength $plan_periods] periods"
@@ -596,7 +598,7 @@ say "plan: $run_desc: [dict size $plan] checks planned[expr {[llength $plan_peri
 foreach b $plan_bad { say "FAIL plan: $b" }
 # a wrong plan runs nothing: the summary below still states it and the report is written
 set plan_tests $tests
-if {[llength $plan_bad]} { set cells {}; set tests {}; set mc 0 }
+if {[llength $plan_bad]} { set cells {}; set tests {}; set mc 0; set plan_corners {} }
 
 # ---------------------------------------------------------------- transistor counts
 # A report carries the storage-core transistor counts of meas/tcount.tcl (counted from the
@@ -660,7 +662,8 @@ proc write_deck {name corner body tstop} {
 # the Monte Carlo samples (setseed, mc_source, run per sample).  The corners run side by side,
 # at most $jobs sessions at a time, each session a coroutine that waits on its own pipe.
 # The corners that get a session: those of -corners when the recovery/bypass circuit has a case,
-# those of -pcorners when periods are planned, and tt_mm when Monte Carlo samples are.
+# those of -pcorners when periods are planned, and tt_mm when Monte Carlo samples are; the count
+# below holds them against the corners of the plan.
 set sess_corners {}
 if {[llength $checks]} { foreach c $corners { if {$c ni $sess_corners} { lappend sess_corners $c } } }
 if {"periods" in $tests && [llength $plan_periods]} { foreach c $pcorners { if {$c ni $sess_corners} { lappend sess_corners $c } } }
@@ -779,20 +782,23 @@ proc session_next {} {
 session_next
 while {$sess_running > 0 || [llength $sess_queue]} { vwait sess_running }
 
-# Sessions per corner, counted where they were started (spice_open): exactly one for every
-# corner that had work, none for any other.
+# Sessions per corner, counted where they were started (spice_open), against the corners the plan
+# gave a check or period (before anything ran): exactly one for each of those, none for any other.
+set plan_corners [dict keys $plan_corners]
 set sess_bad {}
 set sess_text {}
-foreach c [lsort -unique [concat $sess_corners [dict keys $sessions]]] {
+# (listed in the order the sessions were queued, then any other planned or started corner)
+set shown {}
+foreach c [concat $sess_corners $plan_corners [dict keys $sessions]] { if {$c ni $shown} { lappend shown $c } }
+foreach c $shown {
     set n [expr {[dict exists $sessions $c] ? [llength [dict get $sessions $c]] : 0}]
-    if {$c in $sess_corners && $n != 1} {
-        lappend sess_bad "ngspice sessions: $c: $n session[expr {$n == 1 ? "" : "s"}], one planned (every test of a corner runs in one session)"
-    } elseif {$c ni $sess_corners} {
-        lappend sess_bad "ngspice sessions: $c: $n session[expr {$n == 1 ? "" : "s"}] for a corner with nothing planned"
+    lappend sess_text "$c $n"
+    set what "$n session[expr {$n == 1 ? "" : "s"}]"
+    if {$c ni $plan_corners} {
+        lappend sess_bad "ngspice sessions: $c: $what for a corner with nothing planned"
+    } elseif {$n != 1} {
+        lappend sess_bad "ngspice sessions: $c: $what, one planned (every test of a corner runs in one session)"
     }
-}
-foreach c [concat $sess_corners [lmap c [dict keys $sessions] { if {$c in $sess_corners} continue; set c }]] {
-    lappend sess_text "$c [expr {[dict exists $sessions $c] ? [llength [dict get $sessions $c]] : 0}]"
 }
 set sess_line "ngspice sessions: [expr {[llength $sess_text] ? [join $sess_text {, }] : "none"}]"
 # verdicts in the order of the plan (session order, sample, case), whatever session ended first

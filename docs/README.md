@@ -21,7 +21,7 @@
 | `flow/` | build scripts (schematics, netlists, layout, implants, R+C extraction, .spiceinit, staging of a foreign library) and the make fragments `sim.mk`, `meas.mk`, `block.mk`, `foreign.mk` |
 | `kit/` | the QA kit: `kit/plumbrow` (entry), one Tcl file per invariant |
 | `char/`, `lib/` | characterization and its checks (characterization.md); the committed Liberty files |
-| `sim/`, `meas/` | storage-cell benches (`make recovery`, `make spread`) and post-extraction measurements (`make measure`, `make floor-cost`) |
+| `sim/`, `meas/` | storage-cell benches (`make recovery`, `make spread`), post-extraction measurements (`make measure`, `make floor-cost`) and the storage-core transistor counter (`meas/tcount.tcl`, its table in reports/spread.txt) |
 | `block/`, `platform/plumbrow_hs/` | the routed block and its ORFS platform (block.md) |
 | `reports/` | committed reports: `plumbrow_hs.txt` (kit on the library), `sky130_fd_sc_hd.txt` (kit on hd, its findings read in the records), `block.txt`, `spread.txt`, `storage_measure.txt`, `floor_cost.txt`, `vs_hs.txt` (figures against sky130_fd_sc_hs), `xor_kit.txt` (no cell equal to a kit cell) |
 | `spec/` | the brief (`brief.tcl`, one row per promised item) and the unmet list (`unmet.tcl`) |

@@ -285,15 +285,42 @@ alone); `-mc` without the recovery test is bad input (exit 2); a measurement ngs
 fails its check with "no value from ngspice".  The run ends with `recovery: <n> cells, corners
 <c ...>[, Monte Carlo tt_mm <n> samples], tests <t ...>: <n> checks planned, <n> passed, <n>
 failed` and `<n> passed, <n> failed`; the failed count includes checks with no result, periods not
-measured and plan faults.  `make recovery` in make test plans 88 checks ((30 recovery cases of the
+measured, plan faults and corners without exactly one ngspice session.  `make recovery` in make test plans 88 checks ((30 recovery cases of the
 5 cells + 14 bypass cases) x 2 corners) and the case storage_recovery requires all 88 at both
-corners.  Each corner is one ngspice session (the corners side by side, each read as it writes),
-the models read by .include of the corner's section (flow/spiceinit.tcl), KLU solving the R+C
-networks, and only the measured vectors saved: `make recovery` took 91 s wall and 174 CPU s on 2
-cores (commit 52f78e1), against 780 s in make test before, where Sparse 1.3 took 281 CPU s for
+corners.
+
+Every test of a corner runs in one ngspice session of that corner: the recovery and bypass
+circuit (one transient), then the Table II periods (one transient per bisection step, the deck
+re-sourced), and for tt_mm every Monte Carlo sample (setseed, mc_source, run).  The sessions run
+side by side, at most SIM_JOBS (-jobs) at a time, each a coroutine that waits on its own pipe,
+which is read as ngspice writes.  spice_open, the one place that starts ngspice, keeps the process
+id of every session it starts per corner; the run prints the count before its `recovery:` line
+(`ngspice sessions: tt 1, ss 1` in make recovery; `ff 1, sf 1, fs 1, tt 1, tt_mm 1` in make spread,
+whose tt session runs the periods alone) and writes it into the report.  A corner with work and
+not exactly one session, or a session for a corner without work, is a FAIL line
+(`FAIL ngspice sessions: tt_mm: 2 sessions, one planned ...`) counted among the failed (exit 1);
+the corners with work are those the plan gave a check or period before anything ran.
+Planted (each a patched copy of the script; dice_1, recovery at tt and one Monte Carlo sample):
+ngspice_sessions (every sample starts a session of its own: "tt_mm: 2 sessions"),
+ngspice_sessions_none (the last corner of the queue never starts: "tt_mm: 0 sessions", its checks
+without verdicts), ngspice_sessions_unplanned (a session of ss with nothing planned); counterpart
+ngspice_sessions_pass (the same run: tt 1, tt_mm 1).  ngspice_sessions_periods runs recovery,
+bypass and the periods of setdice_1 at tt (its schematic netlist) and reads tt 1: in make spread
+the periods have tt to themselves.  storage_recovery, recovery_dice_tt and spread_sample read the
+count of their own runs.
+The models are read by .include of the corner's section (flow/spiceinit.tcl), KLU solves the R+C
+networks, and only the measured vectors are saved: `make recovery` took 91 s wall and 174 CPU s on
+2 cores (commit 52f78e1), against 780 s in make test before, where Sparse 1.3 took 281 CPU s for
 the tt circuit alone and the second corner waited on a full pipe; every verdict, margin and
 recovery time printed the same (KLU moved the 858 tt measurements by at most 24 uV).
-reports/spread.txt was made before this change and was not made again.
+With one session per corner as above, `taskset -c 6 make -s recovery` (SIM_JOBS=2 on one core)
+took 164 s wall and 163 CPU s, and the script of commit c532775 on the same core and input 201 s
+wall and 195 CPU s (the machine was shared); both printed the same verdicts, margins and recovery
+times.
+reports/spread.txt is the report of `taskset -c 6 make -s spread SIM_JOBS=1` at commit 37ab760
+(one core: 1970 s wall, 1970 CPU s; GNU time's peak resident memory 6.7 GB): 1632 checks passed,
+6 periods measured; against the report made before KLU only the worst fs margin moved (0.438 to
+0.437 V, recovery 561 to 565 ps); the periods and the other worst margins printed the same.
 Planted: recovery_no_tests (a copy of the script that drops every test),
 recovery_lost_result (a copy that never reads the last verdict of each corner); counterpart
 recovery_dice_tt.
