@@ -30,7 +30,7 @@ The schematics are the source of truth (`cells/<cell>/<cell>.sch`).
 | maj3_1 | A B C -> X | - | 12 | - | - |
 
 The transistor counts are meas/tcount.tcl's, as `make spread` wrote them into reports/spread.txt
-(the run of commit 5b34b39); maj3_1, which stores nothing, is not counted there (its 12 is the T
+(the run of commit 37ab760, section 4); maj3_1, which stores nothing, is not counted there (its 12 is the T
 column of reports/storage_measure.txt).  The counter reads each cell's schematic netlist
 (build/lib/<cell>/<cell>.spice, xschem) and its declarations.  Storage nodes: the nodes the
 vulnerable pairs name (section 2) and the feedback nets of the storage loops the kit's (f) finds
@@ -318,8 +318,9 @@ took 164 s wall and 163 CPU s, and the script of commit c532775 on the same core
 wall and 195 CPU s (the machine was shared); both printed the same verdicts, margins and recovery
 times.
 reports/spread.txt is the report of `taskset -c 6 make -s spread SIM_JOBS=1` at commit 37ab760
-(one core: 1970 s wall, 1970 CPU s; GNU time's peak resident memory 6.7 GB): 1632 checks passed,
-6 periods measured; against the report made before KLU only the worst fs margin moved (0.438 to
+(one core: 1970 s wall, 1970 CPU s; GNU time's peak resident memory 6.7 GB), and the same run at
+commit 3d47dda (the sessions counted against the plan) wrote it byte for byte again (2158 s wall on
+the shared machine): 1632 checks passed, 6 periods measured; against the report made before KLU only the worst fs margin moved (0.438 to
 0.437 V, recovery 561 to 565 ps); the periods and the other worst margins printed the same.
 Planted: recovery_no_tests (a copy of the script that drops every test),
 recovery_lost_result (a copy that never reads the last verdict of each corner); counterpart
