@@ -1,4 +1,4 @@
-# Simulation proof of the hardened storage cells (issue 6): sim/recovery.tcl drives ngspice.
+# Simulation proof of the hardened storage cells: sim/recovery.tcl drives ngspice.
 # Included from the Makefile (needs BUILD and the lib target).
 #   make recovery   recovery (paper Table I strikes) and transient bypass at tt and ss; part of make test
 #   make spread     ff, sf, fs, a 50-sample mismatch Monte Carlo (tt_mm) and the Table II clock

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Simulation proof of the hardened storage cells (issue 6), ngspice, run from the repo root.
+# Simulation proof of the hardened storage cells, ngspice, run from the repo root.
 #   tclsh sim/recovery.tcl ?-corners tt,ss? ?-tests recovery,bypass,periods? ?-mc N?
 #                          ?-cells c1,c2? ?-view cell=file? ?-report file? ?-work dir?
 #
