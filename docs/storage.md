@@ -18,20 +18,38 @@ All cells: sky130_fd_pr nfet_01v8 / pfet_01v8, L = 0.15, nf = 1; nMOS body VNB, 
 body VPB; port order inputs, VGND VNB VPB VPWR, outputs (as the row cells).
 The schematics are the source of truth (`cells/<cell>/<cell>.sch`).
 
-| cell | pins | storage nodes | transistors (latch core per the paper) |
-|---|---|---|---|
-| dlatch_1 | D GATE -> Q | M, MB | 12 |
-| dff_1 | D CLK -> Q | M MB (master), S SB (slave) | 20 |
-| dice_1 | D GATE -> Q | X0 X1 X2 X3 | 20 (DICE 8 + access 4) |
-| setdice_1 | DA DB GATEA GATEB -> QA QB | X0 X1 X2 X3 | 30 (latch 14; paper 12) |
-| diffdice_1 | D0..D3 GATE0..GATE3 -> Q0..Q3 | X0 X1 X2 X3 | 40 (latch 16; paper 16) |
-| tpdice_1 | DA DB DC GATEA GATEB GATEC -> QA QB QC | n0..n5 | 54 (latch 24; paper 24) |
-| tpdiceff_1 | DA DB DC CLKA CLKB CLKC -> QA QB QC | m0..m5 (master), s0..s5 (slave) | 90 (2 x 24 + buffers) |
-| maj3_1 | A B C -> X | - | 12 |
+| cell | pins | storage nodes | transistors: cell | core | Table IV memory |
+|---|---|---|---|---|---|
+| dlatch_1 | D GATE -> Q | M, MB | 12 | 8 | - |
+| dff_1 | D CLK -> Q | M MB (master), S SB (slave) | 20 | 16 | - |
+| dice_1 | D GATE -> Q | X0 X1 X2 X3 | 20 | 12 | - |
+| setdice_1 | DA DB GATEA GATEB -> QA QB | X0 X1 X2 X3 | 30 | 14 | 12 |
+| diffdice_1 | D0..D3 GATE0..GATE3 -> Q0..Q3 | X0 X1 X2 X3 | 40 | 16 | 16 |
+| tpdice_1 | DA DB DC GATEA GATEB GATEC -> QA QB QC | n0..n5 | 54 | 24 | 24 |
+| tpdiceff_1 | DA DB DC CLKA CLKB CLKC -> QA QB QC | m0..m5 (master), s0..s5 (slave) | 90 | 48 | 2 x 24 |
+| maj3_1 | A B C -> X | - | 12 | - | - |
 
-The counts beyond the paper's latch counts are the input buffers, enable inverters and
-output inverters that a standard cell needs (the paper counts them in its test bench,
-Fig. 13, not in the latch).
+The transistor counts are meas/tcount.tcl's, as `make spread` wrote them into reports/spread.txt
+(the run of commit 37ab760, section 4); maj3_1, which stores nothing, is not counted there (its 12 is the T
+column of reports/storage_measure.txt).  The counter reads each cell's schematic netlist
+(build/lib/<cell>/<cell>.spice, xschem) and its declarations.  Storage nodes: the nodes the
+vulnerable pairs name (section 2) and the feedback nets of the storage loops the kit's (f) finds
+(so dlatch_1 and dff_1, which declare themselves unhardened, are counted from their loops).
+Core: every transistor with its source or drain on a storage node, and every transistor in series
+with one through an inner stack node (a net that is no storage node, supply or port, gates nothing
+and reaches no third source or drain: the clocked keepers' second device, setdice_1's
+enable-gated pull-down).  A transistor that only reads a storage node on its gate (an output
+inverter, a master-to-slave inverter) and the drivers of the write lines are outside the core.
+Table IV of [SET] (section VII, circuit complexity) counts the memory of each approach the same
+way: the DICE or TPDICE ring and the transmission gates that write its nodes; TMR's 18 memory
+and 36 voting transistors have no cell here.  setdice_1's core is Table IV's 12 plus the 2
+series nMOS described below; the other cores equal it (tpdiceff_1: two latches of 24).
+The transistors beyond the core are the input buffers, enable inverters and output inverters
+that a standard cell needs (the paper counts them in its test bench, Fig. 13, not in the latch).
+The case storage_transistor_counts counts again from build/lib in make test and compares every
+count with reports/spread.txt and with the Table IV figures it states (planted:
+tcount_core_removed, diffdice_1 without one transmission-gate nMOS, 15 against 16;
+tcount_core_added, tpdice_1 with a second pull-down of n0, 25 against 24).
 
 **dlatch_1** (transparent while GATE = 1): GATE -> inverter -> GN; transmission gate
 D -> M (on while GATE = 1); M -> inverter -> MB; clocked inverter MB -> M (keeper, on
@@ -267,15 +285,43 @@ alone); `-mc` without the recovery test is bad input (exit 2); a measurement ngs
 fails its check with "no value from ngspice".  The run ends with `recovery: <n> cells, corners
 <c ...>[, Monte Carlo tt_mm <n> samples], tests <t ...>: <n> checks planned, <n> passed, <n>
 failed` and `<n> passed, <n> failed`; the failed count includes checks with no result, periods not
-measured and plan faults.  `make recovery` in make test plans 88 checks ((30 recovery cases of the
+measured, plan faults and corners without exactly one ngspice session.  `make recovery` in make test plans 88 checks ((30 recovery cases of the
 5 cells + 14 bypass cases) x 2 corners) and the case storage_recovery requires all 88 at both
-corners.  Each corner is one ngspice session (the corners side by side, each read as it writes),
-the models read by .include of the corner's section (flow/spiceinit.tcl), KLU solving the R+C
-networks, and only the measured vectors saved: `make recovery` took 91 s wall and 174 CPU s on 2
-cores (commit 52f78e1), against 780 s in make test before, where Sparse 1.3 took 281 CPU s for
+corners.
+
+Every test of a corner runs in one ngspice session of that corner: the recovery and bypass
+circuit (one transient), then the Table II periods (one transient per bisection step, the deck
+re-sourced), and for tt_mm every Monte Carlo sample (setseed, mc_source, run).  The sessions run
+side by side, at most SIM_JOBS (-jobs) at a time, each a coroutine that waits on its own pipe,
+which is read as ngspice writes.  spice_open, the one place that starts ngspice, keeps the process
+id of every session it starts per corner; the run prints the count before its `recovery:` line
+(`ngspice sessions: tt 1, ss 1` in make recovery; `ff 1, sf 1, fs 1, tt 1, tt_mm 1` in make spread,
+whose tt session runs the periods alone) and writes it into the report.  A corner with work and
+not exactly one session, or a session for a corner without work, is a FAIL line
+(`FAIL ngspice sessions: tt_mm: 2 sessions, one planned ...`) counted among the failed (exit 1);
+the corners with work are those the plan gave a check or period before anything ran.
+Planted (each a patched copy of the script; dice_1, recovery at tt and one Monte Carlo sample):
+ngspice_sessions (every sample starts a session of its own: "tt_mm: 2 sessions"),
+ngspice_sessions_none (the last corner of the queue never starts: "tt_mm: 0 sessions", its checks
+without verdicts), ngspice_sessions_unplanned (a session of ss with nothing planned); counterpart
+ngspice_sessions_pass (the same run: tt 1, tt_mm 1).  ngspice_sessions_periods runs recovery,
+bypass and the periods of setdice_1 at tt (its schematic netlist) and reads tt 1: in make spread
+the periods have tt to themselves.  storage_recovery, recovery_dice_tt and spread_sample read the
+count of their own runs.
+The models are read by .include of the corner's section (flow/spiceinit.tcl), KLU solves the R+C
+networks, and only the measured vectors are saved: `make recovery` took 91 s wall and 174 CPU s on
+2 cores (commit 52f78e1), against 780 s in make test before, where Sparse 1.3 took 281 CPU s for
 the tt circuit alone and the second corner waited on a full pipe; every verdict, margin and
 recovery time printed the same (KLU moved the 858 tt measurements by at most 24 uV).
-reports/spread.txt was made before this change and was not made again.
+With one session per corner as above, `taskset -c 6 make -s recovery` (SIM_JOBS=2 on one core)
+took 164 s wall and 163 CPU s, and the script of commit c532775 on the same core and input 201 s
+wall and 195 CPU s (the machine was shared); both printed the same verdicts, margins and recovery
+times.
+reports/spread.txt is the report of `taskset -c 6 make -s spread SIM_JOBS=1` at commit 37ab760
+(one core: 1970 s wall, 1970 CPU s; GNU time's peak resident memory 6.7 GB), and the same run at
+commit 3d47dda (the sessions counted against the plan) wrote it byte for byte again (2158 s wall on
+the shared machine): 1632 checks passed, 6 periods measured; against the report made before KLU only the worst fs margin moved (0.438 to
+0.437 V, recovery 561 to 565 ps); the periods and the other worst margins printed the same.
 Planted: recovery_no_tests (a copy of the script that drops every test),
 recovery_lost_result (a copy that never reads the last verdict of each corner); counterpart
 recovery_dice_tt.
