@@ -150,7 +150,15 @@ row row.taps "separate tap cells at the template's spacing: no cell holds its ow
     {out stage:block {^tap spacing: PASS: }}
 row row.site "the row's own SITE (name and size in the tech LEF) and tracks (li1 to met4, the platform's make_tracks) as the template states" \
     {case grid_dbl_site site_size_mismatch tracks_met3_mismatch tracks_platform_mismatch}
-row sim.sessions "one ngspice session per corner in the storage simulations, counted" {case ngspice_sessions}
+row sim.sessions "one ngspice session per corner in the storage simulations, counted" \
+    {case ngspice_sessions ngspice_sessions_none ngspice_sessions_unplanned ngspice_sessions_pass ngspice_sessions_periods} \
+    {out ngspice_sessions {^FAIL ngspice sessions: tt_mm: 2 sessions, one planned}} \
+    {out ngspice_sessions_none {^FAIL ngspice sessions: tt_mm: 0 sessions, one planned}} \
+    {out ngspice_sessions_pass {^ngspice sessions: tt 1, tt_mm 1$}} \
+    {out ngspice_sessions_periods {^ngspice sessions: tt 1$}} \
+    {out storage_recovery {^ngspice sessions: tt 1, ss 1$}} \
+    {out spread_sample {^ngspice sessions: ff 1, sf 1, fs 1, tt_mm 1$}} \
+    {line reports/spread.txt {^ngspice sessions: ff 1, sf 1, fs 1, tt 1, tt_mm 1$}}
 row sim.swing "the reduced-swing write (nMOS pass write of the DICE) and the no-logic transfer (fully-differential DICE bypass) tested, as \"Schemes for Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\" describes them" \
     {case dice_reduced_swing bypass_diffdice_nologic} \
     {count dice_reduced_swing {^swing: 1 cells, corners tt ss, tests swing: \d+ checks planned, (\d+) passed, 0 failed$} 4} \
@@ -164,7 +172,14 @@ row sim.swing "the reduced-swing write (nMOS pass write of the DICE) and the no-
     {out swing_pass_narrow_inside {^swing at ss: smallest 1\.4[4-9]\d V}} \
     {out bypass_diffdice_logic {destination ended 0101 \(final 1010\)} 2}
 row meas.tcount "transistor counts of the storage cores beside 12/16/24 of \"Schemes for Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\", Table IV, counted from the schematic" \
-    {case storage_transistor_counts}
+    {case storage_transistor_counts tcount_core_removed tcount_core_added} \
+    {count storage_transistor_counts {^tcount: \d+ cells compared with reports/spread.txt, (\d+) equal, 0 differences$} 7} \
+    {out storage_transistor_counts {^PASS tcount plumbrow__setdice_1: core 14, cell 30, Table IV 12 }} \
+    {out storage_transistor_counts {^PASS tcount plumbrow__diffdice_1: core 16, cell 40, Table IV 16,}} \
+    {out storage_transistor_counts {^PASS tcount plumbrow__tpdice_1: core 24, cell 54, Table IV 24,}} \
+    {out tcount_core_removed {^FAIL tcount plumbrow__diffdice_1: core counted 15, the report says 16}} \
+    {out tcount_core_added {^FAIL tcount plumbrow__tpdice_1: core counted 25, the report says 24}} \
+    {line reports/spread.txt {^  plumbrow__setdice_1\s+14\s+30\s+12\s}}
 
 # ---- what a review of the kit still got through (damaged copies and bad inputs sharing no code
 # with the project; each row until its planted case and passing counterpart run)
@@ -212,7 +227,7 @@ row xor.kit "KLayout XOR against every hs and hd cell of the same width: no plum
 row sim.recovery "recovery and bypass of the storage cells at tt and ss, every planned check run" {case storage_recovery} \
     {count storage_recovery {^recovery: (\d+) cells, corners tt ss, tests recovery bypass: \d+ checks planned, \d+ passed, 0 failed$} 5} \
     {count storage_recovery {^recovery: \d+ cells, corners tt ss, tests recovery bypass: \d+ checks planned, (\d+) passed, 0 failed$} 88} \
-    {case recovery_no_tests recovery_lost_result recovery_dice_tt}
+    {case recovery_no_tests recovery_lost_result recovery_dice_tt} {out storage_recovery {^ngspice sessions: tt 1, ss 1$}}
 row sim.spread   "make spread (ff, sf, fs, mismatch, Table II periods): every case passed, worst margin > 0" \
     {target spread} {line reports/spread.txt {^Checks: \d+ passed, 0 failed\.$}} \
     {line reports/spread.txt {Monte Carlo tt_mm 50 samples}} \
