@@ -291,7 +291,7 @@ check "no-op foreign counted as a pass: kit.hd listed" [string match "*foreign_h
 tree recovery
 brief_rows sim.recovery
 foreach c {storage_recovery recovery_no_tests recovery_lost_result recovery_dice_tt} { put tests/cases/$c/case "shell_pass true\nexpect_text x\n" }
-set full "recovery: 5 cells, corners tt ss, tests recovery bypass: 88 checks planned, 88 passed, 0 failed\n88 passed, 0 failed\n"
+set full "ngspice sessions: tt 1, ss 1\nrecovery: 5 cells, corners tt ss, tests recovery bypass: 88 checks planned, 88 passed, 0 failed\n88 passed, 0 failed\n"
 set others {recovery_no_tests PASS recovery_lost_result PASS recovery_dice_tt PASS}
 set oouts {recovery_no_tests "x\n" recovery_lost_result "x\n" recovery_dice_tt "x\n"}
 record [concat $others {storage_recovery PASS}] {} [concat $oouts [list storage_recovery $full]]
