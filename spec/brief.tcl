@@ -135,7 +135,9 @@ row row.rails "every cell's met1 and li1 rails at the template's width and posit
     {case library_clean rail_clean rail_met1_narrowed_end rail_li1_shortened rail_widened_edge} \
     {count library_clean {^plumbrow: (\d+) cells, 0 violations} cells}
 row row.pins.li1 "signal pins on li1 (the template's pin layers), a pin on another layer fails" \
-    {case pin_layer_met1 pin_layer_clean}
+    {case pin_layer_met1 pin_layer_clean pin_layer_met2_beside_li1 pin_layer_strap_met1 pin_layer_strap_listed pin_layer_template_empty pin_layer_dbl_clean} \
+    {out pin_layer_met1 {^FAIL plumbrow__inv_1 \(c\) .*signal pin A has a PORT shape on met1, which is not a pin layer .*\(c\.layer\)$}} \
+    {case library_clean} {line reports/plumbrow_hs.txt {^violations: 0$}}
 row row.implants "nwell, nsdm and psdm edges at the template's y in every cell, one grid step off fails, for psdm as for nsdm, at the cell's top, bottom and mid-row edges (kit (a) a.well, (d) d.implant)" \
     {case gds_nsdm_moved gds_psdm_moved gds_nsdm_bottom_low gds_nsdm_top_high gds_psdm_bottom_low gds_psdm_top_high gds_nwell_top_low gds_tap_nsdm_high gds_clean} \
     {case well_nwell_top_high well_nwell_bottom_high well_nwell_bottom_low well_dbl_mirror_high well_nwell_short well_clean}
