@@ -2,8 +2,8 @@
 # netlist whose four nMOS pass devices (gate GATE, between the storage nodes and the write lines
 # DP, DN) are narrowed from W 0.74 um to the W given, so the write is slower and the swing at the
 # storage nodes when the enable falls is smaller.  The library cell is not changed.
-# swing_pass_narrow_past runs it at W 0.47 um (past the minimum swing at ss), swing_pass_narrow_inside
-# at W 0.49 um (a change of the same kind that stays inside the minimum).
+# swing_pass_narrow_past runs it at W 0.57 um (past the minimum swing at ss), swing_pass_narrow_inside
+# at W 0.60 um (a change of the same kind that stays inside the minimum).
 #   tclsh tests/cases/swing_pass_narrow_past/plant.tcl W OUTDIR    (from the repo root)
 # Extracts build/lib/plumbrow__dice_1/plumbrow__dice_1.mag as sim/swing.tcl does (flow/pex.tcl) into
 # OUTDIR/pex and writes OUTDIR/plumbrow__dice_1.spice; exit 2 naming the file when the layout is

@@ -389,24 +389,25 @@ other nodes, an ngspice error names the corner; a missing netlist, specification
 exit 2.  The run ends with `swing: <n> cells, corners ..., tests ...: <n> checks planned, <n>
 passed, <n> failed`.
 
-Figures (`tclsh sim/swing.tcl -jobs 1`, commit ce99808, 20 of 20 checks passed, 26 s on one core):
+Figures (`tclsh sim/swing.tcl -jobs 1`, commit 4904431 (the cells with every signal pin on li1), 20 of 20 checks passed, on one core):
 
 | corner | swing, write 1 | swing, write 0 | smallest transfer recovery margin (8 transfers) |
 |---|---|---|---|
-| tt | 1.741 V | 1.710 V (X1 at 1.685 V) | 0.747 V (1010 induced 1001, destination held 0101) |
-| ss | 1.599 V | 1.530 V (X1 at 1.514 V) | 0.703 V (0101 induced 0011, destination held 1010) |
+| tt | 1.757 V | 1.679 V (X1 at 1.648 V) | 0.740 V |
+| ss | 1.648 V | 1.479 V (X1 at 1.457 V) | 0.695 V |
 
 Every transfer ends in the final state; the source comes back to its initial state after the
-release as well.  The swing-only run (`-tests swing`, as in the case dice_reduced_swing) gives ss
-write 0 as 1.531 V: the two tests share one time step in the combined circuit.
+release as well.  The swing-only run (`-tests swing`, as in the case dice_reduced_swing) gives the
+same swings to the mV here (tt 1.679 V, ss 1.479 V; at ce99808 the two differed by 1 mV, the two tests
+sharing one time step in the combined circuit).
 
 Cases (tests/cases; wall times of two runs of the eleven, one at a time on one core):
 
 | case | what | expects | time |
 |---|---|---|---|
 | dice_reduced_swing | the library's dice_1, tt and ss | 4 of 4 passed, the swings printed | 2 s |
-| swing_pass_narrow_past | a copy of dice_1's R+C netlist, the 4 pass devices W 0.74 -> 0.47 um | FAIL ss write 0: swing 1.434 V, below 1.44 V | 1-2 s |
-| swing_pass_narrow_inside | the same copy at W 0.49 um | 4 of 4 passed, ss write 0 1.451 V | 1-2 s |
+| swing_pass_narrow_past | a copy of dice_1's R+C netlist, the 4 pass devices W 0.74 -> 0.57 um | FAIL ss write 0: swing 1.434 V, below 1.44 V | 1-2 s |
+| swing_pass_narrow_inside | the same copy at W 0.60 um | 4 of 4 passed, ss write 0 1.447 V | 1-2 s |
 | bypass_diffdice_nologic | the library's diffdice_1, tt and ss | 16 of 16 passed | 18-26 s |
 | bypass_diffdice_logic | a copy of the bench whose link computes path 2's line as !Q1 (logic) | row 1010/0110 ends 0101 (margin -1.026 V), row 1010/1001 receives 1011; 4 failed, exit 1 | 9-18 s |
 | bypass_diffdice_buffered | a copy whose path 2 has two more inverters fed by its own Q2 | 8 of 8 passed | 11-19 s |
