@@ -135,18 +135,74 @@ row row.rails "every cell's met1 and li1 rails at the template's width and posit
     {case library_clean rail_clean rail_met1_narrowed_end rail_li1_shortened rail_widened_edge} \
     {count library_clean {^plumbrow: (\d+) cells, 0 violations} cells}
 row row.pins.li1 "signal pins on li1 (the template's pin layers), a pin on another layer fails" \
-    {case pin_layer_met1 pin_layer_clean}
-row row.implants "implant edges (nsdm, psdm) at the template's y, one grid step off fails (kit (d) d.gds)" \
-    {case gds_nsdm_moved gds_psdm_moved gds_clean}
+    {case pin_layer_met1 pin_layer_clean pin_layer_met2_beside_li1 pin_layer_strap_met1 pin_layer_strap_listed pin_layer_template_empty pin_layer_dbl_clean} \
+    {out pin_layer_met1 {^FAIL plumbrow__inv_1 \(c\) .*signal pin A has a PORT shape on met1, which is not a pin layer .*\(c\.layer\)$}} \
+    {case library_clean} {line reports/plumbrow_hs.txt {^violations: 0$}}
+row row.implants "nwell, nsdm and psdm edges at the template's y in every cell, one grid step off fails, for psdm as for nsdm, at the cell's top, bottom and mid-row edges (kit (a) a.well, (d) d.implant)" \
+    {case gds_nsdm_moved gds_psdm_moved gds_nsdm_bottom_low gds_nsdm_top_high gds_psdm_bottom_low gds_psdm_top_high gds_nwell_top_low gds_tap_nsdm_high gds_clean} \
+    {case well_nwell_top_high well_nwell_bottom_high well_nwell_bottom_low well_dbl_mirror_high well_nwell_short well_clean}
 row row.taps "separate tap cells at the template's spacing: no cell holds its own tap (tapless), a row past tap_max_spacing fails, the block's tap pitch is the template's" \
-    {case tapless_own_tap tap_spacing_past tap_spacing_inside block_tap_pitch}
+    {case tapless_own_tap tapless_own_ntap tapless_clean tapless_allowed tap_spacing_past tap_spacing_inside tap_spacing_start_past tap_spacing_end_past tap_spacing_ends_inside tap_spacing_no_tap tap_spacing_cut block_tap_pitch block_tap_pitch_own block_tap_pitch_other block_taps_past} \
+    {out tapless_own_tap {^FAIL plumbrow__fill_2 \(b\) .*: holds its own tap: .*psubdiffcont at .*\(b\.tapless\)$}} \
+    {out tapless_own_ntap {^FAIL plumbrow__fill_2 \(b\) .*: holds its own tap: .*nsubdiffcont at .*\(b\.tapless\)$}} \
+    {out tap_spacing_past {^FAIL row ROW_0 .*: taps TAP_0 and TAP_1 are 28\.32 um apart}} \
+    {out tap_spacing_inside {^tap spacing: PASS: .*consecutive taps at most 27\.84 um apart \(58 sites\)}} \
+    {out block_tap_pitch {^block_tap_pitch: routed block .*: tap spacing PASS, largest spacing 58 sites, template pitch 58 sites: PASS$}} \
+    {out block_tap_pitch {^block_tap_pitch: \S*tapcell\.tcl under tpl_20\.tcl \(tap_max_spacing 20\.0 um\): tap spacing PASS, largest spacing 41 sites, template pitch 41 sites: PASS$}} \
+    {out stage:block {^tap spacing: PASS: }}
 row row.site "the row's own SITE (name and size in the tech LEF) and tracks (li1 to met4, the platform's make_tracks) as the template states" \
     {case grid_dbl_site site_size_mismatch tracks_met3_mismatch tracks_platform_mismatch}
-row sim.sessions "one ngspice session per corner in the storage simulations, counted" {case ngspice_sessions}
+row sim.sessions "one ngspice session per corner in the storage simulations, counted" \
+    {case ngspice_sessions ngspice_sessions_none ngspice_sessions_unplanned ngspice_sessions_pass ngspice_sessions_periods} \
+    {out ngspice_sessions {^FAIL ngspice sessions: tt_mm: 2 sessions, one planned}} \
+    {out ngspice_sessions_none {^FAIL ngspice sessions: tt_mm: 0 sessions, one planned}} \
+    {out ngspice_sessions_pass {^ngspice sessions: tt 1, tt_mm 1$}} \
+    {out ngspice_sessions_periods {^ngspice sessions: tt 1$}} \
+    {out storage_recovery {^ngspice sessions: tt 1, ss 1$}} \
+    {out spread_sample {^ngspice sessions: ff 1, sf 1, fs 1, tt_mm 1$}} \
+    {line reports/spread.txt {^ngspice sessions: ff 1, sf 1, fs 1, tt 1, tt_mm 1$}}
 row sim.swing "the reduced-swing write (nMOS pass write of the DICE) and the no-logic transfer (fully-differential DICE bypass) tested, as \"Schemes for Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\" describes them" \
-    {case dice_reduced_swing bypass_diffdice_nologic}
+    {case dice_reduced_swing bypass_diffdice_nologic} \
+    {count dice_reduced_swing {^swing: 1 cells, corners tt ss, tests swing: \d+ checks planned, (\d+) passed, 0 failed$} 4} \
+    {out dice_reduced_swing {^ngspice sessions: tt 1, ss 1 \(one per corner\)$}} \
+    {out dice_reduced_swing {^swing at (?:tt|ss): smallest \d\.\d+ V} 2} \
+    {count bypass_diffdice_nologic {^swing: 1 cells, corners tt ss, tests transfer: \d+ checks planned, (\d+) passed, 0 failed$} 16} \
+    {out bypass_diffdice_nologic {^ngspice sessions: tt 1, ss 1 \(one per corner\)$}} \
+    {out bypass_diffdice_nologic {^PASS plumbrow__diffdice_1 transfer (?:tt|ss): .* destination ended (?:1010 \(final 1010\)|0101 \(final 0101\))} 16} \
+    {case swing_pass_narrow_past swing_pass_narrow_inside bypass_diffdice_logic bypass_diffdice_buffered swing_corner_skipped swing_session_twice swing_meas_dropped swing_view_missing swing_spec_figure_missing} \
+    {out swing_pass_narrow_past {^FAIL plumbrow__dice_1 swing ss: write 0: swing 1\.4[0-3]\d V at the enable fall, below the minimum 1\.44 V}} \
+    {out swing_pass_narrow_inside {^swing at ss: smallest 1\.4[4-9]\d V}} \
+    {out bypass_diffdice_logic {destination ended 0101 \(final 1010\)} 2}
 row meas.tcount "transistor counts of the storage cores beside 12/16/24 of \"Schemes for Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\", Table IV, counted from the schematic" \
-    {case storage_transistor_counts}
+    {case storage_transistor_counts tcount_core_removed tcount_core_added} \
+    {count storage_transistor_counts {^tcount: \d+ cells compared with reports/spread.txt, (\d+) equal, 0 differences$} 7} \
+    {out storage_transistor_counts {^PASS tcount plumbrow__setdice_1: core 14, cell 30, Table IV 12 }} \
+    {out storage_transistor_counts {^PASS tcount plumbrow__diffdice_1: core 16, cell 40, Table IV 16,}} \
+    {out storage_transistor_counts {^PASS tcount plumbrow__tpdice_1: core 24, cell 54, Table IV 24,}} \
+    {out tcount_core_removed {^FAIL tcount plumbrow__diffdice_1: core counted 15, the report says 16}} \
+    {out tcount_core_added {^FAIL tcount plumbrow__tpdice_1: core counted 25, the report says 24}} \
+    {line reports/spread.txt {^  plumbrow__setdice_1\s+14\s+30\s+12\s}}
+
+# ---- what a review of the kit still got through (damaged copies and bad inputs sharing no code
+# with the project; each row until its planted case and passing counterpart run)
+row kit.well.alone "every cell's nwell and implant edges compared with the template's y cell by cell, whatever else is in the run: the tap cell checked alone with its nwell top edge 0.010 um low fails" \
+    {case well_tap_top_low well_clean}
+row kit.e.verdicts "(e) reads every verdict netgen can print (\"match ... with property errors\" included) and names the device and the property: nand2_2 with XM8's L at 0.1575 fails (e), never exit 2" \
+    {case lvs_nand2_2_xm8_l_property}
+row kit.f.lvs "(f) reports what LVS found when a hardened cell's layout does not match (a W changed), not that its pins do not match" \
+    {case harden_lvs_w_changed}
+row kit.blame.neighbour "a clean cell never fails for its neighbour in (b) or (k), latch-up rules included: an nwell notch at nor2_2's edge, nand2_2 a grid unit wider than its sites, a tap without its substrate contact, a tap's nwell edge moved, tiehi_1 without nwell, a narrowed li1 stem in the tap, a duplicated via in inv_8, a cut rail end in fill_8, a notch in inv_4's met1 rail: each fails its own cell only (where geometry cannot tell, one line names the cells that may be at fault)" \
+    {case blame_nor2_2_nwell_notch blame_nand2_2_wide blame_tap_no_substrate_contact blame_tap_nwell_moved blame_tiehi_no_nwell blame_tap_li_stem blame_inv8_via_dup blame_fill8_rail_cut blame_inv4_rail_notch}
+row kit.cli "the kit's command line: an -only key that names no invariant (alone or beside a real one), a listed invariant whose file is absent, a cell named twice, an -out folder inside -lib: one line naming it, exit 2" \
+    {case cli_only_unknown cli_only_unknown_beside cli_invariant_file_missing cli_cell_twice cli_out_in_lib}
+row kit.template.check "every template entry checked for its kind, its range and its agreement with the others (grid, site, row, tracks) before any cell is read, naming the template and the entry" \
+    {case template_entry_kind template_site_off_grid template_tracks_disagree}
+row kit.readers.magic "a view the kit's reader accepts and Magic refuses: the error names the view, not the abutment log" \
+    {case read_mag_magic_refuses}
+row lib.readers "the one Liberty reader of char/libread.tcl, char/check.tcl and meas/vs_hs.tcl checks units, index order, table shapes against their templates, one group per pin and per arc, signs and ranges, every referenced template and pin defined (exit 2 naming file, line and cell); a change only the regeneration catches names cell, pin, arc and entry" \
+    {case lib_read_units lib_read_index_order lib_read_table_shape lib_read_duplicate_pin lib_read_sign lib_read_undefined_template lib_regen_arc_named}
+row product.switches "no option in the product exists for tests alone (char/check.tcl -regenerated, the lib-fault-test target, sim/recovery.tcl -view, flow/xor.mk XOR_*, CHECK_REPORT, FOREIGN_TEST_ARGS); an option a user has a reason to use is documented; dead hooks are gone" \
+    {case product_no_test_switch}
 
 # ---- the planted faults of the brief
 row fault.pin_off_track   "planted: a pin off its track, caught by (c)" {case pinaccess_offtrack}
@@ -173,7 +229,7 @@ row xor.kit "KLayout XOR against every hs and hd cell of the same width: no plum
 row sim.recovery "recovery and bypass of the storage cells at tt and ss, every planned check run" {case storage_recovery} \
     {count storage_recovery {^recovery: (\d+) cells, corners tt ss, tests recovery bypass: \d+ checks planned, \d+ passed, 0 failed$} 5} \
     {count storage_recovery {^recovery: \d+ cells, corners tt ss, tests recovery bypass: \d+ checks planned, (\d+) passed, 0 failed$} 88} \
-    {case recovery_no_tests recovery_lost_result recovery_dice_tt}
+    {case recovery_no_tests recovery_lost_result recovery_dice_tt} {out storage_recovery {^ngspice sessions: tt 1, ss 1$}}
 row sim.spread   "make spread (ff, sf, fs, mismatch, Table II periods): every case passed, worst margin > 0" \
     {target spread} {line reports/spread.txt {^Checks: \d+ passed, 0 failed\.$}} \
     {line reports/spread.txt {Monte Carlo tt_mm 50 samples}} \
@@ -230,7 +286,8 @@ row block.routed "the routed block with every library cell: 0 router violations,
     {line reports/block.txt {^  error boxes by rule \(drc listall why\): 0$}} \
     {case block_copy_clean block_drt_empty block_drt_reformatted block_magic_count_missing block_slack_missing block_lvs_no_verdict} \
     {line reports/block.txt {^KLayout .*: 0 markers$}} \
-    {line reports/block.txt {^LVS .*: match }}
+    {line reports/block.txt {^LVS .*: match }} \
+    {line reports/block.txt {^tap spacing: PASS: }} {case block_taps_past}
 
 # ---- figures
 row ci.time "CI on 2 cores <= 30 min" {ci_time 1800 2}

@@ -50,6 +50,13 @@ set tap_implant_margin 0.13
 # hd taps with tapcell -distance 14 ($FLOW_HOME/platforms/sky130hd/tapcell.tcl).
 set tap_cell        sky130_fd_sc_hd__tapvpwrvgnd_1
 set tap_max_spacing 28.0
+# hd is tapless: a row takes its body ties from tap cells (ORFS's sky130hd platform places
+# tapvpwrvgnd_1 with tapcell).  12 of the 446 .mag files under libs.ref/sky130_fd_sc_hd/mag hold
+# tap diffusion: tapvpwrvgnd_1 (the tap cell above), the tap
+# cells tap_1, tap_2, tapvgnd_1 and tapvgnd2_1, and the isolated-well level shifters
+# lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1/2/4 and lpflow_lsbuf_lh_hl_isowell_tap_1/2/4.
+# A template names one tap cell, so (b.tapless) reports the other eleven (docs/kit.md).
+set tapless        1
 set tap_contacts {psubdiffcont VGND nsubdiffcont VPWR}
 
 # Devices of the hd SPICE netlists (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice):

@@ -18,20 +18,38 @@ All cells: sky130_fd_pr nfet_01v8 / pfet_01v8, L = 0.15, nf = 1; nMOS body VNB, 
 body VPB; port order inputs, VGND VNB VPB VPWR, outputs (as the row cells).
 The schematics are the source of truth (`cells/<cell>/<cell>.sch`).
 
-| cell | pins | storage nodes | transistors (latch core per the paper) |
-|---|---|---|---|
-| dlatch_1 | D GATE -> Q | M, MB | 12 |
-| dff_1 | D CLK -> Q | M MB (master), S SB (slave) | 20 |
-| dice_1 | D GATE -> Q | X0 X1 X2 X3 | 20 (DICE 8 + access 4) |
-| setdice_1 | DA DB GATEA GATEB -> QA QB | X0 X1 X2 X3 | 30 (latch 14; paper 12) |
-| diffdice_1 | D0..D3 GATE0..GATE3 -> Q0..Q3 | X0 X1 X2 X3 | 40 (latch 16; paper 16) |
-| tpdice_1 | DA DB DC GATEA GATEB GATEC -> QA QB QC | n0..n5 | 54 (latch 24; paper 24) |
-| tpdiceff_1 | DA DB DC CLKA CLKB CLKC -> QA QB QC | m0..m5 (master), s0..s5 (slave) | 90 (2 x 24 + buffers) |
-| maj3_1 | A B C -> X | - | 12 |
+| cell | pins | storage nodes | transistors: cell | core | Table IV memory |
+|---|---|---|---|---|---|
+| dlatch_1 | D GATE -> Q | M, MB | 12 | 8 | - |
+| dff_1 | D CLK -> Q | M MB (master), S SB (slave) | 20 | 16 | - |
+| dice_1 | D GATE -> Q | X0 X1 X2 X3 | 20 | 12 | - |
+| setdice_1 | DA DB GATEA GATEB -> QA QB | X0 X1 X2 X3 | 30 | 14 | 12 |
+| diffdice_1 | D0..D3 GATE0..GATE3 -> Q0..Q3 | X0 X1 X2 X3 | 40 | 16 | 16 |
+| tpdice_1 | DA DB DC GATEA GATEB GATEC -> QA QB QC | n0..n5 | 54 | 24 | 24 |
+| tpdiceff_1 | DA DB DC CLKA CLKB CLKC -> QA QB QC | m0..m5 (master), s0..s5 (slave) | 90 | 48 | 2 x 24 |
+| maj3_1 | A B C -> X | - | 12 | - | - |
 
-The counts beyond the paper's latch counts are the input buffers, enable inverters and
-output inverters that a standard cell needs (the paper counts them in its test bench,
-Fig. 13, not in the latch).
+The transistor counts are meas/tcount.tcl's, as `make spread` wrote them into reports/spread.txt
+(the run of commit 37ab760, section 4); maj3_1, which stores nothing, is not counted there (its 12 is the T
+column of reports/storage_measure.txt).  The counter reads each cell's schematic netlist
+(build/lib/<cell>/<cell>.spice, xschem) and its declarations.  Storage nodes: the nodes the
+vulnerable pairs name (section 2) and the feedback nets of the storage loops the kit's (f) finds
+(so dlatch_1 and dff_1, which declare themselves unhardened, are counted from their loops).
+Core: every transistor with its source or drain on a storage node, and every transistor in series
+with one through an inner stack node (a net that is no storage node, supply or port, gates nothing
+and reaches no third source or drain: the clocked keepers' second device, setdice_1's
+enable-gated pull-down).  A transistor that only reads a storage node on its gate (an output
+inverter, a master-to-slave inverter) and the drivers of the write lines are outside the core.
+Table IV of [SET] (section VII, circuit complexity) counts the memory of each approach the same
+way: the DICE or TPDICE ring and the transmission gates that write its nodes; TMR's 18 memory
+and 36 voting transistors have no cell here.  setdice_1's core is Table IV's 12 plus the 2
+series nMOS described below; the other cores equal it (tpdiceff_1: two latches of 24).
+The transistors beyond the core are the input buffers, enable inverters and output inverters
+that a standard cell needs (the paper counts them in its test bench, Fig. 13, not in the latch).
+The case storage_transistor_counts counts again from build/lib in make test and compares every
+count with reports/spread.txt and with the Table IV figures it states (planted:
+tcount_core_removed, diffdice_1 without one transmission-gate nMOS, 15 against 16;
+tcount_core_added, tpdice_1 with a second pull-down of n0, 25 against 24).
 
 **dlatch_1** (transparent while GATE = 1): GATE -> inverter -> GN; transmission gate
 D -> M (on while GATE = 1); M -> inverter -> MB; clocked inverter MB -> M (keeper, on
@@ -267,15 +285,43 @@ alone); `-mc` without the recovery test is bad input (exit 2); a measurement ngs
 fails its check with "no value from ngspice".  The run ends with `recovery: <n> cells, corners
 <c ...>[, Monte Carlo tt_mm <n> samples], tests <t ...>: <n> checks planned, <n> passed, <n>
 failed` and `<n> passed, <n> failed`; the failed count includes checks with no result, periods not
-measured and plan faults.  `make recovery` in make test plans 88 checks ((30 recovery cases of the
+measured, plan faults and corners without exactly one ngspice session.  `make recovery` in make test plans 88 checks ((30 recovery cases of the
 5 cells + 14 bypass cases) x 2 corners) and the case storage_recovery requires all 88 at both
-corners.  Each corner is one ngspice session (the corners side by side, each read as it writes),
-the models read by .include of the corner's section (flow/spiceinit.tcl), KLU solving the R+C
-networks, and only the measured vectors saved: `make recovery` took 91 s wall and 174 CPU s on 2
-cores (commit 52f78e1), against 780 s in make test before, where Sparse 1.3 took 281 CPU s for
+corners.
+
+Every test of a corner runs in one ngspice session of that corner: the recovery and bypass
+circuit (one transient), then the Table II periods (one transient per bisection step, the deck
+re-sourced), and for tt_mm every Monte Carlo sample (setseed, mc_source, run).  The sessions run
+side by side, at most SIM_JOBS (-jobs) at a time, each a coroutine that waits on its own pipe,
+which is read as ngspice writes.  spice_open, the one place that starts ngspice, keeps the process
+id of every session it starts per corner; the run prints the count before its `recovery:` line
+(`ngspice sessions: tt 1, ss 1` in make recovery; `ff 1, sf 1, fs 1, tt 1, tt_mm 1` in make spread,
+whose tt session runs the periods alone) and writes it into the report.  A corner with work and
+not exactly one session, or a session for a corner without work, is a FAIL line
+(`FAIL ngspice sessions: tt_mm: 2 sessions, one planned ...`) counted among the failed (exit 1);
+the corners with work are those the plan gave a check or period before anything ran.
+Planted (each a patched copy of the script; dice_1, recovery at tt and one Monte Carlo sample):
+ngspice_sessions (every sample starts a session of its own: "tt_mm: 2 sessions"),
+ngspice_sessions_none (the last corner of the queue never starts: "tt_mm: 0 sessions", its checks
+without verdicts), ngspice_sessions_unplanned (a session of ss with nothing planned); counterpart
+ngspice_sessions_pass (the same run: tt 1, tt_mm 1).  ngspice_sessions_periods runs recovery,
+bypass and the periods of setdice_1 at tt (its schematic netlist) and reads tt 1: in make spread
+the periods have tt to themselves.  storage_recovery, recovery_dice_tt and spread_sample read the
+count of their own runs.
+The models are read by .include of the corner's section (flow/spiceinit.tcl), KLU solves the R+C
+networks, and only the measured vectors are saved: `make recovery` took 91 s wall and 174 CPU s on
+2 cores (commit 52f78e1), against 780 s in make test before, where Sparse 1.3 took 281 CPU s for
 the tt circuit alone and the second corner waited on a full pipe; every verdict, margin and
 recovery time printed the same (KLU moved the 858 tt measurements by at most 24 uV).
-reports/spread.txt was made before this change and was not made again.
+With one session per corner as above, `taskset -c 6 make -s recovery` (SIM_JOBS=2 on one core)
+took 164 s wall and 163 CPU s, and the script of commit c532775 on the same core and input 201 s
+wall and 195 CPU s (the machine was shared); both printed the same verdicts, margins and recovery
+times.
+reports/spread.txt is the report of `taskset -c 6 make -s spread SIM_JOBS=1` at commit 37ab760
+(one core: 1970 s wall, 1970 CPU s; GNU time's peak resident memory 6.7 GB), and the same run at
+commit 3d47dda (the sessions counted against the plan) wrote it byte for byte again (2158 s wall on
+the shared machine): 1632 checks passed, 6 periods measured; against the report made before KLU only the worst fs margin moved (0.438 to
+0.437 V, recovery 561 to 565 ps); the periods and the other worst margins printed the same.
 Planted: recovery_no_tests (a copy of the script that drops every test),
 recovery_lost_result (a copy that never reads the last verdict of each corner); counterpart
 recovery_dice_tt.
@@ -290,6 +336,91 @@ measured or has no setup or critical-charge bisection, or when it checks no cell
 `MEAS_CHECK PASS: 1 cells, 6 bisections bracketed (plumbrow__dlatch_1: 2 setup, 4 critical
 charge; ...)` (planted: measure_no_bisection).  `make measure` exits 1 when a storage cell it
 measured has no bisection data, and its table reads `-` there.
+
+### Reduced-swing write and no-logic transfer (sim/swing.tcl)
+
+    tclsh sim/swing.tcl ?-corners tt,ss? ?-tests swing,transfer? ?-view cell=file? ?-jobs N? ?-work dir?
+
+Two items of [SET], section V, on each cell's R+C extraction (flow/pex.tcl), every input
+through two inv_1-size inverters, the sky130A models of the corner at 1.8 V (the corner is the
+model section, as in sim/recovery.tcl: ss runs at 1.8 V and 27 C, not at the ss Liberty's 1.60 V
+and 100 C).  The limits are the specification's: spec/storage.tcl holds them as named figures, each
+with what it is and why it has that value (vdd 1.8 V; rail_band 10 % of VDD; swing_enable_on
+500 ps; swing_min 1.44 V; transfer_margin_min 0 V, the margin must be above it;
+transfer_read_after 2.5 ns).  A figure the bench needs and the file lacks stops it (exit 2).
+
+- swing (dice_1, "Alternatively, nmos devices could be used, at the cost of lower noise margins
+  during writes"): dice_1 writes its four storage nodes through nMOS pass devices.  A write of 1
+  after a stored 0 and a write of 0 after a stored 1, the enable on for swing_enable_on at the
+  buffers' inputs (half of the 1 ns write cycle of the storage benches).  The swing is read when
+  the enable at the cell's GATE pin has fallen to 90 % of VDD: the level of the lowest node that
+  must be at 1 minus the level of the highest node that must be at 0.  It must be at least
+  swing_min (both nodes inside the 10 % rail band), and the cell must hold the written value
+  2.5 ns later.  The nodes written to 1 are the slow ones: their pass device passes a 1 only up to
+  VDD less its threshold, and the ring's 0.42 um pMOS completes them; X1, which also drives the
+  output inverter, is the lowest.
+- transfer (diffdice_1, "the bypass capability of this structure only exists in data transfer
+  systems with no combinational logic"): for each row of Table I a source diffdice_1 holds the
+  initial state and its two affected nodes are forced to the opposite rails through 50 ohm switches
+  (the switch closes with its source at the node's rail, which then ramps in 30 ps), so the source
+  shows the induced state for the whole write.  Its Q0..Q3 drive the D0..D3 of two destination
+  diffdice_1, each path through two inv_1-size inverters (the buffers of the paper's Fig. 13, no
+  logic); one destination holds the opposite of the final state before the write (the final state
+  must come from the transfer), the other the final state (the affected nodes are written against
+  its ring).  The destinations' four enables are on for swing_enable_on during the disturbance and
+  off 500 ps before it ends.  Each destination must have received the induced state on its data
+  lines when its enables fall, keep its two unaffected nodes on their side of VDD/2 from then until
+  it is read (recovery margin above transfer_margin_min, the recovery bench's rule) and end in the
+  table's final state, nodes and outputs, transfer_read_after after its enables fall.  This is the
+  transient form: the destination resolves by its own ring after its enables close, as the paper
+  describes ("Simply transmitting the transient pulse-induced state provides the destination cell
+  with enough information to resolve to the desired state during its recovery period"); a DC
+  operating point of a bistable ring after release depends on where the solver starts, so it is not
+  used.  What the destination's nodes hold when its enables fall is printed: the affected node
+  written to 0 reaches 0.08-0.17 V, the one written to 1 only 0.60-1.19 V, since the ring's nMOS
+  holds it against the transmission gate; the paper's "the two corrupted nodes experience conflict".
+
+Both tests run in one circuit per corner, one ngspice session per corner (pipe mode, one thread:
+flow/spiceinit.tcl).  The checks are planned first (`plan:` lines: 2 writes and 4 rows x 2
+destinations per corner); every planned check must come back with one verdict, each corner must
+have run in exactly one session (`ngspice sessions: tt 1, ss 1 (one per corner)`; another count is
+a FAIL line), a measurement ngspice did not give fails its check and no figure is made from the
+other nodes, an ngspice error names the corner; a missing netlist, specification or figure is
+exit 2.  The run ends with `swing: <n> cells, corners ..., tests ...: <n> checks planned, <n>
+passed, <n> failed`.
+
+Figures (`tclsh sim/swing.tcl -jobs 1`, commit 4904431 (the cells with every signal pin on li1), 20 of 20 checks passed, on one core):
+
+| corner | swing, write 1 | swing, write 0 | smallest transfer recovery margin (8 transfers) |
+|---|---|---|---|
+| tt | 1.757 V | 1.679 V (X1 at 1.648 V) | 0.740 V |
+| ss | 1.648 V | 1.479 V (X1 at 1.457 V) | 0.695 V |
+
+Every transfer ends in the final state; the source comes back to its initial state after the
+release as well.  The swing-only run (`-tests swing`, as in the case dice_reduced_swing) gives the
+same swings to the mV here (tt 1.679 V, ss 1.479 V; at ce99808 the two differed by 1 mV, the two tests
+sharing one time step in the combined circuit).
+
+Cases (tests/cases; wall times of two runs of the eleven, one at a time on one core):
+
+| case | what | expects | time |
+|---|---|---|---|
+| dice_reduced_swing | the library's dice_1, tt and ss | 4 of 4 passed, the swings printed | 2 s |
+| swing_pass_narrow_past | a copy of dice_1's R+C netlist, the 4 pass devices W 0.74 -> 0.57 um | FAIL ss write 0: swing 1.434 V, below 1.44 V | 1-2 s |
+| swing_pass_narrow_inside | the same copy at W 0.60 um | 4 of 4 passed, ss write 0 1.447 V | 1-2 s |
+| bypass_diffdice_nologic | the library's diffdice_1, tt and ss | 16 of 16 passed | 18-26 s |
+| bypass_diffdice_logic | a copy of the bench whose link computes path 2's line as !Q1 (logic) | row 1010/0110 ends 0101 (margin -1.026 V), row 1010/1001 receives 1011; 4 failed, exit 1 | 9-18 s |
+| bypass_diffdice_buffered | a copy whose path 2 has two more inverters fed by its own Q2 | 8 of 8 passed | 11-19 s |
+| swing_corner_skipped | a copy that never runs the last corner | its checks "planned, no result came back", ss 0 sessions, exit 1 | 1 s |
+| swing_session_twice | a copy that starts two sessions for the corner | `corner tt ran in 2 sessions`, exit 1 | 1 s |
+| swing_meas_dropped | a copy whose deck does not measure X3 at the enable fall | "X3 at the enable fall: no value from ngspice", no swing, exit 1 | 0-1 s |
+| swing_view_missing | -view names a netlist that is not there | one line naming it, exit 2 | 0 s |
+| swing_spec_figure_missing | a copy reading a spec without swing_min | "no figure swing_min", exit 2 | 0 s |
+
+In bypass_diffdice_logic the inverter's line equals path 2's own value while X1 and X2 differ, which
+they do in both stored states and in the two 0101 rows of Table I, so those transfers pass; only
+where the induced state makes X1 and X2 equal does the line carry the wrong value.  The transfer
+gate's planted case is far past its limit (margin -1.026 V); no case just below 0 V was built.
 
 ## 5. Layout rules the checks rely on
 - Label every declared storage node in the layout with its schematic net name (li1
