@@ -185,7 +185,7 @@ lists them for information.  They are not declared: hitting them needs a strike 
 collects on both sides of the n-well edge at once, which the drain separation check
 below does not address.
 
-Pair critical charge (`make measure`, reports/storage_measure.txt): a DICE recovers from a
+Pair critical charge (`make measure` at 91a3a44, reports/storage_measure.txt): a DICE recovers from a
 strike on any one node, so its single-node critical charge is only ">100" fC.  For every
 declared pair (read with the kit's parser, `::inv::f::declared_pairs`) and each stored state
 (the value written on D, DA, D0), meas/measure.tcl strikes both nodes of the pair together, after
@@ -199,13 +199,13 @@ bisection over 0.1-100 fC in the same transients as the single-node slots.  ">10
 
 By the full-flip criterion (every node opposite) every TPDICE pair would print ">100": the
 latch never reaches the opposite state, it locks up instead.  By the upset criterion
-tpdice_1's pairs upset at 25.0-42.0 fC per node and tpdiceff_1's at 21.4-40.0 fC (slave
+tpdice_1's pairs upset at 25.0-42.0 fC per node and tpdiceff_1's at 21.7-40.0 fC (slave
 s0+s2, state 1, lowest), every one into neither state: some nodes flipped, others held, and two
 of the three outputs can be wrong (n0+n2, state 0: QB and QC), so a downstream majority reads the
 wrong value.  This is the lockout the paper describes for two struck nodes (section on TPDICE
 deadlock), here for same-polarity pairs struck in the cell's own core, which the paper's path
 offsetting does not address.  For comparison the DICE family flips outright: dice_1 16.6-26.3,
-setdice_1 18.2-28.1, diffdice_1 23.5-32.1 fC per node; so TPDICE is about as pair-robust as the
+setdice_1 18.2-28.2, diffdice_1 23.9-32.4 fC per node; so TPDICE is about as pair-robust as the
 DICE cells, not more, and a struck TPDICE needs a rewrite to recover.
 
 ## 3. Hardening floor: harden_min_distance = 2.0 um
