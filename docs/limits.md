@@ -68,6 +68,12 @@ are when another page has them.
     whole kit on one cell each (about 8-10 CPU s, half of it (k)'s deck on the one-cell array):
     at 3a8a4b0 the cases stage took 717 s of the run's 1399 s on two cores (reports/ci_time.txt),
     against 414 s of 933 s at 715b1f1 before them.
+  - at e8d0a1c (reports/ci_time.txt) the cases stage took 1032 s of 1660 s (380 cases; another
+    worktree's make measure on two other cores of the machine): the swing and transfer benches
+    (sim/swing.tcl, about 150 CPU s over their 11 cases, bypass_diffdice_nologic 41 s alone), the
+    session cases of sim/recovery.tcl (ngspice_sessions_periods 24 s), the tap and pin-layer cases
+    and the well and implant cases were added.  The run before it, at 986333c on the same cores
+    with the machine quieter, took 1438 s (cases 896 s).  1660 s leaves 140 s of the 30 minutes.
 - **make measure takes about 100 min** (5963 s on two busy cores): tpdiceff_1's 24 pair slots
   double the shared transient (301 ns); a second instance of the cell in the same transient would
   keep it at about 157 ns.
