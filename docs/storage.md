@@ -272,7 +272,7 @@ the paper's recovery table are struck together; a case fails when a struck node 
 the opposite rail, when a node ends wrong, and when an unstruck node crosses VDD/2 even though
 the cell comes back.  The planted tests/cases/tpdice_rewired_layout (one ring gate of tpdice_1
 rewired) returns from strike n2+n3 in state 101010 only by a race (margin -0.73 V) and fails;
-the library cells keep at least 0.394 V (reports/spread.txt).
+the library cells keep at least 0.409 V (reports/spread.txt).
 
 sim/recovery.tcl plans its checks before it reads a netlist or starts ngspice: the Table I cases
 of every cell, the bypass cases of tpdice_1 and setdice_1 and the Table II periods, times the
@@ -317,11 +317,14 @@ With one session per corner as above, `taskset -c 6 make -s recovery` (SIM_JOBS=
 took 164 s wall and 163 CPU s, and the script of commit c532775 on the same core and input 201 s
 wall and 195 CPU s (the machine was shared); both printed the same verdicts, margins and recovery
 times.
-reports/spread.txt is the report of `taskset -c 6 make -s spread SIM_JOBS=1` at commit 37ab760
-(one core: 1970 s wall, 1970 CPU s; GNU time's peak resident memory 6.7 GB), and the same run at
-commit 3d47dda (the sessions counted against the plan) wrote it byte for byte again (2158 s wall on
-the shared machine): 1632 checks passed, 6 periods measured; against the report made before KLU only the worst fs margin moved (0.438 to
-0.437 V, recovery 561 to 565 ps); the periods and the other worst margins printed the same.
+reports/spread.txt is the report of `taskset -c 2,3 make -s spread SIM_JOBS=2` at commit c9e34a6
+(the cells with every signal pin on li1; 2057 s wall, 2255 CPU s on two cores): 1632 checks
+passed, 6 periods measured.  The run of commit 37ab760 (`taskset -c 6 make -s spread SIM_JOBS=1`,
+one core: 1970 s wall, 1970 CPU s; GNU time's peak resident memory 6.7 GB), on the layouts before
+them, wrote the same verdicts with worst margins 0.011-0.019 V lower (overall 0.394 V, tt_mm
+sample 38, dice_1; fs 0.437 V on tpdiceff_1, now 0.456 V on dice_1) and setdice_1's periods 3 ps
+shorter; the same run at commit 3d47dda (the sessions counted against the plan) had written that
+report byte for byte again.
 Planted: recovery_no_tests (a copy of the script that drops every test),
 recovery_lost_result (a copy that never reads the last verdict of each corner); counterpart
 recovery_dice_tt.
