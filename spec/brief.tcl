@@ -137,6 +137,10 @@ row row.rails "every cell's met1 and li1 rails at the template's width and posit
 row row.pins.li1 "signal pins on li1 (the template's pin layers), a pin on another layer fails" \
     {case pin_layer_met1 pin_layer_clean pin_layer_met2_beside_li1 pin_layer_strap_met1 pin_layer_strap_listed pin_layer_template_empty pin_layer_dbl_clean} \
     {out pin_layer_met1 {^FAIL plumbrow__inv_1 \(c\) .*signal pin A has a PORT shape on met1, which is not a pin layer .*\(c\.layer\)$}} \
+    {out pin_layer_met2_beside_li1 {^FAIL plumbrow__tpdiceff_1 \(c\) .*signal pin CLKA has a PORT shape on met2, which is not a pin layer .*\(c\.layer\)$}} \
+    {out pin_layer_strap_met1 {^FAIL plumbrow__nand2_2 \(c\) .*signal pin B has a PORT shape on met1, which is not a pin layer .*\(c\.layer\)$}} \
+    {out pin_layer_strap_listed {^PASS \(c\) signal pins on the template's pin_layers \(li1 met1\): 3 pins$}} \
+    {count pin_layer_dbl_clean {^plumbrow: (\d+) cells, 0 violations} 2} \
     {case library_clean} {line reports/plumbrow_hs.txt {^violations: 0$}}
 row row.implants "nwell, nsdm and psdm edges at the template's y in every cell, one grid step off fails, for psdm as for nsdm, at the cell's top, bottom and mid-row edges (kit (a) a.well, (d) d.implant)" \
     {case gds_nsdm_moved gds_psdm_moved gds_nsdm_bottom_low gds_nsdm_top_high gds_psdm_bottom_low gds_psdm_top_high gds_nwell_top_low gds_tap_nsdm_high gds_clean} \
@@ -201,6 +205,8 @@ row kit.readers.magic "a view the kit's reader accepts and Magic refuses: the er
     {case read_mag_magic_refuses}
 row lib.readers "the one Liberty reader of char/libread.tcl, char/check.tcl and meas/vs_hs.tcl checks units, index order, table shapes against their templates, one group per pin and per arc, signs and ranges, every referenced template and pin defined (exit 2 naming file, line and cell); a change only the regeneration catches names cell, pin, arc and entry" \
     {case lib_read_units lib_read_index_order lib_read_table_shape lib_read_duplicate_pin lib_read_sign lib_read_undefined_template lib_regen_arc_named}
+row tests.runner.brace "the test runner reads a case whose expect line holds a brace (a message that quotes a Tcl list) without a stack trace: it matches the text or fails the case naming the line" \
+    {case runner_expect_brace}
 row product.switches "no option in the product exists for tests alone (char/check.tcl -regenerated, the lib-fault-test target, sim/recovery.tcl -view, flow/xor.mk XOR_*, CHECK_REPORT, FOREIGN_TEST_ARGS); an option a user has a reason to use is documented; dead hooks are gone" \
     {case product_no_test_switch}
 

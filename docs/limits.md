@@ -74,6 +74,6 @@ are when another page has them.
     session cases of sim/recovery.tcl (ngspice_sessions_periods 24 s), the tap and pin-layer cases
     and the well and implant cases were added.  The run before it, at 986333c on the same cores
     with the machine quieter, took 1438 s (cases 896 s).  1660 s leaves 140 s of the 30 minutes.
-- **make measure takes about 100 min** (5963 s on two busy cores): tpdiceff_1's 24 pair slots
+- **make measure takes 70-100 min** (5963 s on two busy cores; 4104 s at 91a3a44 on two cores): tpdiceff_1's 24 pair slots
   double the shared transient (301 ns); a second instance of the cell in the same transient would
   keep it at about 157 ns.
