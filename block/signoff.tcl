@@ -116,7 +116,7 @@ foreach c {tt ss} lib [list $ttlib $sslib] {
 [expr {$c eq "tt" ? "write_cdl -include_fillers -masters $masters [file join $so $top.cdl]" : ""}]
 read_liberty $lib
 read_sdc [file join $res 6_final.sdc]
-source [file join $repo platform plumbrow_hs setRC.tcl]
+source [file join $::env(FLOW_HOME) platforms sky130hs setRC.tcl]
 estimate_parasitics -placement
 foreach mm {max min} { puts \"SLACK_OF \$mm\"; report_worst_slack -\$mm -digits 4 }
 set block \[ord::get_db_block\]

@@ -896,7 +896,7 @@ if {$report ne ""} {
         puts $fh "Minimum clock period (Table II style; write of 1 and of 0, enable high half the period, SET on"
         puts $fh "data path A from the data edge; TPDICE: outputs of paths B, C correct at the next edge, the"
         puts $fh "SET-DICE: both outputs; every case: all nodes correct after a hold).  Paper: Table II of \"Schemes for"
-        puts $fh "Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\" (section VII), 0.18 um CMOS."
+        puts $fh "Eliminating Transient-Width Clock Overhead From SET-Tolerant Memory-Based Systems\" (section VII), the paper's process."
         puts $fh [format "  %-6s %-22s %10s %10s %10s   %s" corner cell "no SET" "200ps SET" "500ps SET" "paper (no/200/500)"]
         foreach pc $pcorners {
             foreach cell {plumbrow__tpdice_1 plumbrow__setdice_1} {

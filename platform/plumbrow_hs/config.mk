@@ -52,7 +52,8 @@ export FASTROUTE_TCL ?= $(FLOW_HOME)/platforms/sky130hs/fastroute.tcl
 # this one is the sky130hd.lyt (suffix-string tags)
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/plumbrow_hs.lyt
 export FILL_CONFIG = $(FLOW_HOME)/platforms/sky130hs/fill.json
-export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
+export RCX_RULES = $(FLOW_HOME)/platforms/sky130hs/rcx_patterns.rules
+export SET_RC_TCL = $(FLOW_HOME)/platforms/sky130hs/setRC.tcl
 export PWR_NETS_VOLTAGES ?= VDD 1.8
 export GND_NETS_VOLTAGES ?= VSS 0.0
 export IR_DROP_LAYER ?= met1

@@ -2,7 +2,7 @@
 #   bash tests/cases/block_copy_clean/copy.sh <case>
 # build/tests/<case>/repo: block/signoff.tcl and block/taps.tcl copied, the copies a case may patch
 #   (never block/ itself); lib, platform and template linked to the repo's, where the copy reads
-#   the Liberty, setRC.tcl and the row template
+#   the Liberty and the row template
 # build/tests/<case>/orfs: the -work folder of the case: each result file linked to build/block's
 #   (a case that damages one, the GDS, removes its link and writes its own file there), the route
 #   log and the router report copied, the copies a case may damage.  Signoff with -work there

@@ -1,4 +1,7 @@
-# tests/cases/tap_spacing_no_tap: ROW_1 holds cells and no tap; ROW_0 as in tap_spacing_inside
+# Writes this case's placed row (a DEF we wrote for the case) to the file named on the command
+# line, under the case's run folder in build/: the test input is this source, the DEF is built.
+set fh [open [lindex $argv 0] w]
+puts -nonewline $fh {# tests/cases/tap_spacing_no_tap: ROW_1 holds cells and no tap; ROW_0 as in tap_spacing_inside
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
@@ -15,3 +18,5 @@ COMPONENTS 4 ;
 - F_1 plumbrow__fill_8 + PLACED ( 1440 0 ) N ;
 END COMPONENTS
 END DESIGN
+}
+close $fh

@@ -1,4 +1,7 @@
-# tests/cases/tap_spacing_off_row: as tap_spacing_inside, with TAP_1 moved up by 1.0 um, off its row (y 1.0 um: in no one-row row)
+# Writes this case's placed row (a DEF we wrote for the case) to the file named on the command
+# line, under the case's run folder in build/: the test input is this source, the DEF is built.
+set fh [open [lindex $argv 0] w]
+puts -nonewline $fh {# tests/cases/tap_spacing_off_row: as tap_spacing_inside, with TAP_1 moved up by 1.0 um, off its row (y 1.0 um: in no one-row row)
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
@@ -19,3 +22,5 @@ COMPONENTS 8 ;
 - F_3 plumbrow__fill_8 + PLACED ( 1440 3330 ) FS ;
 END COMPONENTS
 END DESIGN
+}
+close $fh

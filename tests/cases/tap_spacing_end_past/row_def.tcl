@@ -1,13 +1,16 @@
-# tests/cases/tap_spacing_ends_inside: ROW_0's first tap at site 28 (its centre 13.68 um from the row start), ROW_1's last tap 29 sites before the row end (its centre 13.68 um from it); half of tap_max_spacing: 14.0 um
+# Writes this case's placed row (a DEF we wrote for the case) to the file named on the command
+# line, under the case's run folder in build/: the test input is this source, the DEF is built.
+set fh [open [lindex $argv 0] w]
+puts -nonewline $fh {# tests/cases/tap_spacing_end_past: ROW_1's last tap 30 sites before the row end (its centre 14.16 um from it, one site past half of tap_max_spacing: 14.0 um); ROW_0 as in tap_spacing_ends_inside
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN taprow ;
 UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 41760 6660 ) ;
+DIEAREA ( 0 0 ) ( 42240 6660 ) ;
 ROW ROW_0 unit 0 0 N DO 87 BY 1 STEP 480 0 ;
-ROW ROW_1 unit 0 3330 FS DO 87 BY 1 STEP 480 0 ;
-ROW ROW_dbl unitdbl 0 0 N DO 87 BY 1 STEP 480 0 ;
+ROW ROW_1 unit 0 3330 FS DO 88 BY 1 STEP 480 0 ;
+ROW ROW_dbl unitdbl 0 0 N DO 88 BY 1 STEP 480 0 ;
 COMPONENTS 10 ;
 - TAP_0 plumbrow__tap_1 + PLACED ( 13440 0 ) N ;
 - TAP_1 plumbrow__tap_1 + PLACED ( 41280 0 ) N ;
@@ -21,3 +24,5 @@ COMPONENTS 10 ;
 - F_5 plumbrow__fill_8 + PLACED ( 29280 3330 ) FS ;
 END COMPONENTS
 END DESIGN
+}
+close $fh

@@ -1,4 +1,7 @@
-# tests/cases/tap_spacing_past: ROW_0's two taps 59 sites (28.32 um) apart, one site past tap_max_spacing 28.0 um; ROW_1's 58 sites (27.84 um) apart
+# Writes this case's placed row (a DEF we wrote for the case) to the file named on the command
+# line, under the case's run folder in build/: the test input is this source, the DEF is built.
+set fh [open [lindex $argv 0] w]
+puts -nonewline $fh {# tests/cases/tap_spacing_past: ROW_0's two taps 59 sites (28.32 um) apart, one site past tap_max_spacing 28.0 um; ROW_1's 58 sites (27.84 um) apart
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
@@ -19,3 +22,5 @@ COMPONENTS 8 ;
 - F_3 plumbrow__fill_8 + PLACED ( 1440 3330 ) FS ;
 END COMPONENTS
 END DESIGN
+}
+close $fh

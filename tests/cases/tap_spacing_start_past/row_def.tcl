@@ -1,4 +1,7 @@
-# tests/cases/tap_spacing_start_past: ROW_0's first tap at site 29 (its centre 14.16 um from the row start, one site past half of tap_max_spacing: 14.0 um); ROW_1 as in tap_spacing_ends_inside
+# Writes this case's placed row (a DEF we wrote for the case) to the file named on the command
+# line, under the case's run folder in build/: the test input is this source, the DEF is built.
+set fh [open [lindex $argv 0] w]
+puts -nonewline $fh {# tests/cases/tap_spacing_start_past: ROW_0's first tap at site 29 (its centre 14.16 um from the row start, one site past half of tap_max_spacing: 14.0 um); ROW_1 as in tap_spacing_ends_inside
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
@@ -21,3 +24,5 @@ COMPONENTS 10 ;
 - F_5 plumbrow__fill_8 + PLACED ( 29280 3330 ) FS ;
 END COMPONENTS
 END DESIGN
+}
+close $fh
