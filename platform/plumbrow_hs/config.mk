@@ -53,7 +53,6 @@ export FASTROUTE_TCL ?= $(FLOW_HOME)/platforms/sky130hs/fastroute.tcl
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/plumbrow_hs.lyt
 export FILL_CONFIG = $(FLOW_HOME)/platforms/sky130hs/fill.json
 export RCX_RULES = $(FLOW_HOME)/platforms/sky130hs/rcx_patterns.rules
-export SET_RC_TCL = $(FLOW_HOME)/platforms/sky130hs/setRC.tcl
 export PWR_NETS_VOLTAGES ?= VDD 1.8
 export GND_NETS_VOLTAGES ?= VSS 0.0
 export IR_DROP_LAYER ?= met1
